@@ -13,3 +13,7 @@ build/%.spice: cells/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@" >&2; rm -f $@; exit 1; }
+
+.PHONY: symbols
+symbols:
+	python3 cells/symbols.py $(CELLS:%=cells/%.sch)
