@@ -1,0 +1,37 @@
+osspixelboost whole circuit in transient
+.param vsel=0 iload=50u
+.include ../spice/pb_top.spice
+
+xtop vin 0 clk en range vref ibias vout pb_top
+
+* supply ramp
+Vvin supply 0 pwl(0 0 2u {vdd})
+Rvin supply vin 0.5
+
+* pins
+Vclk clock_source 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+Rclk clock_source clk 50
+Ven enable_source 0 pwl(0 0 5u 0 5.005u {vdd})
+Ren enable_source en 1k
+Vrange range_source 0 pwl(0 0 2u {vsel*vdd})
+Rrange range_source range 1k
+Vvref reference_source 0 pwl(0 0 2u 1.2)
+Rvref reference_source vref 1k
+Iibias 0 ibias pwl(0 0 2u 1u)
+Ribias ibias 0 100meg
+
+* load
+Cload vout 0 200p
+Vsense vout load 0
+Vload_control load_control 0 pwl(0 1 45u 1 45.1u 0)
+Bload load 0 i = {iload} * v(load_control) * tanh(max(v(load), 0) / 0.1)
+Vtarget target 0 {3.3 + 0.5 * vsel}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save all
+tran 1n 60u
+wrdata top.dat all
+.endc
+.end
