@@ -17,3 +17,35 @@ build/%.spice: cells/%.sch
 .PHONY: symbols
 symbols:
 	python3 cells/symbols.py $(CELLS:%=cells/%.sch)
+
+RANGE ?= 3v3
+ILOAD ?= 50u
+CORNERS := tt,ss_cold,ff_hot
+conditions = $(addprefix --at ,$(shell PYTHONPATH=python python3 -m pixelboost.conditions $(1) || echo INVALID))
+check_conditions = @case "$(2)" in *INVALID*) echo "make $(1): stopped, see the error above" >&2; exit 2;; esac
+
+.PHONY: typ corners noise test
+typ:
+	$(call check_conditions,typ,$(call conditions,RANGE=$(RANGE) ILOAD=$(ILOAD)))
+	$(MAKE) --no-print-directory build
+	signoff sim $(CONFIG) top --corner tt --samples 0 $(call conditions,RANGE=$(RANGE) ILOAD=$(ILOAD))
+
+corners:
+	$(call check_conditions,corners,$(call conditions,RANGE=$(RANGE)))
+	$(MAKE) --no-print-directory build
+	signoff sim $(CONFIG) top loop noise --corner $(CORNERS) --samples 0 $(call conditions,RANGE=$(RANGE))
+
+noise: build
+	signoff sim $(CONFIG) noise --corner tt
+
+# only a last line of SIGNOFF PASS is signed off; OPEN means every failure is in signoff/pending
+test: build
+	python3 -m pytest -q
+	@mkdir -p build/logs; status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1; code=$$?; \
+	  cat build/logs/$$name.log; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status

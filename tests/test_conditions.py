@@ -31,7 +31,7 @@ def test_bad_load_is_refused(word):
 def test_command_prints_parameters():
     done = subprocess.run([sys.executable, "-m", "pixelboost.conditions", "RANGE=3v8", "ILOAD=20u"], capture_output=True, text=True)
     assert done.returncode == 0
-    assert done.stdout.strip() == "vsel=1,iload=2e-05"
+    assert done.stdout.split() == ["vsel=1", "iload=2e-05"]
 
 
 def test_command_fails_on_bad_range():

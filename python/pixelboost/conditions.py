@@ -39,7 +39,7 @@ def main(argv):
     except (BadCondition, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    print(",".join(parts))
+    print(" ".join(parts))
     return 0
 
 
