@@ -18,7 +18,8 @@ def grid(*point_lists, end=60.0, dense=(35.0, 37.0), count=20000, seed=1):
     vertices = [time for points in point_lists for time, _ in points]
     fill = np.concatenate((generator.uniform(0, end, count),
                            generator.uniform(dense[0], dense[1], count)))
-    return np.unique(np.concatenate((vertices, fill, [0.0, end]))) * MICRO
+    time = np.unique(np.concatenate((vertices, fill, [0.0, end])))
+    return time[time <= end] * MICRO
 
 
 def write_wrdata(path, time, columns):
