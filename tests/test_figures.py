@@ -172,8 +172,8 @@ def test_gate_stress_names_device_pair_and_time(pair, position, worst_first):
     for terminal in range(4):
         columns[f"t1_{terminal}"] = np.zeros(11)
         columns[f"t2_{terminal}"] = spike(7, 1.5) if terminal == position else spike(7, -1.0)
-    first = Device("xa.xm1", "mos", ("t1_0", "g1", "t1_2", "t1_3"))
-    second = Device("xb.xm2", "mos", ("t2_0", "g2", "t2_2", "t2_3"))
+    first = Device("xa.xm1", ("t1_0", "g1", "t1_2", "t1_3"))
+    second = Device("xb.xm2", ("t2_0", "g2", "t2_2", "t2_3"))
     devices = [second, first] if worst_first else [first, second]
     stress = figures.gate_stress(stress_waves(columns), devices)
     assert (stress.volts, stress.device, stress.pair) == (5.5, "xb.xm2", pair)
@@ -183,7 +183,7 @@ def test_gate_stress_names_device_pair_and_time(pair, position, worst_first):
 def test_gate_stress_uses_ground_and_many_devices():
     count = 150
     columns = {f"g{index}": spike(index % 11, 1.0 + index / 1000) for index in range(count)}
-    devices = [Device(f"xm{index}", "mos", ("0", f"g{index}", "0", "gnd"))
+    devices = [Device(f"xm{index}", ("0", f"g{index}", "0", "gnd"))
                for index in range(count)]
     stress = figures.gate_stress(stress_waves(columns), devices)
     assert (stress.device, stress.pair) == ("xm149", "gate-source")
@@ -194,8 +194,8 @@ def test_gate_stress_uses_ground_and_many_devices():
 @pytest.mark.parametrize("reverse", [True, False])
 def test_mim_stress_takes_either_polarity(reverse):
     columns = {"a": spike(2, 4.0), "b": spike(8, 4.5)}
-    first = Device("xc1", "mim", ("a", "0"))
-    second = Device("xc2", "mim", ("0", "b"))
+    first = Device("xc1", ("a", "0"))
+    second = Device("xc2", ("0", "b"))
     devices = [second, first] if reverse else [first, second]
     stress = figures.mim_stress(stress_waves(columns), devices)
     assert (stress.volts, stress.device) == (4.5, "xc2")

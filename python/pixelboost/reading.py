@@ -36,7 +36,6 @@ class Subcircuit:
 @dataclass
 class Device:
     name: str
-    kind: str
     nodes: tuple
 
 
@@ -130,8 +129,10 @@ def include_path(line, folder):
 
 
 def parse_element(line, origin):
+    first = line.split(None, 1)[0].lower()
+    if not first.startswith(("x", "m")):
+        return None
     words = tokens(line)
-    first = words[0].lower()
     if first.startswith("x"):
         end = len(words)
         for index, word in enumerate(words):
@@ -142,11 +143,9 @@ def parse_element(line, origin):
             raise MeasureError(f"{origin}: instance without a subcircuit: {line}")
         nodes = [word.lower() for word in words[1:end - 1]]
         return Element(first, nodes, words[end - 1].lower(), origin)
-    if first.startswith("m"):
-        if len(words) < 6:
-            raise MeasureError(f"{origin}: MOS line with fewer than four nodes and a model: {line}")
-        return Element(first, [word.lower() for word in words[1:5]], None, origin)
-    return None
+    if len(words) < 6:
+        raise MeasureError(f"{origin}: MOS line with fewer than four nodes and a model: {line}")
+    return Element(first, [word.lower() for word in words[1:5]], None, origin)
 
 
 def parse_subcircuit_card(line, origin):
@@ -240,15 +239,15 @@ def walk(netlist, elements, prefix, ports, flat, cells, parents):
         nodes = tuple(node(net) for net in element.nodes)
         model = element.model
         if model is None:
-            flat.mos.append(Device(name, "mos", nodes))
+            flat.mos.append(Device(name, nodes))
         elif model.startswith(MOS_PREFIXES):
             if len(nodes) != 4:
                 raise MeasureError(f"MOS {name} ({model}) has {len(nodes)} nodes, not d g s b")
-            flat.mos.append(Device(name, "mos", nodes))
+            flat.mos.append(Device(name, nodes))
         elif model in MIM_MODELS:
             if len(nodes) != 2:
                 raise MeasureError(f"MIM capacitor {name} has {len(nodes)} nodes, not c0 c1")
-            flat.mim.append(Device(name, "mim", nodes))
+            flat.mim.append(Device(name, nodes))
         elif model.startswith(KIT_PREFIX):
             continue
         elif model.startswith(CELL_PREFIX):
