@@ -26,8 +26,8 @@ def microseconds(span):
 
 def window(time, span, *columns):
     start, end = span
-    # wrdata rounds time to nine digits, so a run that stops at the window end may stop just short
-    slack = 1e-9 * end
+    # wrdata keeps nine digits of time, so a run that stops at the window end may read just short of it
+    slack = 1e-8 * end
     if time[0] > start + slack or time[-1] < end - slack:
         raise MeasureError(f"the run covers {microseconds((time[0], time[-1]))}, "
                            f"not the whole window {microseconds(span)}")
