@@ -113,6 +113,15 @@ def test_empty_windows_fail(span, message):
         figures.ripple_mv(time, constant(time, 3.3), span)
 
 
+def test_a_run_ending_within_the_digits_of_wrdata_covers_the_window():
+    time = np.append(np.linspace(0, 59e-6, 60), 5.99999999e-05)
+    assert figures.input_power_mw(time, constant(time, 1.8), constant(time, -1e-4),
+                                  (55e-6, 60e-6)) == pytest.approx(0.18)
+    with pytest.raises(MeasureError, match="not the whole window"):
+        figures.input_power_mw(time[:-1], constant(time[:-1], 1.8), constant(time[:-1], -1e-4),
+                               (55e-6, 60e-6))
+
+
 def startup_case(en_points, vout_points, vin_level=1.8, target=3.8):
     vin_points = [(0, 0.0), (2, vin_level), (60, vin_level)]
     time = uneven(en_points, vout_points, vin_points)

@@ -54,7 +54,7 @@ def test_top_prints_every_figure(tmp_path):
     for name, values in expected.items():
         assert found[name] == pytest.approx(values, rel=2e-3), name
     assert "vg_max_device: xtop.xreg.xm2 gate-source at 12.31 us" in result.stdout
-    assert "vmim_max_device: xtop.xpump.xc1 at 20.00 us" in result.stdout
+    assert "vmim_max_device: xtop.xpump.xc1 top-bottom at 20.00 us" in result.stdout
     assert "t90_note" not in result.stdout
 
 

@@ -50,7 +50,7 @@ def time_mean(time, values):
     return float(np.sum(weights(time) * values) / (time[-1] - time[0]))
 
 
-def target_level(time, target):
+def target_level(target):
     level = float(target[0])
     if level <= 0 or np.ptp(target) > 1e-6 * level:
         raise MeasureError("node target is not a constant positive voltage")
@@ -58,7 +58,7 @@ def target_level(time, target):
 
 
 def worst_error_pct(time, vout, target, span):
-    level = target_level(time, target)
+    level = target_level(target)
     _, (volts,) = window(time, span, vout)
     worst = volts[np.argmax(np.abs(volts - level))]
     return 100 * (worst - level) / level
@@ -66,7 +66,7 @@ def worst_error_pct(time, vout, target, span):
 
 def ripple_mv(time, vout, span):
     clipped, (volts,) = window(time, span, vout)
-    # a fit weighted by time step, so that ngspice's dense steps at clock edges do not pull the line
+    # fit weighted by time step
     scaled = (clipped - clipped[0]) * 1e6
     slope, offset = np.polyfit(scaled, volts, 1, w=np.sqrt(weights(clipped)))
     residual = volts - (slope * scaled + offset)
@@ -110,7 +110,7 @@ def enable_time(time, en, vin):
 
 
 def startup_us(time, en, vin, vout, target):
-    level = 0.9 * target_level(time, target)
+    level = 0.9 * target_level(target)
     start = enable_time(time, en, vin)
     later = time > start
     clipped = np.concatenate(([start], time[later]))
@@ -129,6 +129,7 @@ def worst_across(waves, devices, pairs):
     rows = np.empty((len(devices), len(pairs)), dtype=int)
     for first in range(0, len(devices), DEVICES_PER_PASS):
         group = devices[first:first + DEVICES_PER_PASS]
+        # peaks of each pair
         for column, (_, one, other) in enumerate(pairs):
             ones = np.column_stack([waves.column(device.nodes[one]) for device in group])
             others = np.column_stack([waves.column(device.nodes[other]) for device in group])

@@ -27,11 +27,11 @@ def figure(name, value):
 
 
 def stress_line(name, stress):
-    pair = "" if stress.pair == "top-bottom" else f" {stress.pair}"
-    return f"{name}: {stress.device}{pair} at {stress.time * 1e6:.2f} us"
+    return f"{name}: {stress.device} {stress.pair} at {stress.time * 1e6:.2f} us"
 
 
 def top(folder, load=figures.LOAD_WINDOW, no_load=figures.NO_LOAD_WINDOW):
+    # input files
     for name in ("run.sp", "top.dat"):
         if not (folder / name).is_file():
             raise MeasureError(f"{folder / name} is missing")
@@ -40,6 +40,7 @@ def top(folder, load=figures.LOAD_WINDOW, no_load=figures.NO_LOAD_WINDOW):
     waves.require(BENCH_NODES)
     waves.require_devices(flat.mos + flat.mim)
 
+    # bench waveforms
     time = waves.time
     vin = waves.column("vin")
     drawn = waves.column("vvin#branch")
@@ -48,6 +49,7 @@ def top(folder, load=figures.LOAD_WINDOW, no_load=figures.NO_LOAD_WINDOW):
     en = waves.column("en")
     target = waves.column("target")
 
+    # figures in print order
     t90, reached = figures.startup_us(time, en, vin, vout, target)
     gate = figures.gate_stress(waves, flat.mos)
     mim = figures.mim_stress(waves, flat.mim)

@@ -307,12 +307,14 @@ def read_wrdata(path):
     path = Path(path)
     try:
         with open(path) as handle:
+            # header
             names = handle.readline().lower().split()
             if not names:
                 raise MeasureError(f"{path} is empty")
             if names[0] != "time":
                 raise MeasureError(f"{path} does not start with a header naming time "
                                    "(the deck needs set wr_vecnames and set wr_singlescale)")
+            # numbers
             try:
                 with warnings.catch_warnings():
                     warnings.simplefilter("ignore")
@@ -321,6 +323,7 @@ def read_wrdata(path):
                 raise MeasureError(f"{path} has garbled data: {error}") from None
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    # checks
     if data.shape[0] < 2:
         raise MeasureError(f"{path} has fewer than two rows of data")
     if data.shape[1] != len(names):
