@@ -30,15 +30,20 @@ The deck provides these vectors.
 
 ## Figures
 
-Means are weighted by the time step, since ngspice's steps are not uniform. Waveforms are interpolated linearly at the window edges. A window that the run does not cover, or that holds fewer than two samples, is an error.
+Means are weighted by the time step, since ngspice's steps are not uniform. Waveforms are interpolated linearly at the window edges. A window that the run does not cover, or that holds fewer than two samples, is an error. The windows are `LOAD_WINDOW` and `NO_LOAD_WINDOW` in `figures.py`.
+
+| Window | Span |
+|---|---|
+| load | 35 to 45 us, with 50 uA drawn |
+| no load | 55 to 60 us |
 
 | Figure | Window | Definition |
 |---|---|---|
-| `vout_err_pct` | 35 to 45 us, then 55 to 60 us | 100 (VOUT - target) / target at the sample farthest from target, signed, printed once for each window |
-| `ripple_mv` | 35 to 45 us | Peak-to-peak VOUT after subtracting a straight line fitted by least squares with time-step weights |
-| `eff_pct` | 35 to 45 us | 100 mean(VOUT x load current) / mean(VIN pin power) |
+| `vout_err_pct` | load, then no load | 100 (VOUT - target) / target at the sample farthest from target, signed, printed once for each window |
+| `ripple_mv` | load | Peak-to-peak VOUT after subtracting a straight line fitted by least squares with time-step weights |
+| `eff_pct` | load | 100 mean(VOUT x load current) / mean(VIN pin power) |
 | `t90_us` | whole run | From the first rising crossing of EN through VIN/2 to the first time VOUT reaches 0.9 target |
-| `pin_noload_mw` | 55 to 60 us | Mean VIN pin power, where the pin power is V(vin) times minus the current of Vvin |
+| `pin_noload_mw` | no load | Mean VIN pin power, where the pin power is V(vin) times minus the current of Vvin |
 | `vg_max_v` | whole run | Largest gate-to-source, gate-to-drain or gate-to-body voltage of any MOS |
 | `vmim_max_v` | whole run | Largest voltage across any MIM capacitor |
 
@@ -46,7 +51,7 @@ When VOUT never reaches 0.9 target, `t90_us` is the time from the EN crossing to
 
 ## Netlist
 
-The netlist is read without regard to case. Continuation lines, comments, `.control` blocks, `.global`, quoted or braced parameter values and nested subcircuits are understood. The title line and everything after `.end` are skipped. A flat node is the instance path joined by dots and the net name (`xtop.xcore.n1`), as ngspice names it, and `0` and `gnd` are ground. A subcircuit defined twice keeps its first definition, as in ngspice, with a note line. Included files inside the kit (a path through `libs.tech` or `libs.ref`) are not read.
+The netlist is read without regard to case. Continuation lines, comments, `.control` blocks, `.global`, quoted or braced parameter values and nested subcircuits are understood. The title line and everything after `.end` are skipped. A flat node is the instance path joined by dots and the net name (`xtop.xcore.n1`), as ngspice names it, and `0` and `gnd` are ground. A subcircuit defined twice keeps its first definition, as in ngspice, with a note line. Included files inside the kit (a path through `libs.tech` or `libs.ref`), `.lib` lines and parameter values are not read.
 
 | Subcircuit | Treated as | Pins |
 |---|---|---|
