@@ -48,6 +48,12 @@ def test_target_must_be_constant():
                                 WINDOW)
 
 
+def test_mean_output_is_weighted_by_time():
+    points = [(0, 3.0), (35, 3.0), (40, 3.0), (40.001, 3.6), (45, 3.6), (60, 3.6)]
+    time = uneven(points, [(40.0 + step * 0.0001, 0) for step in range(10)])
+    assert figures.mean_volts(time, pwl(time, points), WINDOW) == pytest.approx(3.3, rel=1e-4)
+
+
 def test_ripple_removes_the_settling_line():
     ripple = ripple_points(amplitude=1e-3)
     time = uneven(ripple)

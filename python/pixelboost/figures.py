@@ -64,6 +64,11 @@ def worst_error_pct(time, vout, target, span):
     return 100 * (worst - level) / level
 
 
+def mean_volts(time, vout, span):
+    clipped, (volts,) = window(time, span, vout)
+    return time_mean(clipped, volts)
+
+
 def ripple_mv(time, vout, span):
     clipped, (volts,) = window(time, span, vout)
     # fit weighted by time step

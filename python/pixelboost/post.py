@@ -54,6 +54,7 @@ def top(folder, load=figures.LOAD_WINDOW, no_load=figures.NO_LOAD_WINDOW):
     gate = figures.gate_stress(waves, flat.mos)
     mim = figures.mim_stress(waves, flat.mim)
     lines = flat.notes + [
+        figure("vout_v", figures.mean_volts(time, vout, load)),
         figure("vout_err_pct", figures.worst_error_pct(time, vout, target, load)),
         figure("vout_err_pct", figures.worst_error_pct(time, vout, target, no_load)),
         figure("ripple_mv", figures.ripple_mv(time, vout, load)),
