@@ -16,4 +16,4 @@ build/%.spice: cells/%.sch
 
 .PHONY: symbols
 symbols:
-	python3 cells/symbols.py $(CELLS:%=cells/%.sch)
+	python3 cells/symbols.py $(wildcard $(CELLS:%=cells/%.sch))
