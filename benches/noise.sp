@@ -1,0 +1,38 @@
+regulator output noise, pump frozen
+* signoff supplies vdd, vsel (0 for 3.3 V, 1 for 3.8 V) and iload
+* the figure is an estimate: ngspice has no periodic noise analysis, so the pump's switching is left out
+.param vpump={3*vdd - (iload + 8u)*5k}
+
+* supplies and reference, the bench reference taken as noiseless
+vsupply vsupply 0 {vdd}
+rsupply vsupply vin 1
+vreference reference 0 1.2 ac 1
+rreference reference vref 1k noisy=0
+ibias vin ibias 1u
+vselect select 0 {vsel*vdd}
+rselect select rsel 50
+
+* pump held at its loaded level, a short at DC and open from 10 Hz
+* the frozen pump core takes the place of vpump and lpump
+vpump pump 0 {vpump}
+lpump pump vpump 1G
+
+* regulator
+xfilter vpump vpf vin 0 pb_filter
+xbias ibias vref ib biasok vin vpf 0 pb_bias
+xota vref fb pg vout vpf vin ib 0 pb_ota
+xpass pg vpf vout pb_pass
+xdivider vout fb rsel 0 pb_divider
+
+* load
+cload vout 0 200p
+iload vout 0 {iload}
+
+.control
+op
+noise v(vout) vreference dec 20 10 1meg
+setplot noise2
+let vn_uv = onoise_total*1e6
+echo "vn_uv = $&vn_uv"
+.endc
+.end
