@@ -12,15 +12,15 @@ E {}
 B 4 -80 -20 80 60 {}
 T {@symname} -75 65 0 0 0.25 0.25 {}
 T {@name} -75 -40 0 0 0.25 0.25 {}
-L 4 -80 0 -100 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=RSEL dir=in}
-T {RSEL} -75 -5 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=VOUT dir=inout}
 T {VOUT} 75 -5 0 1 0.2 0.2 {}
 L 4 80 20 100 20 {}
 B 5 97.5 17.5 102.5 22.5 {name=FB dir=out}
 T {FB} 75 15 0 1 0.2 0.2 {}
+L 4 -80 0 -100 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=RSEL dir=in}
+T {RSEL} -75 -5 0 0 0.2 0.2 {}
 L 4 80 40 100 40 {}
 B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
 T {VSS} 75 35 0 1 0.2 0.2 {}
