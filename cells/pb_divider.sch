@@ -587,10 +587,10 @@ C {lab_pin.sym} 1520 6930 0 0 {name=l431 lab=VSS}
 C {lab_pin.sym} 1480 6900 0 0 {name=l432 lab=RSEL}
 C {lab_pin.sym} 1520 6900 0 0 {name=l433 lab=VSS}
 T {shunts the lowest 10 units for 3.8 V; source at VSS so that its gate drive is the full VIN} 1540 6840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 7200 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 7200 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 7170 0 0 {name=l434 lab=VOUT}
 C {lab_pin.sym} 0 7230 0 0 {name=l435 lab=FB}
-T {feed-forward 2 pF across the top, zero near 95 kHz} 40 7140 0 0 0.2 0.2 {}
+T {feed-forward 0.8 pF, zero near 240 kHz; a larger one spreads the crossover with the resistor corner} 40 7140 0 0 0.2 0.2 {}
 C {capa.sym} 300 7200 0 0 {name=cw_fb value=10f}
 C {lab_pin.sym} 300 7170 0 0 {name=l436 lab=FB}
 C {lab_pin.sym} 300 7230 0 0 {name=l437 lab=VSS}

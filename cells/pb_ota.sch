@@ -60,10 +60,10 @@ C {lab_pin.sym} 320 330 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 280 300 0 0 {name=l31 lab=mirror}
 C {lab_pin.sym} 320 300 0 0 {name=l32 lab=VSS}
 T {mirror output, as M7} 340 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C1 model=cap_mim_m3_1 W=43 L=43 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C1 model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l33 lab=VOUT}
 C {lab_pin.sym} 600 330 0 0 {name=l34 lab=mirror}
-T {Cc about 3 pF, crossover beta gm1 over 2 pi Cc near 45 kHz} 640 240 0 0 0.2 0.2 {}
+T {Cc about 3.4 pF, sets the crossover beta gm1/(2 pi Cc) inside 30 to 60 kHz} 640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R1 W=0.69 L=200 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 270 0 0 {name=l35 lab=stage1}
 C {lab_pin.sym} 900 330 0 0 {name=l36 lab=damping}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1220 570 0 0 {name=l60 lab=bleed}
 C {lab_pin.sym} 1220 630 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1180 600 0 0 {name=l62 lab=sense}
 C {lab_pin.sym} 1220 600 0 0 {name=l63 lab=VSS}
-T {subtracts 1.25 times the sense current, so the bleeder falls by 2 uA per uA of pass current} 1240 540 0 0 0.2 0.2 {}
+T {subtracts 1.25 times the sense current, so the bleeder falls by about 3 uA per uA of pass current} 1240 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 600 0 0 {name=M15 L=4 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l64 lab=VPF}
 C {lab_pin.sym} 1520 630 0 0 {name=l65 lab=bleed}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 320 870 0 0 {name=l72 lab=VOUT}
 C {lab_pin.sym} 320 930 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 280 900 0 0 {name=l74 lab=bleed}
 C {lab_pin.sym} 320 900 0 0 {name=l75 lab=VSS}
-T {bleeder, 80 times M16, 11 uA at no load} 340 840 0 0 0.2 0.2 {}
+T {bleeder, 80 times M16, 12 to 15 uA at no load} 340 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 900 0 0 {name=M18 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l76 lab=VPF}
 C {lab_pin.sym} 620 930 0 0 {name=l77 lab=compare_tail}
@@ -152,42 +152,48 @@ C {lab_pin.sym} 1480 900 0 0 {name=l90 lab=bias_n}
 C {lab_pin.sym} 1520 900 0 0 {name=l91 lab=VSS}
 T {0.2 uA, 80% of the comparator tail, so boost_sense rises while FB is below about 0.9 VREF} 1540 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=M22 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l92 lab=boost_mirror}
+C {lab_pin.sym} 20 1170 0 0 {name=l92 lab=boost_switch}
 C {lab_pin.sym} 20 1230 0 0 {name=l93 lab=boost_sink}
 C {lab_pin.sym} -20 1200 0 0 {name=l94 lab=boost_sense}
 C {lab_pin.sym} 20 1200 0 0 {name=l95 lab=VSS}
 T {boost switch} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1200 0 0 {name=M23 L=4 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 1170 0 0 {name=l96 lab=boost_sink}
-C {lab_pin.sym} 320 1230 0 0 {name=l97 lab=VSS}
-C {lab_pin.sym} 280 1200 0 0 {name=l98 lab=bias_n}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1200 0 0 {name=M26 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 0 {name=l96 lab=boost_mirror}
+C {lab_pin.sym} 320 1230 0 0 {name=l97 lab=boost_switch}
+C {lab_pin.sym} 280 1200 0 0 {name=l98 lab=VIN}
 C {lab_pin.sym} 320 1200 0 0 {name=l99 lab=VSS}
-T {7 uA, 28 times M4} 340 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1200 0 0 {name=M24 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 0 {name=l100 lab=VPF}
-C {lab_pin.sym} 620 1230 0 0 {name=l101 lab=boost_mirror}
-C {lab_pin.sym} 580 1200 0 0 {name=l102 lab=boost_mirror}
-C {lab_pin.sym} 620 1200 0 0 {name=l103 lab=VPF}
-T {boost diode} 640 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1200 0 0 {name=M25 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {cascode at VIN; with the boost off boost_mirror floats near VPF, which M22 alone would see from its gate} 340 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1200 0 0 {name=M23 L=4 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 0 {name=l100 lab=boost_sink}
+C {lab_pin.sym} 620 1230 0 0 {name=l101 lab=VSS}
+C {lab_pin.sym} 580 1200 0 0 {name=l102 lab=bias_n}
+C {lab_pin.sym} 620 1200 0 0 {name=l103 lab=VSS}
+T {7 uA, 28 times M4} 640 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1200 0 0 {name=M24 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 0 {name=l104 lab=VPF}
-C {lab_pin.sym} 920 1230 0 0 {name=l105 lab=tail}
+C {lab_pin.sym} 920 1230 0 0 {name=l105 lab=boost_mirror}
 C {lab_pin.sym} 880 1200 0 0 {name=l106 lab=boost_mirror}
 C {lab_pin.sym} 920 1200 0 0 {name=l107 lab=VPF}
-T {14 uA of extra tail while the boost is on} 940 1140 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1200 0 0 {name=cw_stage1 value=5f}
-C {lab_pin.sym} 1200 1170 0 0 {name=l108 lab=stage1}
-C {lab_pin.sym} 1200 1230 0 0 {name=l109 lab=VSS}
-T {route of stage1} 1240 1140 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1200 0 0 {name=cw_mirror value=5f}
-C {lab_pin.sym} 1500 1170 0 0 {name=l110 lab=mirror}
-C {lab_pin.sym} 1500 1230 0 0 {name=l111 lab=VSS}
-T {route of mirror} 1540 1140 0 0 0.2 0.2 {}
-C {capa.sym} 0 1500 0 0 {name=cw_pg value=10f}
-C {lab_pin.sym} 0 1470 0 0 {name=l112 lab=PG}
-C {lab_pin.sym} 0 1530 0 0 {name=l113 lab=VSS}
-T {route of PG} 40 1440 0 0 0.2 0.2 {}
-C {capa.sym} 300 1500 0 0 {name=cw_tail value=5f}
-C {lab_pin.sym} 300 1470 0 0 {name=l114 lab=tail}
-C {lab_pin.sym} 300 1530 0 0 {name=l115 lab=VSS}
-T {route of tail} 340 1440 0 0 0.2 0.2 {}
+T {boost diode} 940 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1200 0 0 {name=M25 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l108 lab=VPF}
+C {lab_pin.sym} 1220 1230 0 0 {name=l109 lab=tail}
+C {lab_pin.sym} 1180 1200 0 0 {name=l110 lab=boost_mirror}
+C {lab_pin.sym} 1220 1200 0 0 {name=l111 lab=VPF}
+T {14 uA of extra tail while the boost is on} 1240 1140 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1200 0 0 {name=cw_stage1 value=5f}
+C {lab_pin.sym} 1500 1170 0 0 {name=l112 lab=stage1}
+C {lab_pin.sym} 1500 1230 0 0 {name=l113 lab=VSS}
+T {route of stage1} 1540 1140 0 0 0.2 0.2 {}
+C {capa.sym} 0 1500 0 0 {name=cw_mirror value=5f}
+C {lab_pin.sym} 0 1470 0 0 {name=l114 lab=mirror}
+C {lab_pin.sym} 0 1530 0 0 {name=l115 lab=VSS}
+T {route of mirror} 40 1440 0 0 0.2 0.2 {}
+C {capa.sym} 300 1500 0 0 {name=cw_pg value=10f}
+C {lab_pin.sym} 300 1470 0 0 {name=l116 lab=PG}
+C {lab_pin.sym} 300 1530 0 0 {name=l117 lab=VSS}
+T {route of PG} 340 1440 0 0 0.2 0.2 {}
+C {capa.sym} 600 1500 0 0 {name=cw_tail value=5f}
+C {lab_pin.sym} 600 1470 0 0 {name=l118 lab=tail}
+C {lab_pin.sym} 600 1530 0 0 {name=l119 lab=VSS}
+T {route of tail} 640 1440 0 0 0.2 0.2 {}
