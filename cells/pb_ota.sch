@@ -175,12 +175,12 @@ C {lab_pin.sym} 920 1230 0 0 {name=l105 lab=boost_mirror}
 C {lab_pin.sym} 880 1200 0 0 {name=l106 lab=boost_mirror}
 C {lab_pin.sym} 920 1200 0 0 {name=l107 lab=VPF}
 T {boost diode} 940 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1200 0 0 {name=M25 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1200 0 0 {name=M25 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l108 lab=VPF}
 C {lab_pin.sym} 1220 1230 0 0 {name=l109 lab=tail}
 C {lab_pin.sym} 1180 1200 0 0 {name=l110 lab=boost_mirror}
 C {lab_pin.sym} 1220 1200 0 0 {name=l111 lab=VPF}
-T {14 uA of extra tail while the boost is on} 1240 1140 0 0 0.2 0.2 {}
+T {about 15 uA of extra tail while the boost is on} 1240 1140 0 0 0.2 0.2 {}
 C {capa.sym} 1500 1200 0 0 {name=cw_stage1 value=5f}
 C {lab_pin.sym} 1500 1170 0 0 {name=l112 lab=stage1}
 C {lab_pin.sym} 1500 1230 0 0 {name=l113 lab=VSS}
