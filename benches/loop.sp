@@ -36,11 +36,12 @@ iload vout 0 {iload}
 op
 let vout_v = v(vout)
 let vpf_v = v(vpf)
-let ipump_ua = (-i(vpump) - iload_a)*1e6
-let ibleed_ua = i(vinner)*1e6
+* quiescent current drawn from the pump, the load left out
+let iquiescent_ua = (-i(vpump) - iload_a)*1e6
+let ibleed_ua = -i(vinner)*1e6
 echo "vout_v = $&vout_v"
 echo "vpf_v = $&vpf_v"
-echo "ipump_ua = $&ipump_ua"
+echo "iquiescent_ua = $&iquiescent_ua"
 echo "ibleed_ua = $&ibleed_ua"
 
 * main loop
@@ -58,7 +59,7 @@ let fc_khz = fc/1e3
 echo "pm_deg = $&pm_deg"
 echo "fc_khz = $&fc_khz"
 
-* gain margin at the first phase crossover above fc, or the attenuation at the end of the sweep
+* gain margin at the first phase crossover above fc; with none up to 1 GHz, where the loop gain has flattened, the attenuation there
 let n = length(tph)
 let k = 0
 let gm_db = -tdb[n-1]
@@ -86,5 +87,10 @@ let pm_inner_deg = 180 + phase_fci - 360*ceil(phase_fci/360)
 let fc_inner_khz = fci/1e3
 echo "pm_inner_deg = $&pm_inner_deg"
 echo "fc_inner_khz = $&fc_inner_khz"
+
+* reference level at which BIASOK rises
+dc vreference 0 1.2 0.005
+let biasok_level = v(biasok)/v(vin)
+meas dc vref_biasok_v when biasok_level=0.5 rise=1
 .endc
 .end
