@@ -28,7 +28,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VIN}
 C {lab_pin.sym} 620 30 0 0 {name=l10 lab=bias_missing}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VIN}
-T {weak pull-up, 0.1 to 0.6 uA over the corners, under the 1 uA of M4} 640 -60 0 0 0.2 0.2 {}
+T {weak pull-up, long so that it stays under the 1 uA of M4 at every corner} 640 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 0 0 0 {name=M4 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=bias_missing}
 C {lab_pin.sym} 920 30 0 0 {name=l14 lab=VSS}
