@@ -16,7 +16,7 @@ build/%.spice: cells/%.sch
 
 .PHONY: symbols
 symbols:
-	python3 cells/symbols.py $(CELLS:%=cells/%.sch)
+	python3 cells/symbols.py $(wildcard $(CELLS:%=cells/%.sch))
 
 RANGE ?= 3v3
 ILOAD ?= 50u
