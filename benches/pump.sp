@@ -1,0 +1,55 @@
+pump bench: clock generator, drivers, pump core, bulk stage and filter at a load current
+.param iload=60u
+
+* supply and clock
+vsupply supply 0 {vdd}
+rsupply supply VIN 1
+vclock clock 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclock clock CLKG 50
+
+* pump
+xclkgen CLKG VIN VIN PH1 PH2 VIN 0 pb_clkgen
+xdrivers PH1 PH2 CA1 CB1 CA2 CB2 VIN 0 pb_drivers
+xcore VIN CA1 CB1 CA2 CB2 V1 VPUMP VBULK 0 pb_pump_core
+xbulk V1 CA2 CB2 VBULK VIN 0 pb_pump_bulk
+xfilter VPUMP VPF VIN 0 pb_filter
+* the load steps in after the operating point, where a pump that is not yet running holds no current
+iload VPUMP 0 pwl(0 0 0.5u 0 1u {iload})
+
+.save v(VPUMP) v(V1) v(VBULK) v(VIN) i(vsupply) v(CA1) v(CA2)
++ v(xcore.TOP1A) v(xcore.TOP1B) v(xcore.TOP2A) v(xcore.TOP2B) v(xcore.WELL1) v(xcore.WELL2)
+.tran 0.5n 10u
+.csparam vdd_v = {vdd}
+.csparam iload_a = {iload}
+.control
+run
+meas tran vpump_v avg v(VPUMP) from=8u to=10u
+meas tran vpump_early avg v(VPUMP) from=6u to=8u
+meas tran iin avg i(vsupply) from=8u to=10u
+meas tran v1_v avg v(V1) from=8u to=10u
+meas tran vbulk_v avg v(VBULK) from=8u to=10u
+let iin_ua = -1e6 * iin
+let pin_uw = iin_ua * vdd_v
+let eff_pct = 100 * vpump_v * iload_a / (1e-6 * pin_uw)
+let settle_mv = 1000 * (vpump_v - vpump_early)
+echo "iin_ua = $&iin_ua"
+echo "pin_uw = $&pin_uw"
+echo "eff_pct = $&eff_pct"
+echo "settle_mv = $&settle_mv"
+* stress on the core's MIM and switch gates over the whole run
+let mim1 = vecmax(abs(v(xcore.TOP1A) - v(CA1)))
+let mim2 = vecmax(abs(v(xcore.TOP2A) - v(CA2)))
+let vmim_max_v = (mim1 + mim2 + abs(mim1 - mim2)) / 2
+let gate = vecmax(v(xcore.TOP1B))
+let next = vecmax(v(xcore.WELL1) - v(xcore.TOP1B))
+let gate = (gate + next + abs(gate - next)) / 2
+let next = vecmax(v(xcore.TOP2B) - v(VIN))
+let gate = (gate + next + abs(gate - next)) / 2
+let next = vecmax(v(xcore.WELL2) - v(xcore.TOP2B))
+let gate = (gate + next + abs(gate - next)) / 2
+let next = vecmax(v(VPUMP) - v(xcore.TOP2B))
+let vg_max_v = (gate + next + abs(gate - next)) / 2
+echo "vmim_max_v = $&vmim_max_v"
+echo "vg_max_v = $&vg_max_v"
+.endc
+.end
