@@ -18,6 +18,8 @@ iload VPUMP 0 pwl(0 0 0.5u 0 1u {iload})
 
 .save v(VPUMP) v(V1) v(VBULK) v(VIN) i(vsupply) v(CA1) v(CA2)
 + v(xcore.TOP1A) v(xcore.TOP1B) v(xcore.TOP2A) v(xcore.TOP2B) v(xcore.WELL1) v(xcore.WELL2)
++ @m.xcore.xm1.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xcore.xm3.msky130_fd_pr__pfet_g5v0d10v5[vth]
++ @m.xcore.xm5.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xcore.xm7.msky130_fd_pr__pfet_g5v0d10v5[vth]
 .tran 0.5n 10u
 .csparam vdd_v = {vdd}
 .csparam iload_a = {iload}
@@ -51,5 +53,36 @@ let next = vecmax(v(VPUMP) - v(xcore.TOP2B))
 let vg_max_v = (gate + next + abs(gate - next)) / 2
 echo "vmim_max_v = $&vmim_max_v"
 echo "vg_max_v = $&vg_max_v"
+* overdrive of one switch of each kind and stage, 1 ns before its plate moves
+* the NMOS recharge their plate while it is low, the PMOS pass charge on while it is high, and the source is the higher terminal of a PMOS and the lower of an NMOS
+let half = vdd_v / 2
+meas tran rise1 when v(CA1)=$&half rise=last
+meas tran fall1 when v(CA1)=$&half fall=last
+meas tran rise2 when v(CA2)=$&half rise=last
+meas tran fall2 when v(CA2)=$&half fall=last
+let t_n1 = rise1 - 1n
+let t_p1 = fall1 - 1n
+let t_n2 = rise2 - 1n
+let t_p2 = fall2 - 1n
+let vgs = v(xcore.TOP1B) - v(xcore.TOP1A)
+let vth = @m.xcore.xm1.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let od = vgs - abs(vth)
+meas tran overdrive_n1_v find od at=$&t_n1
+let vgs = v(xcore.TOP1A) - v(xcore.TOP1B)
+let vth = @m.xcore.xm3.msky130_fd_pr__pfet_g5v0d10v5[vth]
+let od = vgs - abs(vth)
+meas tran overdrive_p1_v find od at=$&t_p1
+let vgs = v(xcore.TOP2B) - v(xcore.TOP2A)
+let vth = @m.xcore.xm5.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let od = vgs - abs(vth)
+meas tran overdrive_n2_v find od at=$&t_n2
+let vgs = v(xcore.TOP2A) - v(xcore.TOP2B)
+let vth = @m.xcore.xm7.msky130_fd_pr__pfet_g5v0d10v5[vth]
+let od = vgs - abs(vth)
+meas tran overdrive_p2_v find od at=$&t_p2
+meas tran vth_n1_v find @m.xcore.xm1.msky130_fd_pr__nfet_g5v0d10v5[vth] at=$&t_n1
+meas tran vth_p1_v find @m.xcore.xm3.msky130_fd_pr__pfet_g5v0d10v5[vth] at=$&t_p1
+meas tran vth_n2_v find @m.xcore.xm5.msky130_fd_pr__nfet_g5v0d10v5[vth] at=$&t_n2
+meas tran vth_p2_v find @m.xcore.xm7.msky130_fd_pr__pfet_g5v0d10v5[vth] at=$&t_p2
 .endc
 .end

@@ -34,11 +34,11 @@ C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=TOPA}
 C {lab_pin.sym} 1280 -30 0 0 {name=l15 lab=VBULK}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=VBULK}
 T {as M3} 1300 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1680 -30 0 0 {name=l17 lab=TOPA}
 C {lab_pin.sym} 1680 30 0 0 {name=l18 lab=CA2}
-T {1.8 pF, so that its crest sits above that of the loaded stage 2 even at no load; sees 2 VIN} 1720 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {3.6 pF in two units, so that its crest stays above that of stage 2 even at no load, sees two VIN} 1720 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l19 lab=TOPB}
 C {lab_pin.sym} 2100 30 0 0 {name=l20 lab=CB2}
 T {as C1} 2140 -60 0 0 0.2 0.2 {}

@@ -12,15 +12,15 @@ E {}
 B 4 -80 -20 80 80 {}
 T {@symname} -75 85 0 0 0.25 0.25 {}
 T {@name} -75 -40 0 0 0.25 0.25 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=V1 dir=inout}
+T {V1} 75 -5 0 1 0.2 0.2 {}
 L 4 -80 0 -100 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=CA2 dir=in}
 T {CA2} -75 -5 0 0 0.2 0.2 {}
 L 4 -80 20 -100 20 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=CB2 dir=in}
 T {CB2} -75 15 0 0 0.2 0.2 {}
-L 4 80 0 100 0 {}
-B 5 97.5 -2.5 102.5 2.5 {name=V1 dir=inout}
-T {V1} 75 -5 0 1 0.2 0.2 {}
 L 4 80 20 100 20 {}
 B 5 97.5 17.5 102.5 22.5 {name=VBULK dir=out}
 T {VBULK} 75 15 0 1 0.2 0.2 {}

@@ -13,25 +13,25 @@ C {iopin.sym} -400 -250 0 0 {name=p6 lab=V1}
 C {opin.sym} -400 -220 0 0 {name=p7 lab=VPUMP}
 C {ipin.sym} -400 -190 0 0 {name=p8 lab=VBULK}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=0.5 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=TOP1B}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=TOP1A}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {30 um: about 0.3 kohm at ss_cold with its source one VIN above the body, wider only adds top-plate load} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 0 0 0 {name=M2 L=0.5 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {20 um for about 0.5 kohm at ss_cold with its source one VIN above the body, wider adds more top-plate load than it saves} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 0 0 0 {name=M2 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 0 {name=l5 lab=VIN}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=TOP1A}
 C {lab_pin.sym} 440 30 0 0 {name=l7 lab=TOP1B}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=VSS}
 T {as M1} 460 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=M3 L=0.5 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=M3 L=0.5 W=150 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 860 30 0 0 {name=l9 lab=TOP1A}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=TOP1B}
 C {lab_pin.sym} 860 -30 0 0 {name=l11 lab=V1}
 C {lab_pin.sym} 860 0 0 0 {name=l12 lab=WELL1}
-T {200 um: about 0.9 kohm at ss_cold with its body one VIN above the source, the weakest switch} 880 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 0 0 0 {name=M4 L=0.5 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {150 um for about 1.2 kohm at ss_cold with its body one VIN above the source, the weakest switch of the pump} 880 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 0 0 0 {name=M4 L=0.5 W=150 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 30 0 0 {name=l13 lab=TOP1B}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=TOP1A}
 C {lab_pin.sym} 1280 -30 0 0 {name=l15 lab=V1}
@@ -41,34 +41,34 @@ C {sky130_fd_pr/res_high_po.sym} 1680 0 0 0 {name=R1 W=0.35 L=200 model=res_high
 C {lab_pin.sym} 1680 -30 0 0 {name=l17 lab=VPUMP}
 C {lab_pin.sym} 1680 30 0 0 {name=l18 lab=WELL1}
 C {lab_pin.sym} 1660 0 0 0 {name=l19 lab=VSS}
-T {about 190 kohm, limits the well current at start-up} 1720 -60 0 0 0.2 0.2 {}
+T {about 190 kohm to limit the well current at start-up} 1720 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l20 lab=TOP1A}
 C {lab_pin.sym} 2100 30 0 0 {name=l21 lab=CA1}
-T {22 pF (12 units of 30 um), Rs below 5 kohm at cap low} 2140 -60 0 0 0.2 0.2 {}
+T {22 pF in 12 units of 30 um for an Rs under 5 kohm at cap low} 2140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l22 lab=TOP1B}
 C {lab_pin.sym} 0 290 0 0 {name=l23 lab=CB1}
 T {as C1} 40 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 260 0 0 {name=M5 L=0.5 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 260 0 0 {name=M5 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 440 230 0 0 {name=l24 lab=V1}
 C {lab_pin.sym} 400 260 0 0 {name=l25 lab=TOP2B}
 C {lab_pin.sym} 440 290 0 0 {name=l26 lab=TOP2A}
 C {lab_pin.sym} 440 260 0 0 {name=l27 lab=VIN}
-T {as M1, body at VIN in its own deep n-well} 460 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 260 0 0 {name=M6 L=0.5 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {as M1 with its body at VIN in its own deep n-well} 460 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 260 0 0 {name=M6 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 860 230 0 0 {name=l28 lab=V1}
 C {lab_pin.sym} 820 260 0 0 {name=l29 lab=TOP2A}
 C {lab_pin.sym} 860 290 0 0 {name=l30 lab=TOP2B}
 C {lab_pin.sym} 860 260 0 0 {name=l31 lab=VIN}
 T {as M5} 880 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 260 0 0 {name=M7 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 260 0 0 {name=M7 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 290 0 0 {name=l32 lab=TOP2A}
 C {lab_pin.sym} 1240 260 0 0 {name=l33 lab=TOP2B}
 C {lab_pin.sym} 1280 230 0 0 {name=l34 lab=VPUMP}
 C {lab_pin.sym} 1280 260 0 0 {name=l35 lab=WELL2}
-T {60 um: about 0.4 kohm at ss_cold, body near its source at VBULK} 1300 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 260 0 0 {name=M8 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {40 um for about 0.65 kohm at ss_cold with its body near the source} 1300 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 260 0 0 {name=M8 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1700 290 0 0 {name=l36 lab=TOP2B}
 C {lab_pin.sym} 1660 260 0 0 {name=l37 lab=TOP2A}
 C {lab_pin.sym} 1700 230 0 0 {name=l38 lab=VPUMP}
@@ -82,7 +82,7 @@ T {as R1} 2140 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
 C {lab_pin.sym} 0 490 0 0 {name=l43 lab=TOP2A}
 C {lab_pin.sym} 0 550 0 0 {name=l44 lab=CA2}
-T {as C1, sees 2 VIN} 40 460 0 0 0.2 0.2 {}
+T {as C1, sees two VIN} 40 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 520 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
 C {lab_pin.sym} 420 490 0 0 {name=l45 lab=TOP2B}
 C {lab_pin.sym} 420 550 0 0 {name=l46 lab=CB2}
@@ -90,23 +90,28 @@ T {as C3} 460 460 0 0 0.2 0.2 {}
 C {capa.sym} 840 520 0 0 {name=cw_top1a value=20f}
 C {lab_pin.sym} 840 490 0 0 {name=l47 lab=TOP1A}
 C {lab_pin.sym} 840 550 0 0 {name=l48 lab=VSS}
-T {top-plate route and switch wiring} 880 460 0 0 0.2 0.2 {}
+T {top-plate route} 880 460 0 0 0.2 0.2 {}
 C {capa.sym} 1260 520 0 0 {name=cw_top1b value=20f}
 C {lab_pin.sym} 1260 490 0 0 {name=l49 lab=TOP1B}
 C {lab_pin.sym} 1260 550 0 0 {name=l50 lab=VSS}
+T {top-plate route} 1300 460 0 0 0.2 0.2 {}
 C {capa.sym} 1680 520 0 0 {name=cw_top2a value=20f}
 C {lab_pin.sym} 1680 490 0 0 {name=l51 lab=TOP2A}
 C {lab_pin.sym} 1680 550 0 0 {name=l52 lab=VSS}
+T {top-plate route} 1720 460 0 0 0.2 0.2 {}
 C {capa.sym} 2100 520 0 0 {name=cw_top2b value=20f}
 C {lab_pin.sym} 2100 490 0 0 {name=l53 lab=TOP2B}
 C {lab_pin.sym} 2100 550 0 0 {name=l54 lab=VSS}
+T {top-plate route} 2140 460 0 0 0.2 0.2 {}
 C {capa.sym} 0 780 0 0 {name=cw_v1 value=30f}
 C {lab_pin.sym} 0 750 0 0 {name=l55 lab=V1}
 C {lab_pin.sym} 0 810 0 0 {name=l56 lab=VSS}
-T {route from stage 1 to stage 2 and the bulk stage} 40 720 0 0 0.2 0.2 {}
+T {route to stage 2 and the bulk stage} 40 720 0 0 0.2 0.2 {}
 C {capa.sym} 420 780 0 0 {name=cw_well1 value=10f}
 C {lab_pin.sym} 420 750 0 0 {name=l57 lab=WELL1}
 C {lab_pin.sym} 420 810 0 0 {name=l58 lab=VSS}
+T {well tie route} 460 720 0 0 0.2 0.2 {}
 C {capa.sym} 840 780 0 0 {name=cw_well2 value=10f}
 C {lab_pin.sym} 840 750 0 0 {name=l59 lab=WELL2}
 C {lab_pin.sym} 840 810 0 0 {name=l60 lab=VSS}
+T {well tie route} 880 720 0 0 0.2 0.2 {}

@@ -12,6 +12,9 @@ E {}
 B 4 -80 -20 80 100 {}
 T {@symname} -75 105 0 0 0.25 0.25 {}
 T {@name} -75 -40 0 0 0.25 0.25 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=VIN dir=inout}
+T {VIN} 75 -5 0 1 0.2 0.2 {}
 L 4 -80 0 -100 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=CA1 dir=in}
 T {CA1} -75 -5 0 0 0.2 0.2 {}
@@ -24,18 +27,15 @@ T {CA2} -75 35 0 0 0.2 0.2 {}
 L 4 -80 60 -100 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=CB2 dir=in}
 T {CB2} -75 55 0 0 0.2 0.2 {}
-L 4 -80 80 -100 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=VBULK dir=in}
-T {VBULK} -75 75 0 0 0.2 0.2 {}
-L 4 80 0 100 0 {}
-B 5 97.5 -2.5 102.5 2.5 {name=VIN dir=inout}
-T {VIN} 75 -5 0 1 0.2 0.2 {}
 L 4 80 20 100 20 {}
 B 5 97.5 17.5 102.5 22.5 {name=V1 dir=inout}
 T {V1} 75 15 0 1 0.2 0.2 {}
 L 4 80 40 100 40 {}
 B 5 97.5 37.5 102.5 42.5 {name=VPUMP dir=out}
 T {VPUMP} 75 35 0 1 0.2 0.2 {}
+L 4 -80 80 -100 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=VBULK dir=in}
+T {VBULK} -75 75 0 0 0.2 0.2 {}
 L 4 80 60 100 60 {}
 B 5 97.5 57.5 102.5 62.5 {name=VSS dir=inout}
 T {VSS} 75 55 0 1 0.2 0.2 {}

@@ -28,14 +28,16 @@ def symbol(name, pins):
         f"T {{@symname}} -75 {height - 15} 0 0 0.25 0.25 {{}}",
         "T {@name} -75 -40 0 0 0.25 0.25 {}",
     ]
-    for side, group in ((-1, left), (1, right)):
-        for row, (pin, direction) in enumerate(group):
-            y = 20 * row
-            x = 100 * side
-            lines.append(f"L 4 {80 * side} {y} {x} {y} {{}}")
-            lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={pin} dir={direction}}}")
-            anchor = 0 if side < 0 else 1
-            lines.append(f"T {{{pin}}} {75 * side} {y - 5} 0 {anchor} 0.2 0.2 {{}}")
+    # xschem takes the subcircuit's port order from the pin boxes, so they keep the schematic's order
+    for pin, direction in pins:
+        side = -1 if direction == "in" else 1
+        group = left if side < 0 else right
+        y = 20 * group.index((pin, direction))
+        x = 100 * side
+        lines.append(f"L 4 {80 * side} {y} {x} {y} {{}}")
+        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={pin} dir={direction}}}")
+        anchor = 0 if side < 0 else 1
+        lines.append(f"T {{{pin}}} {75 * side} {y - 5} 0 {anchor} 0.2 0.2 {{}}")
     return "\n".join(lines) + "\n"
 
 
