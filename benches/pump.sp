@@ -16,7 +16,7 @@ xfilter VPUMP VPF VIN 0 pb_filter
 * the load steps in after the operating point, where a pump that is not yet running holds no current
 iload VPUMP 0 pwl(0 0 0.5u 0 1u {iload})
 
-.save v(VPUMP) v(V1) v(VBULK) v(VIN) i(vsupply) v(CA1) v(CA2)
+.save v(VPUMP) v(V1) v(VBULK) v(VIN) i(vsupply) v(PH1) v(PH2) v(CA1) v(CB1) v(CA2) v(CB2)
 + v(xcore.TOP1A) v(xcore.TOP1B) v(xcore.TOP2A) v(xcore.TOP2B) v(xcore.WELL1) v(xcore.WELL2)
 + @m.xcore.xm1.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xcore.xm3.msky130_fd_pr__pfet_g5v0d10v5[vth]
 + @m.xcore.xm5.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xcore.xm7.msky130_fd_pr__pfet_g5v0d10v5[vth]
@@ -53,9 +53,23 @@ let next = vecmax(v(VPUMP) - v(xcore.TOP2B))
 let vg_max_v = (gate + next + abs(gate - next)) / 2
 echo "vmim_max_v = $&vmim_max_v"
 echo "vg_max_v = $&vg_max_v"
+let half = vdd_v / 2
+* non-overlap of the phases and the level at which the two plates of a stage cross
+meas tran nonoverlap trig v(PH1) val=$&half fall=last targ v(PH2) val=$&half rise=last
+let nonoverlap_ns = 1e9 * nonoverlap
+echo "nonoverlap_ns = $&nonoverlap_ns"
+let split = v(CA1) - v(CB1)
+meas tran time1a when split=0 rise=last
+meas tran cross1a_v find v(CA1) at=$&time1a
+meas tran time1b when split=0 fall=last
+meas tran cross1b_v find v(CA1) at=$&time1b
+let split = v(CA2) - v(CB2)
+meas tran time2a when split=0 rise=last
+meas tran cross2a_v find v(CA2) at=$&time2a
+meas tran time2b when split=0 fall=last
+meas tran cross2b_v find v(CA2) at=$&time2b
 * overdrive of one switch of each kind and stage, 1 ns before its plate moves
 * the NMOS recharge their plate while it is low, the PMOS pass charge on while it is high, and the source is the higher terminal of a PMOS and the lower of an NMOS
-let half = vdd_v / 2
 meas tran rise1 when v(CA1)=$&half rise=last
 meas tran fall1 when v(CA1)=$&half fall=last
 meas tran rise2 when v(CA2)=$&half rise=last
