@@ -27,6 +27,7 @@ iload VPUMP 0 pwl(0 0 0.5u 0 1u {iload})
 run
 meas tran vpump_v avg v(VPUMP) from=8u to=10u
 meas tran vpump_early avg v(VPUMP) from=6u to=8u
+meas tran ripple pp v(VPUMP) from=9u to=10u
 meas tran iin avg i(vsupply) from=8u to=10u
 meas tran v1_v avg v(V1) from=8u to=10u
 meas tran vbulk_v avg v(VBULK) from=8u to=10u
@@ -34,10 +35,12 @@ let iin_ua = -1e6 * iin
 let pin_uw = iin_ua * vdd_v
 let eff_pct = 100 * vpump_v * iload_a / (1e-6 * pin_uw)
 let settle_mv = 1000 * (vpump_v - vpump_early)
+let ripple_mv = 1000 * ripple
 echo "iin_ua = $&iin_ua"
 echo "pin_uw = $&pin_uw"
 echo "eff_pct = $&eff_pct"
 echo "settle_mv = $&settle_mv"
+echo "ripple_mv = $&ripple_mv"
 * stress on the core's MIM and switch gates over the whole run
 let mim1 = vecmax(abs(v(xcore.TOP1A) - v(CA1)))
 let mim2 = vecmax(abs(v(xcore.TOP2A) - v(CA2)))

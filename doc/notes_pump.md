@@ -21,16 +21,20 @@ The switch sizes were traded at ss_cold for VPUMP and at ff_hot for input power,
 
 The bench `pump` runs the clock generator, drivers, core, bulk stage and filter from a 10 MHz bench clock through 50 ohm with 1 ns edges, with ENG and BIASOK tied to VIN and VIN fed from vdd through 1 ohm. The load at VPUMP steps in between 0.5 and 1 us, because before the pump runs it would pull VPUMP far below ground at the operating point. VPUMP and the VIN current are averaged from 8 to 10 us. The change from the previous 2 us is printed as `settle_mv` and stays under 4 mV. A run takes about 16 s of CPU.
 
-| Corner | iload | vpump_v | iin_ua | pin_uw | v1_v | vbulk_v | nonoverlap_ns |
-|---|---|---|---|---|---|---|---|
-| ss_cold | 60 uA | 4.481 | 205.5 | 332.8 | 3.032 | 4.634 | 3.37 |
-| ss_cold | 58 uA | 4.495 | 199.5 | 323.2 | 3.040 | 4.642 | |
-| tt | 60 uA | 5.089 | 211.4 | 380.5 | 3.438 | 5.219 | 2.37 |
-| ff_hot | 60 uA | 5.656 | 222.5 | 440.5 | 3.812 | 5.772 | 1.93 |
-| ff_hot | 58 uA | 5.664 | 216.5 | 428.7 | 3.816 | 5.776 | |
-| ff_hot | 0 | 5.896 | 45.1 | 89.3 | 3.929 | 5.901 | |
+| Corner | iload | vpump_v | iin_ua | pin_uw | v1_v | vbulk_v | ripple_mv | nonoverlap_ns |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 0 | 4.824 | 27.6 | 44.8 | 3.216 | 4.828 | | |
+| ss_cold | 50 uA | 4.547 | 175.8 | 284.8 | 3.069 | 4.673 | 27 | |
+| ss_cold | 58 uA | 4.495 | 199.5 | 323.2 | 3.040 | 4.642 | | |
+| ss_cold | 60 uA | 4.481 | 205.5 | 332.8 | 3.032 | 4.634 | | 3.37 |
+| tt | 0 | 5.361 | 33.6 | 60.5 | 3.573 | 5.365 | | |
+| tt | 60 uA | 5.089 | 211.4 | 380.5 | 3.438 | 5.219 | | 2.37 |
+| ff_hot | 0 | 5.896 | 45.1 | 89.3 | 3.929 | 5.901 | | |
+| ff_hot | 50 uA | 5.696 | 192.9 | 381.9 | 3.832 | 5.793 | 28 | |
+| ff_hot | 58 uA | 5.664 | 216.5 | 428.7 | 3.816 | 5.776 | | |
+| ff_hot | 60 uA | 5.656 | 222.5 | 440.5 | 3.812 | 5.772 | | 1.93 |
 
-At ss_cold and 58 uA VPUMP is 0.29 V above the 4.20 V target. At ff_hot and 58 uA the switching loss beyond 3 VIN times the load is 84 uW, against a budget of 120 uW. The largest gate-to-body or gate-to-output voltage of a core switch over the whole run is 3.98 V, and the largest voltage across a core MIM is 3.93 V, both at ff_hot with no load.
+At ss_cold and 58 uA VPUMP is 0.29 V above the 4.20 V target. The output resistance there is 5.7 kohm, above the budget's 5 kohm, but the open-circuit voltage is well above the budget's 4.5 V, so the headroom holds. The ripple budget at VPUMP is 80 mV. At ff_hot and 58 uA the switching loss beyond 3 VIN times the load is 84 uW, against a budget of 120 uW. The largest gate-to-body or gate-to-output voltage of a core switch over the whole run is 3.98 V, and the largest voltage across a core MIM is 3.93 V, both at ff_hot with no load.
 
 The two plates of a stage cross below mid-swing, because the falling plate leads the rising one by a fraction of a nanosecond. The crossing levels below are read with a 0.5 ns time step and are approximate.
 
