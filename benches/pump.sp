@@ -56,8 +56,8 @@ let next = vecmax(v(VPUMP) - v(xcore.TOP2B))
 let vg_max_v = (gate + next + abs(gate - next)) / 2
 echo "vmim_max_v = $&vmim_max_v"
 echo "vg_max_v = $&vg_max_v"
-let half = vdd_v / 2
 * non-overlap of the phases and the level at which the two plates of a stage cross
+let half = vdd_v / 2
 meas tran nonoverlap trig v(PH1) val=$&half fall=last targ v(PH2) val=$&half rise=last
 let nonoverlap_ns = 1e9 * nonoverlap
 echo "nonoverlap_ns = $&nonoverlap_ns"

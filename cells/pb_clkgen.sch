@@ -94,7 +94,7 @@ C {lab_pin.sym} 440 550 0 0 {name=l53 lab=DELAY1A}
 C {lab_pin.sym} 400 520 0 0 {name=l54 lab=SET1}
 C {lab_pin.sym} 440 490 0 0 {name=l55 lab=VIN}
 C {lab_pin.sym} 440 520 0 0 {name=l56 lab=VIN}
-T {as M12N} 460 460 0 0 0.2 0.2 {}
+T {as narrow as M12N so that both edges are slow} 460 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 520 0 0 {name=M13N L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 490 0 0 {name=l57 lab=DELAY1B}
 C {lab_pin.sym} 820 520 0 0 {name=l58 lab=DELAY1A}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1280 550 0 0 {name=l61 lab=DELAY1B}
 C {lab_pin.sym} 1240 520 0 0 {name=l62 lab=DELAY1A}
 C {lab_pin.sym} 1280 490 0 0 {name=l63 lab=VIN}
 C {lab_pin.sym} 1280 520 0 0 {name=l64 lab=VIN}
-T {as M12N} 1300 460 0 0 0.2 0.2 {}
+T {as M12P} 1300 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 520 0 0 {name=M14N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 490 0 0 {name=l65 lab=DELAY1C}
 C {lab_pin.sym} 1660 520 0 0 {name=l66 lab=DELAY1B}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 440 1070 0 0 {name=l101 lab=DELAY2A}
 C {lab_pin.sym} 400 1040 0 0 {name=l102 lab=SET2}
 C {lab_pin.sym} 440 1010 0 0 {name=l103 lab=VIN}
 C {lab_pin.sym} 440 1040 0 0 {name=l104 lab=VIN}
-T {as M12N} 460 980 0 0 0.2 0.2 {}
+T {as M12P} 460 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1040 0 0 {name=M21N L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1010 0 0 {name=l105 lab=DELAY2B}
 C {lab_pin.sym} 820 1040 0 0 {name=l106 lab=DELAY2A}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 1280 1070 0 0 {name=l109 lab=DELAY2B}
 C {lab_pin.sym} 1240 1040 0 0 {name=l110 lab=DELAY2A}
 C {lab_pin.sym} 1280 1010 0 0 {name=l111 lab=VIN}
 C {lab_pin.sym} 1280 1040 0 0 {name=l112 lab=VIN}
-T {as M12N} 1300 980 0 0 0.2 0.2 {}
+T {as M12P} 1300 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1040 0 0 {name=M22N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1010 0 0 {name=l113 lab=DELAY2C}
 C {lab_pin.sym} 1660 1040 0 0 {name=l114 lab=DELAY2B}

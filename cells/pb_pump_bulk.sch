@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=V1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=TOPB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=TOPA}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VIN}
-T {2 um: the stage carries only well leakage, and small switches keep its crest high, body at VIN like stage 2} 40 -60 0 0 0.2 0.2 {}
+T {2 um, enough for the well leakage, and small switches keep the crest high, body at VIN as in stage 2} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 0 0 0 {name=M2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 0 {name=l5 lab=V1}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=TOPA}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 860 30 0 0 {name=l9 lab=TOPA}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=TOPB}
 C {lab_pin.sym} 860 -30 0 0 {name=l11 lab=VBULK}
 C {lab_pin.sym} 860 0 0 0 {name=l12 lab=VBULK}
-T {2 um, body at its own output, which is the highest node} 880 -60 0 0 0.2 0.2 {}
+T {2 um as M1, body at its own output, the highest node} 880 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 0 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 30 0 0 {name=l13 lab=TOPB}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=TOPA}

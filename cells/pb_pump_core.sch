@@ -45,7 +45,7 @@ T {about 190 kohm to limit the well current at start-up} 1720 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l20 lab=TOP1A}
 C {lab_pin.sym} 2100 30 0 0 {name=l21 lab=CA1}
-T {22 pF in 12 units of 30 um for an Rs under 5 kohm at cap low} 2140 -60 0 0 0.2 0.2 {}
+T {22 pF in 12 units of 30 um, about 5 kohm of Rs from the capacitors alone at cap low} 2140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l22 lab=TOP1B}
 C {lab_pin.sym} 0 290 0 0 {name=l23 lab=CB1}
