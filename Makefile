@@ -6,13 +6,18 @@ CELLS := pb_clkgen pb_drivers pb_pump_core pb_pump_bulk pb_filter pb_ota pb_pass
 NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: build
-build: $(NETLISTS)
+build: $(NETLISTS) build/top_saves.spice
 
 # xschem exits 1 with no netlist when HOME has no .xschem, and runs that start together need undo in memory
 build/%.spice: cells/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@" >&2; rm -f $@; exit 1; }
+
+# the whole-circuit bench saves every MOS and MIM node for the gate stress figures, and nothing else
+build/top_saves.spice: benches/top.sp spice/pb_top.spice $(NETLISTS) python/pixelboost/saves.py python/pixelboost/reading.py
+	PYTHONPATH=python python3 -m pixelboost.saves "$$(grep -i '^xtop ' benches/top.sp)" spice/pb_top.spice $(NETLISTS) > $@.partial
+	mv $@.partial $@
 
 .PHONY: symbols
 symbols:

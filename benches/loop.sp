@@ -12,13 +12,15 @@ ibias vin ibias 1u
 vselect select 0 {vsel*vdd}
 rselect select rsel 50
 
-* pump held at its loaded level, a short at DC and open from 10 Hz
-* the frozen pump core takes the place of vpump and lpump
+* pump frozen with its clock held low, VPUMP held at its loaded level through a short at DC that is open from 10 Hz
+.include ../spice/pb_top.spice
+vclock clock 0 0
+rclock clock clk 50
+xpump clk vin biasok vpump vpf vin 0 pb_pump
 vpump pump 0 {vpump}
 lpump pump vpump 1G
 
 * regulator
-xfilter vpump vpf vin 0 pb_filter
 xbias ibias vref ib biasok vin vpf 0 pb_bias
 xota vref fb_ota pg vout_ota vpf vin ib 0 pb_ota
 xpass pg vpf vout pb_pass

@@ -27,10 +27,12 @@ Vload_control load_control 0 pwl(0 1 45u 1 45.1u 0)
 Bload load 0 i = {iload} * v(load_control) * tanh(max(v(load), 0) / 0.1)
 Vtarget target 0 {3.3 + 0.5 * vsel}
 
+.include ../build/top_saves.spice
+.save v(vin) v(vout) v(en) v(target) i(vvin) i(vsense)
+
 .control
 set wr_singlescale
 set wr_vecnames
-save all
 tran 1n 60u
 wrdata top.dat all
 .endc
