@@ -1,5 +1,7 @@
 osspixelboost whole circuit in transient
 .param vsel=0 iload=50u
+* a late reference and a held clock, for the review's runs; the defaults lie outside the run
+.param reference_delay=0 clock_hold=100u
 .include ../spice/pb_top.spice
 
 xtop vin 0 clk en range vref ibias vout pb_top
@@ -10,12 +12,14 @@ Rvin supply vin 0.5
 
 * pins
 Vclk clock_source 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
-Rclk clock_source clk 50
+Vhold hold 0 pwl(0 0 {clock_hold} 0 {clock_hold + 1n} 1 {clock_hold + 10u} 1 {clock_hold + 10.001u} 0)
+Bclk clock_held 0 v = max(v(clock_source), v(hold) * {vdd})
+Rclk clock_held clk 50
 Ven enable_source 0 pwl(0 0 5u 0 5.005u {vdd})
 Ren enable_source en 1k
 Vrange range_source 0 pwl(0 0 2u {vsel*vdd})
 Rrange range_source range 1k
-Vvref reference_source 0 pwl(0 0 2u 1.2)
+Vvref reference_source 0 pwl(0 0 {reference_delay + 1n} 0 {reference_delay + 2u} 1.2)
 Rvref reference_source vref 1k
 Iibias 0 ibias pwl(0 0 2u 1u)
 Ribias ibias 0 100meg

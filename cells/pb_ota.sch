@@ -18,12 +18,12 @@ C {lab_pin.sym} 20 30 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VPF}
 T {diode for the 1 uA from pb_bias, long for matching} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=M2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=M2 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=VPF}
 C {lab_pin.sym} 320 30 0 0 {name=l6 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=IB}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VPF}
-T {tail 1 uA, copy of M1} 340 -60 0 0 0.2 0.2 {}
+T {tail 4 uA, four times M1, so that the first stage recovers from dropout within a few us} 340 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=M3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VPF}
 C {lab_pin.sym} 620 30 0 0 {name=l10 lab=bias_n}
@@ -60,22 +60,22 @@ C {lab_pin.sym} 320 330 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 280 300 0 0 {name=l31 lab=mirror}
 C {lab_pin.sym} 320 300 0 0 {name=l32 lab=VSS}
 T {mirror output, as M7} 340 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C1 model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C1 model=cap_mim_m3_1 W=58 L=58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l33 lab=VOUT}
 C {lab_pin.sym} 600 330 0 0 {name=l34 lab=mirror}
-T {Cc about 3.4 pF, sets the crossover beta gm1/(2 pi Cc) inside 30 to 60 kHz} 640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R1 W=0.69 L=200 model=res_high_po spiceprefix=X mult=1}
+T {Cc about 6.8 pF, sets the crossover beta gm1/(2 pi Cc) inside 30 to 60 kHz} 640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R1 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 270 0 0 {name=l35 lab=stage1}
 C {lab_pin.sym} 900 330 0 0 {name=l36 lab=damping}
 C {lab_pin.sym} 880 300 0 0 {name=l37 lab=VSS}
-T {100 kohm, sets the inner loop through Cc to one integrator above 1/(2 pi R1 C2)} 940 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C2 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+T {50 kohm, sets the inner loop through Cc to one integrator above 1/(2 pi R1 C2), low enough for 45 deg at ss_cold} 940 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C2 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l38 lab=damping}
 C {lab_pin.sym} 1200 330 0 0 {name=l39 lab=VSS}
-T {10 pF, a short for R1 from 160 kHz} 1240 240 0 0 0.2 0.2 {}
+T {20 pF, a short for R1 from 160 kHz} 1240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 300 0 0 {name=M9 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l40 lab=cascode}
-C {lab_pin.sym} 1520 330 0 0 {name=l41 lab=VSS}
+C {lab_pin.sym} 1520 330 0 0 {name=l41 lab=limit}
 C {lab_pin.sym} 1480 300 0 0 {name=l42 lab=stage1}
 C {lab_pin.sym} 1520 300 0 0 {name=l43 lab=VSS}
 T {second stage, 0.3 to 1 uA, 1/50 of the pass current; 16 um2 for flicker noise} 1540 240 0 0 0.2 0.2 {}
@@ -197,3 +197,9 @@ C {capa.sym} 600 1500 0 0 {name=cw_tail value=5f}
 C {lab_pin.sym} 600 1470 0 0 {name=l118 lab=tail}
 C {lab_pin.sym} 600 1530 0 0 {name=l119 lab=VSS}
 T {route of tail} 640 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1800 0 0 {name=M27 L=4 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 1770 0 0 {name=l120 lab=limit}
+C {lab_pin.sym} 920 1830 0 0 {name=l121 lab=VSS}
+C {lab_pin.sym} 880 1800 0 0 {name=l122 lab=bias_n}
+C {lab_pin.sym} 920 1800 0 0 {name=l123 lab=VSS}
+T {3 uA, 12 times M4, bounds the second stage so that dropout draws no more than 150 uA through the pass device} 940 1740 0 0 0.2 0.2 {}

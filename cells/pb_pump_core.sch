@@ -25,13 +25,13 @@ C {lab_pin.sym} 400 0 0 0 {name=l6 lab=TOP1A}
 C {lab_pin.sym} 440 30 0 0 {name=l7 lab=TOP1B}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=VSS}
 T {as M1} 460 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=M3 L=0.5 W=150 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=M3 L=0.5 W=250 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 860 30 0 0 {name=l9 lab=TOP1A}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=TOP1B}
 C {lab_pin.sym} 860 -30 0 0 {name=l11 lab=V1}
 C {lab_pin.sym} 860 0 0 0 {name=l12 lab=WELL1}
-T {150 um for about 1.2 kohm at ss_cold with its body one VIN above the source, the weakest switch of the pump} 880 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 0 0 0 {name=M4 L=0.5 W=150 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {250 um, the weakest switch of the pump with its body one VIN above the source; narrower lets V1 sag at start-up under load at ss_cold} 880 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 0 0 0 {name=M4 L=0.5 W=250 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 30 0 0 {name=l13 lab=TOP1B}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=TOP1A}
 C {lab_pin.sym} 1280 -30 0 0 {name=l15 lab=V1}
@@ -62,13 +62,13 @@ C {lab_pin.sym} 820 260 0 0 {name=l29 lab=TOP2A}
 C {lab_pin.sym} 860 290 0 0 {name=l30 lab=TOP2B}
 C {lab_pin.sym} 860 260 0 0 {name=l31 lab=VIN}
 T {as M5} 880 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 260 0 0 {name=M7 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 260 0 0 {name=M7 L=0.5 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 290 0 0 {name=l32 lab=TOP2A}
 C {lab_pin.sym} 1240 260 0 0 {name=l33 lab=TOP2B}
 C {lab_pin.sym} 1280 230 0 0 {name=l34 lab=VPUMP}
 C {lab_pin.sym} 1280 260 0 0 {name=l35 lab=WELL2}
-T {40 um for about 0.65 kohm at ss_cold with its body near the source} 1300 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 260 0 0 {name=M8 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {120 um, works in saturation while VPUMP rises under load at ss_cold; 40 um stalled the start-up} 1300 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 260 0 0 {name=M8 L=0.5 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1700 290 0 0 {name=l36 lab=TOP2B}
 C {lab_pin.sym} 1660 260 0 0 {name=l37 lab=TOP2A}
 C {lab_pin.sym} 1700 230 0 0 {name=l38 lab=VPUMP}

@@ -70,14 +70,3 @@ The bench `pump` also prints the threshold and the overdrive of one NMOS and one
 
 The NMOS thresholds come out lower than the design review's estimate of about 1.5 V. The stage 1 PMOS is the weak switch. Its body sits one VIN above its source and it ends each transfer in weak inversion, which leaves V1 about 0.2 V short of twice VIN. The target is still met, so the specified ties stay.
 
-## Failures met
-
-| Failure | Cause | Fix |
-|---|---|---|
-| VPUMP at -11.8 V at the operating point of the first pump run | the load current source had no path while the pump was not running | the load steps in after 0.5 us |
-| `.meas ... param=` printed failed | ngspice with ngbehavior hsa cannot substitute the number into the line | figures computed with `let` in the control block |
-| Files named `mim2` and `stress` appeared and the stress figures were wrong | `>` inside `let` is taken as output redirection | maxima written as (a + b + abs(a - b)) / 2 |
-| Reverse charge read twice the forward charge, then zero | the kit's `[id]` probe carries no sign for the direction of the channel current | direction taken from the node voltages |
-| VPUMP at -1.07 V after the symbols were written | `cells/symbols.py` wrote input pins first, and xschem takes a subcircuit's port order from its symbol, so `pb_pump_core` and `pb_pump_bulk` lost the architecture's port order | the pin boxes now follow the schematic's port order, and every netlist's `.subckt` line was checked |
-| VBULK a few tens of mV below VPUMP at ff_hot with no load in an exploratory run | the bulk stage had 0.8 pF capacitors and 4 um switches, so its top-plate parasitics took a larger share of its swing than in stage 2 | capacitors of 3.6 pF and switches of 2 um |
-| The first pump run took about 90 s of CPU | a print step of 0.1 ns also capped the time step | a print step of 0.5 ns, which moved VPUMP by a few mV |

@@ -86,18 +86,6 @@ The bleeder falls by about 0.7 uA per uA of load and extrapolates to zero betwee
 
 While FB is far below VREF, VOUT rises at I_tail/Cc. Without the boost this is 1 uA over 3.4 pF, about 0.3 V/us, or about 11 us to 90% of 3.8 V. With the boost of about 15 uA the slope rises to about 4.7 V/us. That would need about 0.9 mA into 200 pF, so the pump's own time constant then sets the rise. The boost should turn off near 0.9 VREF. This is shown only by the top bench, which is not run yet.
 
-## Design failures met
-
-| failure | cause | fix |
-|---|---|---|
-| bleeder off at no load (tt, 3.8 V, 0.2 nA) | the sense device (W 0.5, L 0.5) and the PG diode did not scale from the pass device (W 50, L 0.5) at low current, because of narrow-width effects and drain-induced barrier lowering | pass device of 50 fingers of W 2 and L 1, PG diode and sense device one finger each |
-| noise of 326 to 406 uV at every corner | the first-stage mirror (W 8, L 2), about 250 uV from each device at tt, 3.8 V, no load, mostly flicker noise | mirror W 16 and L 8, second-stage device and sense mirror longer |
-| crossover of 29 to 70 kHz with a 4 pF feed-forward capacitor | the feed-forward zero moves with the resistor corner and adds the most gain at ss_cold | feed-forward capacitor 0.8 pF, Cc retuned |
-| FB tied to RSEL in the loop bench | the symbol writer placed input pins first, and xschem takes the port order from the symbol, so pb_divider came out as RSEL VOUT FB VSS | symbols written in port order |
-| gate of the boost switch 5.4 V below its drain at ff_hot | the boost mirror floats near VPF when the boost is off | cascode with its gate at VIN above the switch |
-| pm_deg of 458 at ss_cold, 3.8 V, 50 uA | below 100 Hz the supply held by the 1 GH inductor turns the loop phase by 180 deg, so the unwrapped phase was offset by one turn | phase taken in (-360, 0] at the crossover |
-| bench figures ignored the sign-off parameters | the deck's own .param of vsel and iload came after the ones signoff writes and replaced them | the decks define neither |
-
 ## Open problems
 
 - The crossover spans 31.5 to 58.7 kHz, close to both ends of the 30 to 60 kHz band. Temperature and the MIM corner move gm1/Cc by about 1.5 times, and the choice of output voltage by another 1.15 times.

@@ -1,0 +1,33 @@
+# Design notes
+
+Each design failure met so far, with its cause and fix. Figures come from the schematic unless a row says otherwise.
+
+## Pump side
+
+| Failure | Cause | Fix |
+|---|---|---|
+| VPUMP at -11.8 V at the operating point of the first pump run | the load current source had no path while the pump was not running | the load steps in after 0.5 us |
+| `.meas ... param=` printed failed | ngspice with ngbehavior hsa cannot substitute the number into the line | figures computed with `let` in the control block |
+| Files named `mim2` and `stress` appeared and the stress figures were wrong | `>` inside `let` is taken as output redirection | maxima written as (a + b + abs(a - b)) / 2 |
+| Reverse charge read twice the forward charge, then zero | the kit's `[id]` probe carries no sign for the direction of the channel current | direction taken from the node voltages |
+| VPUMP at -1.07 V after the symbols were written | `cells/symbols.py` wrote input pins first, and xschem takes a subcircuit's port order from its symbol, so `pb_pump_core` and `pb_pump_bulk` lost the architecture's port order | the pin boxes now follow the schematic's port order, and every netlist's `.subckt` line was checked |
+| VBULK a few tens of mV below VPUMP at ff_hot with no load in an exploratory run | the bulk stage had 0.8 pF capacitors and 4 um switches, so its top-plate parasitics took a larger share of its swing than in stage 2 | capacitors of 3.6 pF and switches of 2 um |
+| The first pump run took about 90 s of CPU | a print step of 0.1 ns also capped the time step | a print step of 0.5 ns, which moved VPUMP by a few mV |
+
+## Regulator
+
+| Failure | Cause | Fix |
+|---|---|---|
+| bleeder off at no load (tt, 3.8 V, 0.2 nA) | the sense device (W 0.5, L 0.5) and the PG diode did not scale from the pass device (W 50, L 0.5) at low current, because of narrow-width effects and drain-induced barrier lowering | pass device of 50 fingers of W 2 and L 1, PG diode and sense device one finger each |
+| noise of 326 to 406 uV at every corner | the first-stage mirror (W 8, L 2), about 250 uV from each device at tt, 3.8 V, no load, mostly flicker noise | mirror W 16 and L 8, second-stage device and sense mirror longer |
+| crossover of 29 to 70 kHz with a 4 pF feed-forward capacitor | the feed-forward zero moves with the resistor corner and adds the most gain at ss_cold | feed-forward capacitor 0.8 pF, Cc retuned |
+| FB tied to RSEL in the loop bench | the symbol writer placed input pins first, and xschem takes the port order from the symbol, so pb_divider came out as RSEL VOUT FB VSS | symbols written in port order |
+| gate of the boost switch 5.4 V below its drain at ff_hot | the boost mirror floats near VPF when the boost is off | cascode with its gate at VIN above the switch |
+| pm_deg of 458 at ss_cold, 3.8 V, 50 uA | below 100 Hz the supply held by the 1 GH inductor turns the loop phase by 180 deg, so the unwrapped phase was offset by one turn | phase taken in (-360, 0] at the crossover |
+| bench figures ignored the sign-off parameters | the deck's own .param of vsel and iload came after the ones signoff writes and replaced them | the decks define neither |
+
+## Measurement
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A run that stops exactly at the end of the no-load window was rejected as too short. | Time is a rounded floating-point number, and `wrdata` keeps nine digits of it, so the last sample can read just short of the window end. | A window counts as covered within one part in 10^8 of its end time. |
