@@ -35,6 +35,7 @@ def expected_top():
     mean_in = 1.8 * (200e-6 * 2 + 150e-6 * 0.001 + 100e-6 * 7.999) / 10
     lowest = 3.78 - 0.0005 * 9.95 - 1e-3
     return {
+        "vout_v": [3.7775],
         "vout_err_pct": [100 * (lowest - 3.8) / 3.8, 100 * (3.82 - 3.8) / 3.8],
         "ripple_mv": [2.0],
         "eff_pct": [100 * 3.7775 * 50e-6 / mean_in],
@@ -68,8 +69,8 @@ def test_directory_on_the_command_line(tmp_path):
 def test_no_line_but_the_figures_looks_like_a_figure(tmp_path):
     result = post("top", folder=top_run(tmp_path, change=slow_start))
     figure_lines = [line for line in result.stdout.splitlines() if FIGURE.match(line)]
-    assert len(figure_lines) == 8
-    assert len(result.stdout.splitlines()) == 11
+    assert len(figure_lines) == 9
+    assert len(result.stdout.splitlines()) == 12
 
 
 def slow_start(time, columns):

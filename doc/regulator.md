@@ -6,7 +6,7 @@ The regulator is a PMOS low-dropout stage fed from VPF. A two-stage OTA on 5 V d
 
 | cell | ports | content |
 |---|---|---|
-| pb_ota | VREF FB PG VOUT VPF VIN IB VSS | PMOS pair (W 2, L 8) with 1 uA tail, NMOS mirror (W 16, L 8), Cc of about 3.4 pF, damping of 100 kohm and 10 pF, second stage with cascode at VIN, PG diode, bleeder, slew boost |
+| pb_ota | VREF FB PG VOUT VPF VIN IB VSS | PMOS pair (W 2, L 8) with 4 uA tail, NMOS mirror (W 16, L 8), Cc of about 6.8 pF, damping of 50 kohm and 20 pF, second stage with cascode at VIN and a 3 uA limit, PG diode, bleeder, slew boost |
 | pb_pass | PG VPF VOUT | pfet_g5v0d10v5, 50 fingers of W 2, L 1 |
 | pb_divider | VOUT FB RSEL VSS | 143 res_high_po units of about 9.2 kohm (W 1.41, L 38.5), switch at the bottom, feed-forward capacitor of about 0.8 pF |
 | pb_bias | IBIAS VREF IB BIASOK VIN VPF VSS | NMOS mirror, bias and reference detectors, NOR at VIN |
@@ -14,6 +14,8 @@ The regulator is a PMOS low-dropout stage fed from VPF. A two-stage OTA on 5 V d
 pb_bias leaves VPF unconnected in this cut. IB is a current of about 1 uA that pb_bias sinks from a PMOS diode in pb_ota.
 
 The bleeder current is set by a current subtraction. A one-finger copy of the pass device feeds a mirror that takes 1.25 times its current away from a 0.5 uA source, and the remainder is mirrored 80 times into the bleeder. The bleeder therefore falls linearly with the pass current until it reaches zero. Nothing in the path feeds back positively, so the turn-off has no hysteresis.
+
+The second stage carries at most 3 uA, set by a copy of the NMOS bias in its source. In dropout the pass device therefore draws at most about 150 uA, which the pump can deliver at ss_cold while VPUMP still rises. Without the limit the second stage and the sense copy drew about 100 uA each in dropout and held the whole circuit at 2.5 V (design notes).
 
 The slew boost compares FB with VREF in a second PMOS pair whose FB branch works against a sink of 80% of its tail. While FB is well below VREF that branch wins, a switch turns on, and a PMOS mirror adds about 15 uA to the main tail. The switch has a cascode at VIN because the boost mirror floats near VPF when it is off.
 
