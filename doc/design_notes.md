@@ -26,6 +26,17 @@ Each design failure met so far, with its cause and fix. Figures come from the sc
 | pm_deg of 458 at ss_cold, 3.8 V, 50 uA | below 100 Hz the supply held by the 1 GH inductor turns the loop phase by 180 deg, so the unwrapped phase was offset by one turn | phase taken in (-360, 0] at the crossover |
 | bench figures ignored the sign-off parameters | the deck's own .param of vsel and iload came after the ones signoff writes and replaced them | the decks define neither |
 
+## Whole circuit
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first whole-circuit run wrote 1.2 GB of waveforms | `save all` kept every node, the 286 inner nodes of the divider and the three body nodes of each MOS among them | `make build` types out a save list of the MOS and MIM nodes alone (`python3 -m pixelboost.saves`), 82 nodes and 130 MB |
+| VOUT held at 2.54 V at ss_cold, 3.8 V range and 50 uA, and at 3.25 V even after the load was removed (top, ss_cold, vsel 1) | in dropout the OTA's second stage and the sense copy of the pass device had no current limit and drew about 100 uA each from VPF, so the pump never rose far enough to leave dropout | a 3 uA limit in the second stage's source (M27 of pb_ota) |
+| Wider stage 1 NMOS switches (60 and 100 um) left that latch unchanged | the switches were not the cause | none kept; the attempt is recorded here |
+| With the limit in place, the same run rose slowly, overshot to 4.3 V and settled only after 45 us | the stage 2 PMOS (40 um) worked in saturation with little overdrive while VPUMP rose under load, and the first stage wound up its damping capacitor, which a 1 uA tail discharged in about 9 us | stage 2 PMOS 120 um and stage 1 PMOS 250 um, first-stage tail 4 uA with Cc 6.8 pF |
+| Inner phase margin of 39.6 deg at ss_cold with no load after the tail went to 4 uA | the mirror diode's gm doubled, which doubled the gain of the loop through Cc | damping resistor 50 kohm and capacitor 20 pF, the same corner at half the resistance; 56.7 deg with 70 kohm, 72.8 deg with 50 kohm |
+| A clamp on the first-stage output, turned on by the limit node, changed nothing | the limit node rose to only 0.4 V, under the clamp's threshold | not kept |
+
 ## Measurement
 
 | Failure | Cause | Fix |
