@@ -69,3 +69,59 @@ it. Figures come from the schematic, through ``signoff sim`` on the named bench 
      - Not built yet. The core keeps its estimated wire loads, and both rows stay on the pending
        list until the whole-circuit bench runs the extracted core.
      - Pending list.
+
+Runs of the serious findings
+----------------------------
+
+Each run was made once, outside CI, on the schematic with estimated wire loads.
+
+1. Plate gap (bench ``pump_gap``, 60 uA). With complementary plates the pump takes 326 uW at tt
+   and 368 uW at ff_hot, with a reverse charge of 0.30 and 0.71 pC per cycle (tt) and 0.88 and
+   1.71 pC (ff_hot) in stages 1 and 2. A gap of 3 ns raises the input power to 585 uW (tt) and
+   814 uW (ff_hot), the stage 2 reverse charge to 16.6 and 26.5 pC, and lowers VPUMP by 0.13 and
+   0.20 V. The full tables are in the pump's document.
+2. NMOS overdrive (bench ``pump``, ss_cold, 60 uA). VPUMP is 4.485 V. At the end of a recharge or
+   transfer the overdrive is 0.169 V (stage 1 NMOS), 0.000 V (stage 1 PMOS), 0.196 V (stage 2
+   NMOS) and 0.268 V (stage 2 PMOS), with model thresholds of 1.26, 1.43, 1.23 and 1.15 V. The
+   3.8 V range holds at ss_cold (row vout, -0.06 to 0.63%), so the specified ties stay.
+3. Loop (bench ``loop`` in ``signoff run``, tt). The phase margin is 85.7 and 87.0 deg at no load
+   and 80.7 and 82.3 deg at 50 uA (3.3 and 3.8 V), with crossovers of 31 to 41 kHz and a gain
+   margin of 29.4 dB at 1 GHz, where the phase has not reached -180 deg. In ``top`` at tt with no
+   load, the largest line of VOUT from 35 to 45 us above 1 MHz is 1.5 uV at 20 MHz, so no tone in
+   the MHz range was found.
+4. Start-up slew (bench ``top``, tt, 3.8 V, 50 uA). With the boost t90 is 6.8 us, and without it
+   (the boost mirror's drain moved to VPF in a copy) 13.3 us. The steepest slope of VOUT is 0.80
+   and 0.73 V/us, against I_tail/Cc of 2.8 V/us with the boost and 0.59 V/us without it, so with
+   the boost the pump, not the OTA, sets the rise.
+5. Late reference (bench ``top``, tt, 50 uA, VREF stepped from 0 to 1.2 V at 30 us). BIASOK keeps
+   the pump off until the reference is present. The largest gate voltage is 3.96 V in both ranges
+   and the largest MIM voltage 3.50 V. VOUT reaches 90% at 33.0 us (3.3 V) and 33.7 us (3.8 V)
+   after EN.
+6. Clock stop (bench ``top``, tt, 3.8 V, 50 uA, CLK held high from 25 to 35 us). VOUT falls from
+   3.80 V to 1.68 V while the clock is held and is back within 3% at 38.0 us, with no gate above
+   4.57 V. The loop winds up during the stop, and VOUT then overshoots to 4.46 V at 44 to 45 us.
+   This overshoot is open and stands on the pending list.
+7. CPU time (bench ``top``, tt, 3.3 V, 50 uA, run by hand with ngspice's ``rusage``). The 60 us
+   run took 138.7 s of analysis time with 79,955 accepted points and 342,356 iterations, against
+   the 5 CPU minute budget. ``make test`` (pytest and the whole ``signoff run``) took 15.6 minutes on 8 cores.
+
+Resolution of the second reading
+--------------------------------
+
+The three cases of the second reading of the plan were taken into the design as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Resolution
+   * - Loop through the compensation capacitor
+     - Fixed. The damping RC is in pb_ota and the row inner_margin holds the loop through Cc at
+       45 deg at every corner, in both ranges, at 0, 5, 10, 15 and 50 uA. Its worst margin is
+       72.8 deg.
+   * - Bleeder between 5 and 15 uA
+     - Fixed. The bleeder falls linearly with the pass current, and the rows phase_margin_light,
+       vout_light and ripple_light hold 5, 10 and 15 uA at every corner.
+   * - Ripple and efficiency on the extracted core
+     - Not built yet, and listed. The core is not drawn, so both rows are judged on the schematic
+       with estimated wire loads, and the pending list keeps them open.

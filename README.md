@@ -17,7 +17,30 @@ osspixelboost is a regulated boosted rail for the transfer-gate drivers of a CMO
 IBIAS  VREF -----+                      ^ RANGE
 ```
 
-RESULTS
+## Results
+
+Every figure below comes from the schematic, with estimated wire loads on every leaf, in one run of `make test` (`signoff run signoff/pixelboost.toml`) at tt, ss_cold and ff_hot. The pump core is not drawn yet, so the ripple and efficiency rows, which the specification binds on the extracted core, are judged on the schematic and stay on the pending list. The last line of that run was SIGNOFF OPEN, since the model and the control logic are not built.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Output error, 3.3 V at typical (main_typ) | within 3% | 1.04% | tt, no load after the load step |
+| Output error at 0 and 50 uA, both ranges (vout) | within 3% | 1.91% | ff_hot, 3.8 V, no load |
+| Output error under mismatch, 8 samples (vout_mismatch) | within 3% | 1.72% | tt, 3.8 V, sample 6 |
+| Output error at 5, 10 and 15 uA (vout_light) | within 3% | 0.36% | ff_hot, 3.3 V, 15 uA |
+| Ripple at 50 uA (ripple) | at most 5 mV | 2.31 mV | ss_cold, 3.8 V |
+| Ripple at 5, 10 and 15 uA (ripple_light) | at most 5 mV | 0.33 mV | tt, 3.8 V, 15 uA |
+| Efficiency at 50 uA, 3.3 V (efficiency) | at least 30% | 34.4% | ff_hot |
+| Time to 90% of 3.8 V at 50 uA (startup) | at most 40 us | 13.0 us | ff_hot |
+| No-load input power (noload_power) | at most 0.5 mW | 0.217 mW | tt |
+| Largest gate voltage (gate_stress) | at most 5.5 V | 4.36 V | ff_hot |
+| Largest MIM voltage (mim_voltage) | at most 5.0 V | 3.87 V | ff_hot |
+| Output noise, 10 Hz to 1 MHz, .noise estimate (noise) | at most 300 uV | 281 uV | ff_hot, 3.8 V, no load |
+| Phase margin at 0 and 50 uA (phase_margin) | at least 45 deg | 79.6 deg | ff_hot, 3.3 V, 50 uA |
+| Phase margin at 5, 10 and 15 uA (phase_margin_light) | at least 45 deg | 85.0 deg | ff_hot, 3.3 V, 5 uA |
+| Phase margin of the loop through Cc (inner_margin) | at least 45 deg | 72.8 deg | ss_cold, 3.8 V, 5 uA |
+| Stretch: ripple | at most 1 mV | 2.31 mV, missed | ss_cold, 3.8 V |
+| Stretch: noise | at most 150 uV | 281 uV, missed | ff_hot, 3.8 V, no load |
+| Model agreement, control logic bench, reset, route and slack | as specified | not built | |
 
 ## Pins
 
@@ -81,4 +104,4 @@ RANGE takes 3v3 or 3v8, and ILOAD a current from 0 to 50u. Anything else stops w
 
 ## Pending
 
-PENDING
+`signoff/pending` lists what is not met or not built yet, and CI prints it. In short, the real-number model with `make fit` and `make model`, the control logic with its bench and flow, the drawn pump core, bulk stage and drivers with their configuration of kind analog, the four planted faults and the datasheet are not built. Ripple and efficiency are judged on the schematic until the drawn core is simulated, and the output overshoots after a clock stop.

@@ -15,47 +15,46 @@ The clock generator is a three-input NAND and an inverter for the AND of CLKG, E
 
 Each driver chain has a pull-up path of three inverters from its own phase and a pull-down path of two inverters from the other phase. The output PMOS is on only while its own phase is high and the output NMOS only while the other phase is high, so the non-overlap becomes a short time in which the plate holds its level with both output devices off. Both plates of a stage then move on the same phase edge, one through its pull-up path and the other through its pull-down path, and the sizes of the two paths were chosen so that the edges meet. Stage 2 runs in phase with stage 1 (CA2 with CA1). The core and the bulk stage are symmetric in their two plates, so antiphase is the same circuit with the plates renamed, and in phase lets a stage 1 plate pass its charge through V1 straight into the stage 2 plate that is being recharged.
 
-The switch sizes were traded at ss_cold for VPUMP and at ff_hot for input power, because every switch adds gate and junction capacitance to the top plates and the drivers charge that capacitance on every edge. In exploratory runs, going from 20 to 30 um of NMOS, 150 to 200 um of stage 1 PMOS and 40 to 60 um of stage 2 PMOS raised VPUMP at ss_cold by about 10 mV and the VIN current at ff_hot by about 8 uA, so the smaller set was kept. The bulk stage carries only well leakage, so its switches are 2 um, and its capacitors are large enough that its crest stays above VPUMP at ff_hot with no load.
+The switch sizes were traded at ss_cold for VPUMP and at ff_hot for input power, because every switch adds gate and junction capacitance to the top plates and the drivers charge that capacitance on every edge. The NMOS are 20 um, the stage 1 PMOS 250 um and the stage 2 PMOS 120 um, all at L = 0.5 um. In steady state a smaller set (150 um and 40 um of PMOS) gave nearly the same VPUMP, but in the whole circuit at ss_cold in the 3.8 V range the stage 2 PMOS then worked in saturation while VPUMP rose under load, and start-up stalled (design notes). With the wider PMOS and the regulator changes made in the same step, the whole circuit's efficiency at ff_hot in the 3.3 V range fell from 37.8% to 34.4% (bench top). The bulk stage carries only well leakage, so its switches are 2 um, and its capacitors are large enough that its crest stays above VPUMP at ff_hot with no load.
 
 ## Pump bench
 
-The bench `pump` runs the clock generator, drivers, core, bulk stage and filter from a 10 MHz bench clock through 50 ohm with 1 ns edges, with ENG and BIASOK tied to VIN and VIN fed from vdd through 1 ohm. The load at VPUMP steps in between 0.5 and 1 us, because before the pump runs it would pull VPUMP far below ground at the operating point. VPUMP and the VIN current are averaged from 8 to 10 us. The change from the previous 2 us is printed as `settle_mv` and stays under 4 mV. A run takes about 16 s of CPU.
+The bench `pump` runs the clock generator, drivers, core, bulk stage and filter from a 10 MHz bench clock through 50 ohm with 1 ns edges, with ENG and BIASOK tied to VIN and VIN fed from vdd through 1 ohm. The load at VPUMP steps in between 0.5 and 1 us, because before the pump runs it would pull VPUMP far below ground at the operating point. VPUMP and the VIN current are averaged from 8 to 10 us, and the change from the previous 2 us, printed as `settle_mv`, stays under 2 mV. A run takes about 16 s of CPU. The figures below come from `signoff sim signoff/pixelboost.toml pump --corner tt,ss_cold,ff_hot --at iload=0,5.8e-5,6e-5` on the schematic.
 
 | Corner | iload | vpump_v | iin_ua | pin_uw | v1_v | vbulk_v | ripple_mv | nonoverlap_ns |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 0 | 4.824 | 27.6 | 44.8 | 3.216 | 4.828 | | |
-| ss_cold | 50 uA | 4.547 | 175.8 | 284.8 | 3.069 | 4.673 | 27 | |
-| ss_cold | 58 uA | 4.495 | 199.5 | 323.2 | 3.040 | 4.642 | | |
-| ss_cold | 60 uA | 4.481 | 205.5 | 332.8 | 3.032 | 4.634 | | 3.37 |
-| tt | 0 | 5.361 | 33.6 | 60.5 | 3.573 | 5.365 | | |
-| tt | 60 uA | 5.089 | 211.4 | 380.5 | 3.438 | 5.219 | | 2.37 |
-| ff_hot | 0 | 5.896 | 45.1 | 89.3 | 3.929 | 5.901 | | |
-| ff_hot | 50 uA | 5.696 | 192.9 | 381.9 | 3.832 | 5.793 | 28 | |
-| ff_hot | 58 uA | 5.664 | 216.5 | 428.7 | 3.816 | 5.776 | | |
-| ff_hot | 60 uA | 5.656 | 222.5 | 440.5 | 3.812 | 5.772 | | 1.93 |
+| ss_cold | 0 uA | 4.798 | 37.6 | 60.9 | 3.201 | 4.815 | 8 | 3.42 |
+| ss_cold | 58 uA | 4.497 | 208.0 | 336.9 | 3.041 | 4.642 | 40 | 3.37 |
+| ss_cold | 60 uA | 4.485 | 213.8 | 346.4 | 3.034 | 4.635 | 42 | 3.37 |
+| tt | 0 uA | 5.329 | 47.6 | 85.7 | 3.556 | 5.348 | 8 | 2.38 |
+| tt | 58 uA | 5.081 | 217.3 | 391.2 | 3.432 | 5.210 | 39 | 2.38 |
+| tt | 60 uA | 5.072 | 223.2 | 401.7 | 3.427 | 5.206 | 40 | 2.38 |
+| ff_hot | 0 uA | 5.846 | 69.1 | 136.7 | 3.905 | 5.873 | 14 | 1.92 |
+| ff_hot | 58 uA | 5.637 | 233.5 | 462.3 | 3.799 | 5.757 | 37 | 1.93 |
+| ff_hot | 60 uA | 5.626 | 240.5 | 476.2 | 3.794 | 5.750 | 39 | 1.92 |
 
-At ss_cold and 58 uA VPUMP is 0.29 V above the 4.20 V target. The output resistance there is 5.7 kohm, above the budget's 5 kohm, but the open-circuit voltage is well above the budget's 4.5 V, so the headroom holds. The ripple budget at VPUMP is 80 mV. At ff_hot and 58 uA the switching loss beyond 3 VIN times the load is 84 uW, against a budget of 120 uW. The largest gate-to-body or gate-to-output voltage of a core switch over the whole run is 3.98 V, and the largest voltage across a core MIM is 3.93 V, both at ff_hot with no load.
+At ss_cold and 58 uA VPUMP is 0.30 V above the 4.20 V target, and its ripple is half of the 80 mV budget. At ff_hot and 58 uA the switching loss beyond 3 VIN times the load is 118 uW, just inside the 120 uW budget. The largest voltage across a core MIM and the largest gate-to-terminal voltage of a core switch are 3.91 V and 3.92 V, both at ff_hot with no load.
 
 The two plates of a stage cross below mid-swing, because the falling plate leads the rising one by a fraction of a nanosecond. The crossing levels below are read with a 0.5 ns time step and are approximate.
 
-| Corner | Stage 1 crossing | Stage 2 crossing |
+| Corner, 60 uA | Stage 1 crossing | Stage 2 crossing |
 |---|---|---|
-| ss_cold | 0.62 V | 0.74 V |
-| tt | 0.77 V | 0.81 V |
-| ff_hot | 1.01 V | 1.01 V |
+| ss_cold | 0.45 V | 0.67 V |
+| tt | 0.73 V | 0.74 V |
+| ff_hot | 0.97 V | 1.01 V |
 
 ## Plate gap
 
-The bench `pump_gap` drives the four bottom plates from two bench pulse sources through 50 ohm, with stage 2 in phase with stage 1 and no clock generator or drivers. With gap 0 the plates of a stage cross at mid-swing, and with a gap both plates rest low for that time after each fall. The input power counts the VIN current and the energy of both plate sources, and `iin_ua` is that power over vdd. Reverse charge is the channel charge per cycle that runs from an output back into a top plate or from a top plate back into an input, summed over the four switches of a stage. The kit reports the channel current without its direction, so the bench takes the direction from the node voltages.
+The bench `pump_gap` drives the four bottom plates from two bench pulse sources through 50 ohm, with stage 2 in phase with stage 1 and no clock generator or drivers. With gap 0 the plates of a stage cross at mid-swing, and with a gap both plates rest low for that time after each fall. The input power counts the VIN current and the energy of both plate sources, and `iin_ua` is that power over vdd. Reverse charge is the channel charge per cycle that runs from an output back into a top plate or from a top plate back into an input, summed over the four switches of a stage. The kit reports the channel current without its direction, so the bench takes the direction from the node voltages. The figures come from `signoff sim signoff/pixelboost.toml pump_gap --corner tt,ff_hot --at gap=0,3e-9` at 60 uA.
 
 | Corner | Gap | vpump_v | iin_ua | pin_uw | Reverse charge, stage 1 | Reverse charge, stage 2 |
 |---|---|---|---|---|---|---|
-| tt | 0 | 5.086 | 180.2 | 324.4 | 0.23 pC | 0.26 pC |
-| tt | 3 ns | 4.986 | 260.4 | 468.6 | 0.40 pC | 9.04 pC |
-| ff_hot | 0 | 5.639 | 183.4 | 363.1 | 0.80 pC | 0.85 pC |
-| ff_hot | 3 ns | 5.493 | 312.0 | 617.8 | 1.35 pC | 14.90 pC |
+| tt | 0 ns | 5.064 | 181.3 | 326.4 | 0.30 pC | 0.71 pC |
+| tt | 3 ns | 4.931 | 325.0 | 584.9 | 0.58 pC | 16.64 pC |
+| ff_hot | 0 ns | 5.607 | 186.0 | 368.3 | 0.88 pC | 1.71 pC |
+| ff_hot | 3 ns | 5.409 | 411.1 | 813.9 | 2.17 pC | 26.50 pC |
 
-A gap of 3 ns at ff_hot costs 255 uW, more than twice the switching budget, almost all of it through the stage 2 PMOS. Their bodies sit near their sources, so with both plates low they see a full VIN of gate drive backwards from VPUMP. The stage 1 PMOS lose far less because their bodies sit one VIN above their sources. The reverse charge with gap 0 flows during the edges themselves.
+A gap of 3 ns at ff_hot costs 446 uW, almost four times the switching budget, nearly all of it backwards through the stage 2 PMOS. Their bodies sit near their sources, so with both plates low they see a full VIN of gate drive backwards from VPUMP. The stage 1 PMOS lose far less because their bodies sit one VIN above their sources. The reverse charge with gap 0 flows during the edges themselves.
 
 ## NMOS overdrive
 
@@ -63,10 +62,9 @@ The bench `pump` also prints the threshold and the overdrive of one NMOS and one
 
 | Corner ss_cold, 60 uA | Threshold | Overdrive |
 |---|---|---|
-| Stage 1 NMOS, M1 | 1.255 V | 0.176 V |
-| Stage 1 PMOS, M3 | 1.432 V | 0.000 V |
-| Stage 2 NMOS, M5 | 1.228 V | 0.187 V |
-| Stage 2 PMOS, M7 | 1.155 V | 0.260 V |
+| Stage 1 NMOS, M1 | 1.255 V | 0.169 V |
+| Stage 1 PMOS, M3 | 1.433 V | -0.009 V |
+| Stage 2 NMOS, M5 | 1.227 V | 0.196 V |
+| Stage 2 PMOS, M7 | 1.155 V | 0.268 V |
 
 The NMOS thresholds come out lower than the design review's estimate of about 1.5 V. The stage 1 PMOS is the weak switch. Its body sits one VIN above its source and it ends each transfer in weak inversion, which leaves V1 about 0.2 V short of twice VIN. The target is still met, so the specified ties stay.
-

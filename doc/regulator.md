@@ -25,73 +25,72 @@ The divider switch has its source at VSS and its gate at RSEL, so it is driven w
 
 ## Results
 
-All figures are from the schematic, through `signoff sim signoff/pixelboost.toml loop --corner CORNER --at vsel=0,1 --at iload=0,5e-6,1e-5,1.5e-5,5e-5` and `signoff sim signoff/pixelboost.toml noise --corner CORNER --at vsel=0,1 --at iload=0,5e-5` at the corners tt, ss_cold and ff_hot. VPUMP is held by the bench at its estimated loaded level through 1 GH.
+All figures come from the schematic, in the run `signoff run signoff/pixelboost.toml` (benches loop and noise at tt, ss_cold and ff_hot). In both benches the pump is frozen with its clock held low and VPUMP is held at its estimated loaded level through 1 GH. The crossover stays inside 28 to 52 kHz, and the gain margin is the attenuation at 1 GHz because the phase does not reach -180 deg below it.
 
-| figure | worst over all runs | target |
-|---|---|---|
-| pm_deg | 84.1 (ff_hot, 3.3 V, 50 uA) | 45 limit, 55 design |
-| fc_khz | 31.5 (ff_hot, 3.8 V, 50 uA) to 58.7 (ss_cold, 3.3 V, 15 uA) | 30 to 60 |
-| gm_db | 29.1 (ss_cold) | 10 design |
-| pm_inner_deg | 65.8 (ss_cold, 3.3 V, 10 uA) | 45 |
-| vn_uv | 277 (ff_hot, 3.8 V, no load) | 300 limit, 150 stretch |
-| vout_v error | -0.09% (ff_hot, 3.8 V, 50 uA) | 3% |
-| vref_biasok_v | 0.86 (ff_hot) to 0.99 (ss_cold), 0.92 at tt | about 0.9 |
-
-gm_db is the same at every load of a corner because the phase does not reach -180 deg in the sweep. Above a few MHz the loop gain flattens at about -30 dB, and gm_db is the attenuation at 1 GHz.
-
-Loop and currents at no load and at 50 uA:
-
-| corner | range | load (uA) | pm_deg | fc_khz | pm_inner_deg | fc_inner_khz | ibleed_ua | iquiescent_ua |
+| Corner | Range | Load (uA) | pm_deg | fc_khz | gm_db | pm_inner_deg | fc_inner_khz | ibleed_ua |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.3 V | 0 | 87.4 | 47.0 | 93.5 | 486 | 13.5 | 20.3 |
-| tt | 3.8 V | 0 | 88.6 | 41.1 | 92.6 | 489 | 12.7 | 20.1 |
-| tt | 3.3 V | 50 | 84.6 | 42.6 | 121.8 | 278 | 0.0 | 8.3 |
-| tt | 3.8 V | 50 | 86.0 | 36.9 | 122.2 | 269 | 0.0 | 9.0 |
-| ss_cold | 3.3 V | 0 | 90.3 | 57.9 | 72.4 | 894 | 13.4 | 19.8 |
-| ss_cold | 3.8 V | 0 | 91.2 | 50.6 | 70.9 | 895 | 12.5 | 19.5 |
-| ss_cold | 3.3 V | 50 | 85.4 | 51.7 | 126.4 | 391 | 0.0 | 8.0 |
-| ss_cold | 3.8 V | 50 | 87.2 | 44.0 | 128.2 | 369 | 0.0 | 8.7 |
-| ff_hot | 3.3 V | 0 | 85.7 | 40.2 | 99.7 | 308 | 14.3 | 22.0 |
-| ff_hot | 3.8 V | 0 | 87.1 | 35.2 | 99.2 | 310 | 13.6 | 22.0 |
-| ff_hot | 3.3 V | 50 | 84.1 | 36.2 | 116.4 | 213 | 0.0 | 9.1 |
-| ff_hot | 3.8 V | 50 | 85.5 | 31.5 | 116.4 | 208 | 0.0 | 9.8 |
+| tt | 3.3 V | 0 | 85.7 | 41.2 | 29.4 | 100.8 | 531 | 13.5 |
+| tt | 3.3 V | 5 | 86.1 | 41.3 | 29.4 | 97.0 | 547 | 9.8 |
+| tt | 3.3 V | 10 | 86.3 | 41.3 | 29.4 | 93.2 | 525 | 6.1 |
+| tt | 3.3 V | 15 | 85.7 | 41.4 | 29.4 | 92.9 | 401 | 2.5 |
+| tt | 3.3 V | 50 | 80.7 | 36.4 | 29.4 | 133.1 | 204 | 0.0 |
+| tt | 3.8 V | 0 | 87.0 | 36.1 | 29.4 | 99.8 | 536 | 12.7 |
+| tt | 3.8 V | 5 | 87.3 | 36.1 | 29.4 | 95.9 | 545 | 8.9 |
+| tt | 3.8 V | 10 | 87.4 | 36.2 | 29.4 | 92.4 | 505 | 5.2 |
+| tt | 3.8 V | 15 | 86.3 | 36.2 | 29.4 | 95.0 | 328 | 1.6 |
+| tt | 3.8 V | 50 | 82.3 | 31.5 | 29.4 | 133.2 | 194 | 0.0 |
+| ss_cold | 3.3 V | 0 | 88.4 | 51.7 | 28.3 | 76.6 | 1003 | 13.4 |
+| ss_cold | 3.3 V | 5 | 88.7 | 51.8 | 28.3 | 73.7 | 961 | 9.4 |
+| ss_cold | 3.3 V | 10 | 88.8 | 51.9 | 28.3 | 73.9 | 823 | 5.5 |
+| ss_cold | 3.3 V | 15 | 87.5 | 52.2 | 28.3 | 87.8 | 464 | 1.6 |
+| ss_cold | 3.3 V | 50 | 82.4 | 44.6 | 28.2 | 140.0 | 278 | 0.0 |
+| ss_cold | 3.8 V | 0 | 89.4 | 45.2 | 28.3 | 75.2 | 1001 | 12.5 |
+| ss_cold | 3.8 V | 5 | 89.6 | 45.3 | 28.3 | 72.8 | 936 | 8.4 |
+| ss_cold | 3.8 V | 10 | 89.6 | 45.4 | 28.3 | 74.9 | 751 | 4.4 |
+| ss_cold | 3.8 V | 15 | 85.6 | 45.7 | 28.3 | 99.9 | 261 | 0.5 |
+| ss_cold | 3.8 V | 50 | 84.7 | 37.6 | 28.2 | 141.5 | 253 | 0.0 |
+| ff_hot | 3.3 V | 0 | 84.6 | 34.1 | 30.5 | 108.3 | 331 | 14.3 |
+| ff_hot | 3.3 V | 5 | 85.0 | 34.2 | 30.5 | 106.0 | 349 | 10.8 |
+| ff_hot | 3.3 V | 10 | 85.3 | 34.2 | 30.5 | 103.1 | 356 | 7.4 |
+| ff_hot | 3.3 V | 15 | 85.2 | 34.2 | 30.5 | 99.9 | 332 | 4.0 |
+| ff_hot | 3.3 V | 50 | 79.6 | 32.0 | 30.5 | 124.7 | 172 | 0.0 |
+| ff_hot | 3.8 V | 0 | 85.9 | 29.8 | 30.5 | 107.7 | 333 | 13.6 |
+| ff_hot | 3.8 V | 5 | 86.2 | 29.9 | 30.5 | 105.2 | 349 | 10.1 |
+| ff_hot | 3.8 V | 10 | 86.4 | 29.9 | 30.5 | 102.2 | 351 | 6.6 |
+| ff_hot | 3.8 V | 15 | 86.1 | 29.9 | 30.5 | 99.2 | 311 | 3.2 |
+| ff_hot | 3.8 V | 50 | 81.1 | 28.1 | 30.5 | 124.3 | 166 | 0.0 |
 
-Bleeder current in uA against load in the 3.8 V range:
+Output noise in uV rms from 10 Hz to 1 MHz, an estimate from .noise:
 
-| corner | 0 uA | 5 uA | 10 uA | 15 uA | 50 uA |
-|---|---|---|---|---|---|
-| tt | 12.7 | 9.0 | 5.2 | 1.6 | 0.0 |
-| ss_cold | 12.5 | 8.4 | 4.4 | 0.6 | 0.0 |
-| ff_hot | 13.6 | 10.1 | 6.6 | 3.2 | 0.0 |
-
-Output noise in uV rms, 10 Hz to 1 MHz:
-
-| corner | 3.3 V, 0 uA | 3.8 V, 0 uA | 3.3 V, 50 uA | 3.8 V, 50 uA |
+| Corner | 3.3 V, 0 uA | 3.8 V, 0 uA | 3.3 V, 50 uA | 3.8 V, 50 uA |
 |---|---|---|---|---|
-| tt | 251 | 265 | 207 | 221 |
-| ss_cold | 236 | 250 | 199 | 211 |
-| ff_hot | 264 | 277 | 214 | 228 |
+| tt | 252 | 269 | 220 | 237 |
+| ss_cold | 236 | 253 | 207 | 222 |
+| ff_hot | 264 | 281 | 232 | 250 |
 
-At tt, 3.8 V and no load the OTA gives 258 uV of the total, the divider 50 uV and pb_bias 33 uV. Within the OTA the thermal noise of the first-stage mirror leads, since the mirror works in weak inversion and the input pair in strong inversion.
+
+The first-stage mirror's thermal noise leads. No contribution of the run is negative or nan, the divider switch included (tt, 3.8 V, no load, read from ngspice's per-device noise table).
 
 ## Cases
 
 ### Loop through Cc
 
-With R1 and C2 removed from pb_ota, the loop through Cc crosses at 2.6 to 4.0 MHz with a phase margin of -28 to -100 deg over the three corners, both ranges and both loads. The main loop still reads 97 to 99 deg in the same runs, so pm_deg alone does not show the fault. Above gm/Cc of the mirror diode the capacitor acts as a resistor, and the first-stage output and VOUT form two integrators in that loop. R1 makes the first-stage output resistive from about 160 kHz, which leaves one integrator. With R1 and C2 the inner margin is at least 65.8 deg (table above).
+In an earlier cut with a 1 uA tail, removing R1 and C2 from pb_ota made the loop through Cc cross at 2.6 to 4.0 MHz with a phase margin of -28 to -100 deg over the three corners, both ranges and both loads, while the main loop still read 97 to 99 deg. Above gm/Cc of the mirror diode the capacitor acts as a resistor, and the first-stage output and VOUT form two integrators in that loop. R1 makes the first-stage output resistive from about 160 kHz, which leaves one integrator. With the present 50 kohm and 20 pF the inner margin is at least 72.8 deg (table above), and the row inner_margin holds it at 45 deg.
 
 ### Bleeder
 
-The bleeder falls by about 0.7 uA per uA of load and extrapolates to zero between 16 and 20 uA of load. The phase margin stays within 4 deg of its no-load value from 0 to 15 uA. The loop bench solves each load on its own and so does not prove the absence of hysteresis. That rests on the circuit, which has no positive feedback in the bleeder path.
+The bleeder falls by about 0.73 uA for each uA of load, from 13.5 uA at no load to 2.5 uA at 15 uA (tt, 3.3 V), and is off at 50 uA. The phase margin stays within 1 deg of its no-load value from 0 to 15 uA. The loop bench solves each load on its own and so does not prove the absence of hysteresis. That rests on the circuit, which has no positive feedback in the bleeder path, and on the transient rows at 5, 10 and 15 uA, whose output error is at most 0.36% and ripple at most 0.33 mV.
 
-### Start-up slew
+### Start-up and dropout
 
-While FB is far below VREF, VOUT rises at I_tail/Cc. Without the boost this is 1 uA over 3.4 pF, about 0.3 V/us, or about 11 us to 90% of 3.8 V. With the boost of about 15 uA the slope rises to about 4.7 V/us. That would need about 0.9 mA into 200 pF, so the pump's own time constant then sets the rise. The boost should turn off near 0.9 VREF. This is shown only by the top bench, which is not run yet.
+While FB is far below VREF, VOUT can rise at I_tail/Cc, which is 0.59 V/us without the boost and 2.8 V/us with its 15 uA. In the whole circuit the pump sets the rise instead (0.8 V/us at tt in the 3.8 V range), and t90 is 6.1 to 13.0 us over the corners. The boost turns off near 0.9 VREF.
+
+In dropout the second stage carries its 3 uA limit, so the first stage winds up its damping capacitor. The 4 uA tail discharges it in a few us once FB passes VREF. A longer dropout still leaves an overshoot, which is listed below.
 
 ## Open problems
 
-- The crossover spans 31.5 to 58.7 kHz, close to both ends of the 30 to 60 kHz band. Temperature and the MIM corner move gm1/Cc by about 1.5 times, and the choice of output voltage by another 1.15 times.
-- The quiescent current from the pump is 19.5 to 22.0 uA at no load against about 18 uA, and 8.0 to 9.8 uA at 50 uA against about 8 uA. The bleeder (12.5 to 14.3 uA) and the one-finger sense copy carry most of the excess.
-- Noise meets 300 uV but not the 150 uV stretch. Lowering the mirror's share needs a larger gm1, which raises the crossover and the loop gain above it.
-- The slew boost threshold, the start-up slope and the gate voltages during start-up still need the top bench.
-- The loop bench holds VPF through 1 GH, which is open at the crossover. The frozen pump core replaces vpump and lpump in both decks.
+- After a 10 us clock stop at tt in the 3.8 V range, VOUT overshoots to 4.46 V before it settles, because the first stage winds up during the stop. An anti-windup clamp on the first-stage output is still to be found; one driven from the limit node did not turn on.
+- When the 50 uA load is removed, VOUT rises by up to about 0.15 V and is still 1.9% high 10 to 15 us later (ff_hot, 3.8 V). That is within the 3% row but uses most of it.
+- The crossover spans 28 to 52 kHz, so it leaves the planned 30 to 60 kHz band at ff_hot in the 3.8 V range at 50 uA.
+- The quiescent current from VPF in the loop bench includes the frozen pump's leakage, which reaches 80 uA at ff_hot with no load. In the running circuit the no-load input power at tt is 0.22 mW.
+- Noise meets 300 uV (281 uV at worst) but not the 150 uV stretch. Lowering the mirror's share needs a larger gm1, which raises the crossover and the loop gain above it.
