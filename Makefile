@@ -14,6 +14,9 @@ build/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@" >&2; rm -f $@; exit 1; }
 
+cells/pb_divider.sch: cells/pb_divider.py
+	python3 cells/pb_divider.py
+
 # the whole-circuit bench saves every MOS and MIM node for the gate stress figures, and nothing else
 build/top_saves.spice: benches/top.sp spice/pb_top.spice $(NETLISTS) python/pixelboost/saves.py python/pixelboost/reading.py
 	PYTHONPATH=python python3 -m pixelboost.saves "$$(grep -i '^xtop ' benches/top.sp)" spice/pb_top.spice $(NETLISTS) > $@.partial

@@ -1,4 +1,6 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2
+* written by cells/pb_divider.py
+}
 G {}
 K {}
 V {}
@@ -581,17 +583,17 @@ C {sky130_fd_pr/res_high_po.sym} 1200 6900 0 0 {name=R143 W=1.41 L=38.5 model=re
 C {lab_pin.sym} 1200 6870 0 0 {name=l427 lab=shunt9}
 C {lab_pin.sym} 1200 6930 0 0 {name=l428 lab=VSS}
 C {lab_pin.sym} 1180 6900 0 0 {name=l429 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 6900 0 0 {name=M1 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1520 6870 0 0 {name=l430 lab=tap}
-C {lab_pin.sym} 1520 6930 0 0 {name=l431 lab=VSS}
-C {lab_pin.sym} 1480 6900 0 0 {name=l432 lab=RSEL}
-C {lab_pin.sym} 1520 6900 0 0 {name=l433 lab=VSS}
-T {shunts the lowest 10 units for 3.8 V; source at VSS so that its gate drive is the full VIN} 1540 6840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 7200 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 7170 0 0 {name=l434 lab=VOUT}
-C {lab_pin.sym} 0 7230 0 0 {name=l435 lab=FB}
-T {feed-forward 0.8 pF, zero near 240 kHz; a larger one spreads the crossover with the resistor corner} 40 7140 0 0 0.2 0.2 {}
-C {capa.sym} 300 7200 0 0 {name=cw_fb value=10f}
-C {lab_pin.sym} 300 7170 0 0 {name=l436 lab=FB}
-C {lab_pin.sym} 300 7230 0 0 {name=l437 lab=VSS}
-T {route of FB to the OTA} 340 7140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 7200 0 0 {name=M1 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1520 7170 0 0 {name=l430 lab=tap}
+C {lab_pin.sym} 1520 7230 0 0 {name=l431 lab=VSS}
+C {lab_pin.sym} 1480 7200 0 0 {name=l432 lab=RSEL}
+C {lab_pin.sym} 1520 7200 0 0 {name=l433 lab=VSS}
+T {shunts the lowest 10 units for 3.8 V; source at VSS so that its gate drive is the full VIN} 1540 7140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 7500 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 7470 0 0 {name=l434 lab=VOUT}
+C {lab_pin.sym} 0 7530 0 0 {name=l435 lab=FB}
+T {feed-forward 0.8 pF, zero near 240 kHz; a larger one spreads the crossover with the resistor corner} 40 7440 0 0 0.2 0.2 {}
+C {capa.sym} 300 7500 0 0 {name=cw_fb value=10f}
+C {lab_pin.sym} 300 7470 0 0 {name=l436 lab=FB}
+C {lab_pin.sym} 300 7530 0 0 {name=l437 lab=VSS}
+T {route of FB to the OTA} 340 7440 0 0 0.2 0.2 {}
