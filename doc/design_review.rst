@@ -125,3 +125,35 @@ The three cases of the second reading of the plan were taken into the design as 
    * - Ripple and efficiency on the extracted core
      - Not built yet, and listed. The core is not drawn, so both rows are judged on the schematic
        with estimated wire loads, and the pending list keeps them open.
+
+Corner crossings
+----------------
+
+The supply crossings were run once on the schematic, with ``signoff sim`` and ``--at vdd``, at
+ff_hot with VIN of 1.62 V and at ss_cold with VIN of 1.98 V. No row was missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ff_hot, 1.62 V
+     - ss_cold, 1.98 V
+   * - ``pump`` at 58 uA, VPUMP and input power
+     - 4.572 V, 349 uW
+     - 5.580 V, 434 uW
+   * - ``loop``, worst phase margin and inner margin
+     - 80.3 and 109.3 deg
+     - 82.0 and 71.3 deg
+   * - ``top`` at 50 uA, worst output error (3.3 and 3.8 V)
+     - 2.20% and 2.50%, in the no-load window
+     - 0.38% and 0.49%
+   * - ``top``, efficiency at 3.3 V and t90 at 3.8 V
+     - 44.9% and 14.0 us
+     - 36.2% and 5.9 us
+   * - ``top``, largest gate and MIM voltages
+     - 3.82 and 3.22 V
+     - 4.24 and 3.84 V
+
+The output error at ff_hot with 1.62 V comes from the slow return after the load is removed at
+45 us and leaves little margin to the 3% row. The crossings of passives against transistors have
+no corner of their own yet and were not run.

@@ -7,17 +7,19 @@ The package `pixelboost` turns a run of bench `top` into the figures that sign-o
 | `reading.py` | Flattens the netlist and reads the waveforms that ngspice writes with `wrdata` |
 | `figures.py` | Computes each figure from the waveforms, and holds the measurement windows |
 | `post.py` | Command line |
+| `saves.py` | Types out the deck's save list from the netlists |
+| `conditions.py` | Turns the make variables RANGE and ILOAD into bench parameters |
 
 ## Inputs
 
 | File in the run folder | Content |
 |---|---|
 | `run.sp` | The deck as run, with the files it includes relative to its folder (`cells.spice`) |
-| `top.dat` | Output of `wrdata top.dat all` after `save all`, with `set wr_singlescale` and `set wr_vecnames` |
+| `top.dat` | Output of `wrdata top.dat all`, with `set wr_singlescale` and `set wr_vecnames` |
 
 The first line of `top.dat` names the vectors and starts with `time`, and each further line holds one number per vector. Where a name repeats, as `time` does, the first column is used. Every value must be finite and time must not run backwards.
 
-The deck provides these vectors.
+The deck saves the vectors below and every node of a MOS or MIM capacitor, from the list that `python3 -m pixelboost.saves` types out during `make build` (`build/top_saves.spice`). Saving every node instead wrote 1.2 GB for one run.
 
 | Vector | Meaning |
 |---|---|
@@ -39,6 +41,7 @@ Means are weighted by the time step, since ngspice's steps are not uniform. Wave
 
 | Figure | Window | Definition |
 |---|---|---|
+| `vout_v` | load | Mean VOUT |
 | `vout_err_pct` | load, then no load | 100 (VOUT - target) / target at the sample farthest from target, signed, printed once for each window |
 | `ripple_mv` | load | Peak-to-peak VOUT after subtracting a straight line fitted by least squares with time-step weights |
 | `eff_pct` | load | 100 mean(VOUT x load current) / mean(VIN pin power) |
