@@ -49,8 +49,9 @@ noise: build
 # only a last line of SIGNOFF PASS is signed off; OPEN means every failure is in signoff/pending
 test: build
 	python3 -m pytest -q
-	@mkdir -p build/logs; status=0; \
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@mkdir -p build/logs; status=0; configs="$(filter-out %.limits.toml,$(wildcard signoff/*.toml))"; \
+	[ -n "$$configs" ] || { echo "make test: no sign-off configuration in signoff/" >&2; exit 1; }; \
+	for config in $$configs; do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config > build/logs/$$name.log 2>&1; code=$$?; \
 	  cat build/logs/$$name.log; \

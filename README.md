@@ -57,7 +57,7 @@ Every figure below comes from the schematic, with estimated wire loads on every 
 
 ## Design
 
-Each leaf block is one xschem schematic in `cells/`, with the reason for each size written beside the device. The assembly `pb_top` in `spice/pb_top.spice` is hand-written SPICE, and EN and RANGE reach `pb_clkgen` and `pb_divider` directly until the control logic lands. The pump is described in `doc/pump.md`, the regulator in `doc/regulator.md`, the measurement of the whole-circuit bench in `doc/measurement.md`, the findings of the plan's review in `doc/design_review.rst` and the design failures met in `doc/design_notes.md`.
+Each leaf block is one xschem schematic in `cells/`, with the reason for each size written beside the device. The assembly `pb_top` in `spice/pb_top.spice` is hand-written SPICE, and EN and RANGE reach `pb_clkgen` and `pb_divider` directly until the control logic lands. The documents in `doc/` describe the pump side, the regulator and the measurement of the whole-circuit transient. The design review keeps the findings of the plan's review with the runs that cover them, and the design notes keep each design failure met.
 
 | Block | Function |
 |---|---|
