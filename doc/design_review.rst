@@ -99,7 +99,7 @@ Each run was made once, outside CI, on the schematic with estimated wire loads.
    after EN.
 6. Clock stop (bench ``top``, tt, 3.8 V, 50 uA, CLK held high from 25 to 35 us). VOUT falls from
    3.80 V to 1.68 V while the clock is held and is back within 3% at 38.0 us, with no gate above
-   4.57 V. The loop winds up during the stop, and VOUT then overshoots to 4.46 V at 44 to 45 us.
+   4.57 V. The loop winds up during the stop, and VOUT then overshoots to 4.63 V at 41.9 us.
    This overshoot is open and stands on the pending list.
 7. CPU time (bench ``top``, tt, 3.3 V, 50 uA, run by hand with ngspice's ``rusage``). The 60 us
    run took 138.7 s of analysis time with 79,955 accepted points and 342,356 iterations, against

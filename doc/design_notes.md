@@ -36,6 +36,7 @@ Each design failure met so far, with its cause and fix. Figures come from the sc
 | With the limit in place, the same run rose slowly, overshot to 4.3 V and settled only after 45 us | the stage 2 PMOS (40 um) worked in saturation with little overdrive while VPUMP rose under load, and the first stage wound up its damping capacitor, which a 1 uA tail discharged in about 9 us | stage 2 PMOS 120 um and stage 1 PMOS 250 um, first-stage tail 4 uA with Cc 6.8 pF |
 | Inner phase margin of 39.6 deg at ss_cold with no load after the tail went to 4 uA | the mirror diode's gm doubled, which doubled the gain of the loop through Cc | damping resistor 50 kohm and capacitor 20 pF, the same corner at half the resistance; 56.7 deg with 70 kohm, 72.8 deg with 50 kohm |
 | A clamp on the first-stage output, turned on by the limit node, changed nothing | the limit node rose to only 0.4 V, under the clamp's threshold | not kept |
+| VOUT overshoots to 4.63 V at 41.9 us after a 10 us clock stop (top, tt, 3.8 V, clock held from 25 to 35 us) | the first stage winds up its damping capacitor while the loop is in dropout | open. A PMOS clamp on the first-stage output, referred to a replica of the second stage at 12 times its current density, cut the peak to 4.14 V in a trial, but with its well at VPF its gate saw 5.2 V to its body, so it was not kept |
 
 ## Measurement
 

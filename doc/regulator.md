@@ -89,7 +89,7 @@ In dropout the second stage carries its 3 uA limit, so the first stage winds up 
 
 ## Open problems
 
-- After a 10 us clock stop at tt in the 3.8 V range, VOUT overshoots to 4.46 V before it settles, because the first stage winds up during the stop. An anti-windup clamp on the first-stage output is still to be found; one driven from the limit node did not turn on.
+- After a 10 us clock stop at tt in the 3.8 V range, VOUT overshoots to 4.63 V before it settles, because the first stage winds up during the stop. Two clamps on the first-stage output were tried and not kept (design notes).
 - When the 50 uA load is removed, VOUT rises by up to 0.25 V, because PG follows VPF up as the pump unloads, and returns with the loop's time constant of about 5 us. It is still 1.9% high 10 to 15 us later at ff_hot and 2.5% at ff_hot with VIN of 1.62 V. That is within the 3% row but uses most of it.
 - The crossover spans 28 to 52 kHz, so it leaves the planned 30 to 60 kHz band at ff_hot in the 3.8 V range at 50 uA.
 - The quiescent current from VPF in the loop bench includes the frozen pump's leakage, which reaches 80 uA at ff_hot with no load. In the running circuit the no-load input power at tt is 0.22 mW.
