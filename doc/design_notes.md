@@ -24,7 +24,6 @@ Each design failure met so far, with its cause and fix. Figures come from the sc
 | FB tied to RSEL in the loop bench | the symbol writer placed input pins first, and xschem takes the port order from the symbol, so pb_divider came out as RSEL VOUT FB VSS | symbols written in port order |
 | gate of the boost switch 5.4 V below its drain at ff_hot | the boost mirror floats near VPF when the boost is off | cascode with its gate at VIN above the switch |
 | pm_deg of 458 at ss_cold, 3.8 V, 50 uA | below 100 Hz the supply held by the 1 GH inductor turns the loop phase by 180 deg, so the unwrapped phase was offset by one turn | phase taken in (-360, 0] at the crossover |
-| bench figures ignored the sign-off parameters | the deck's own .param of vsel and iload came after the ones signoff writes and replaced them | the decks define neither |
 
 ## Whole circuit
 
