@@ -2,19 +2,17 @@ import os
 import re
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from synthetic import MICRO, top_run
 
-PACKAGE = Path(__file__).resolve().parents[1] / "python"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
 def post(*arguments, folder=None):
-    environment = dict(os.environ, PYTHONPATH=str(PACKAGE))
+    environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
