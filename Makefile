@@ -6,7 +6,19 @@ CELLS := pb_clkgen pb_drivers pb_pump_core pb_pump_bulk pb_filter pb_ota pb_pass
 NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: build
-build: $(NETLISTS) build/top_saves.spice
+build: $(NETLISTS) build/top_saves.spice layout
+
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# each script draws one cell in the folder it runs in and writes its .mag files and GDS there
+.PHONY: layout
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null || { tail -20 $*.log >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log" >&2; exit 1; }
 
 # xschem exits 1 with no netlist when HOME has no .xschem, and runs that start together need undo in memory
 build/%.spice: cells/%.sch
