@@ -70,3 +70,10 @@ test: build
 	  [ $$code -eq 0 ] || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# layout pictures for the documents, committed beside their generator layout/picture.py
+.PHONY: pictures
+pictures: $(LAYOUTS:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds layout/picture.py
+	GDS=$< PNG=$@ klayout -zz -r layout/picture.py
