@@ -77,3 +77,9 @@ pictures: $(LAYOUTS:%=doc/%.png)
 
 doc/%.png: build/layout/%.gds layout/picture.py
 	GDS=$< PNG=$@ klayout -zz -r layout/picture.py
+
+# slow devices against fast passives and the reverse, from a configuration that CI does not run
+CROSSINGS := ss_cold_passives_fast,ff_hot_passives_slow
+.PHONY: crossings
+crossings: build
+	signoff sim benches/crossings.toml top loop noise --corner $(CROSSINGS) --samples 0

@@ -32,7 +32,7 @@ Bload load 0 i = {iload} * v(load_control) * tanh(max(v(load), 0) / 0.1)
 Vtarget target 0 {3.3 + 0.5 * vsel}
 
 .include ../build/top_saves.spice
-.save v(vin) v(vout) v(en) v(target) i(vvin) i(vsense)
+.save v(vin) v(vout) v(en) v(clk) v(target) i(vvin) i(vsense)
 
 .control
 set wr_singlescale

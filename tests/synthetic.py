@@ -36,6 +36,20 @@ def ripple_points(start=35.0, end=45.0, period=0.1, amplitude=1e-3):
             for index in range(count + 1)]
 
 
+def clock_points(end, hold=None, period=0.1, offset=0.03, edge=0.001, high=1.8):
+    # rising edges through half of high at offset + k period, held high over hold
+    points = []
+    for index in range(int(end / period) + 1):
+        rise = offset + index * period
+        fall = rise + period / 2
+        if hold and hold[0] < rise < hold[1]:
+            continue
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, high)]
+        if not (hold and hold[0] < fall < hold[1] + period / 2):
+            points += [(fall - edge / 2, high), (fall + edge / 2, 0.0)]
+    return [(0, 0.0)] + [point for point in points if 0 < point[0] < end] + [(end, points[-1][1])]
+
+
 TOP = {
     "vin": [(0, 0.0), (2, 1.8), (60, 1.8)],
     "en": [(0, 0.0), (5, 0.0), (5.1, 1.8), (60, 1.8)],
@@ -58,8 +72,10 @@ def top_vout(time):
 
 
 def top_columns(end=60.0):
-    time = grid(*TOP.values(), ripple_points(), end=end)
+    clock = clock_points(end)
+    time = grid(*TOP.values(), ripple_points(), clock, end=end)
     columns = {name: pwl(time, points) for name, points in TOP.items()}
+    columns["clk"] = pwl(time, clock)
     columns["vout"] = top_vout(time)
     columns["supply"] = columns["vin"] + 0.5 * -columns["vvin#branch"]
     return time, columns
@@ -75,4 +91,68 @@ def top_run(folder, end=60.0, drop=(), change=None):
     if change:
         change(time, columns)
     write_wrdata(folder / "top.dat", time, columns)
+    return folder
+
+
+EVENTS_END = 140.0
+EVENTS = {
+    "vin": [(0, 0.0), (2, 1.8), (140, 1.8)],
+    "en": [(0, 0.0), (5, 0.0), (5.1, 1.8), (25, 1.8), (25.1, 0.0), (30, 0.0), (30.1, 1.8), (140, 1.8)],
+    "target": [(0, 3.8), (70, 3.8), (70.001, 3.3), (120, 3.3), (120.001, 3.8), (140, 3.8)],
+    "vsense#branch": [(0, 0.0), (6, 50e-6), (90, 50e-6), (90.1, 0.0), (105, 0.0), (105.1, 50e-6),
+                      (140, 50e-6)],
+    "vvin#branch": [(0, 0.0), (2, -300e-6), (140, -300e-6)],
+    "xtop.vpump": [(0, 0.0), (2, 1.8), (5, 1.8), (15, 5.0), (140, 5.0)],
+    "xtop.xreg.pg": [(0, 0.0), (5, 0.0), (6, 4.0), (140, 4.0)],
+    # start-up, EN off and on, clock hold, RANGE down, load release and restore, RANGE up
+    "vout": [(0, 0.0), (5, 0.0), (15, 3.8), (25, 3.8), (30, 2.6), (32, 4.0), (36, 3.8), (45, 3.8),
+             (55, 1.7), (60, 3.8), (70, 3.8), (72, 3.2), (74, 3.35), (78, 3.3), (90, 3.3),
+             (92, 3.45), (100, 3.3), (105, 3.3), (106, 3.2), (110, 3.3), (120.01, 3.3), (124, 3.9),
+             (130, 3.8), (140, 3.8)],
+}
+EVENTS_HOLD = (45.0, 55.0)
+
+
+def events_run(folder, change=None):
+    folder = Path(folder)
+    for name in ("run.sp", "cells.spice"):
+        shutil.copy(CASES / "top" / name, folder / name)
+    points = dict(EVENTS)
+    if change:
+        change(points)
+    clock = clock_points(EVENTS_END, hold=EVENTS_HOLD)
+    time = grid(*points.values(), clock, end=EVENTS_END, dense=(70.0, 72.0))
+    columns = {name: pwl(time, values) for name, values in points.items()}
+    columns["clk"] = pwl(time, clock)
+    columns["supply"] = columns["vin"]
+    write_wrdata(folder / "events.dat", time, columns)
+    return folder
+
+
+LIGHT = {
+    "vin": [(0, 0.0), (2, 1.8), (65, 1.8)],
+    "en": [(0, 0.0), (5, 0.0), (5.1, 1.8), (65, 1.8)],
+    "target": [(0, 3.3), (65, 3.3)],
+    "vsense#branch": [(0, 5e-6), (35, 5e-6), (35.1, 10e-6), (50, 10e-6), (50.1, 15e-6), (65, 15e-6)],
+    "vvin#branch": [(0, 0.0), (2, -100e-6), (65, -100e-6)],
+    "xtop.vpump": [(0, 0.0), (15, 5.5), (65, 5.5)],
+    "xtop.xreg.pg": [(0, 0.0), (6, 5.0), (65, 5.0)],
+    # 3 mV low with a 1 mV triangle at 5 uA, then a 1 mV/us settling tail at 10 uA, then 1% high at 15 uA
+    "vout": [(0, 0.0), (5, 0.0), (20, 3.297), (35, 3.297), (36, 3.29), (45, 3.29), (50, 3.295),
+             (51, 3.333), (65, 3.333)],
+}
+
+
+def light_run(folder, end=65.0):
+    folder = Path(folder)
+    for name in ("run.sp", "cells.spice"):
+        shutil.copy(CASES / "top" / name, folder / name)
+    ripple = ripple_points(30.0, 35.0, amplitude=0.5e-3)
+    clock = clock_points(end)
+    time = grid(*LIGHT.values(), ripple, clock, end=end, dense=(30.0, 31.0))
+    columns = {name: pwl(time, points) for name, points in LIGHT.items()}
+    columns["vout"] += pwl(time, [(0, 0.0), (29.99, 0.0), *ripple, (35.01, 0.0), (end, 0.0)])
+    columns["clk"] = pwl(time, clock)
+    columns["supply"] = columns["vin"]
+    write_wrdata(folder / "light.dat", time, columns)
     return folder

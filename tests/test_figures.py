@@ -3,7 +3,7 @@ import pytest
 
 from pixelboost import figures
 from pixelboost.reading import Device, MeasureError, Waves
-from synthetic import MICRO, grid, pwl, ripple_points
+from synthetic import MICRO, clock_points, grid, pwl, ripple_points
 
 WINDOW = (35e-6, 45e-6)
 
@@ -54,34 +54,55 @@ def test_mean_output_is_weighted_by_time():
     assert figures.mean_volts(time, pwl(time, points), WINDOW) == pytest.approx(3.3, rel=1e-4)
 
 
-def test_ripple_removes_the_settling_line():
+def clock_edges(time):
+    return figures.whole_periods(time, pwl(time, clock_points(60.0)), constant(time, 1.8), WINDOW)
+
+
+def test_whole_periods_run_between_rising_edges_at_half_of_vin():
+    time = uneven(clock_points(60.0))
+    clock = pwl(time, clock_points(60.0, high=1.62))
+    edges = figures.whole_periods(time, clock, constant(time, 1.62), WINDOW)
+    assert len(edges) == 100
+    assert edges[0] == pytest.approx(35.03e-6, abs=1e-12)
+    assert edges[-1] == pytest.approx(44.93e-6, abs=1e-12)
+
+
+def test_whole_periods_need_two_periods():
+    time = uneven(clock_points(60.0))
+    clock = pwl(time, clock_points(60.0))
+    with pytest.raises(MeasureError, match="fewer than two whole clock periods"):
+        figures.whole_periods(time, clock, constant(time, 1.8), (35e-6, 35.15e-6))
+    with pytest.raises(MeasureError, match="fewer than two whole clock periods"):
+        figures.whole_periods(time, constant(time, 1.8), constant(time, 1.8), WINDOW)
+
+
+def test_ripple_is_the_peak_to_peak_over_whole_periods():
     ripple = ripple_points(amplitude=1e-3)
-    time = uneven(ripple)
-    settling = 3.78 + 10e-3 * (time / MICRO - 35) / 10
-    vout = settling + pwl(time, [(0, 0.0), *ripple, (60, 0.0)])
-    assert figures.ripple_mv(time, vout, WINDOW) == pytest.approx(2.0, rel=0.01)
+    time = uneven(ripple, clock_points(60.0))
+    vout = 3.78 + pwl(time, [(0, 0.0), (35, 0.0), *ripple, (45, 0.0), (45.2, 0.02), (60, 0.02)])
+    assert figures.ripple_mv(time, vout, clock_edges(time)) == pytest.approx(2.0, rel=1e-3)
 
 
-def test_ripple_of_a_straight_line_is_zero():
-    time = uneven([(0, 0)])
-    assert figures.ripple_mv(time, 3.3 - 0.01 * time / MICRO, WINDOW) == pytest.approx(0, abs=1e-9)
+def test_ripple_keeps_a_settling_tail():
+    time = uneven(clock_points(60.0))
+    vout = 3.3 + 5e-3 * np.exp(-(time - 35e-6) / 4e-6)
+    expected = 5 * (np.exp(-0.03 / 4) - np.exp(-9.93 / 4))
+    assert figures.ripple_mv(time, vout, clock_edges(time)) == pytest.approx(expected, rel=1e-3)
 
 
-def test_ripple_keeps_a_slow_oscillation():
-    time = uneven([(0, 0)])
-    vout = 3.3 + 1.5e-3 * np.cos(2 * np.pi * (time - 40e-6) / 2e-6)
-    assert figures.ripple_mv(time, vout, WINDOW) == pytest.approx(3.0, rel=0.01)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_compares_the_first_and_last_periods(sign):
+    ripple = ripple_points(amplitude=1e-3)
+    time = uneven(ripple, clock_points(60.0))
+    vout = 3.3 + sign * 0.5e-3 * (time / MICRO - 35) + pwl(time, [(0, 0.0), *ripple, (60, 0.0)])
+    assert figures.drift_mv(time, vout, clock_edges(time)) == pytest.approx(0.5 * 9.8, rel=1e-3)
 
 
-def test_ripple_fit_is_weighted_by_time():
-    # a step inside the dense stretch, which an unweighted fit would favour
-    points = [(0, 3.3), (36, 3.3), (36.001, 3.302), (60, 3.302)]
-    even = np.linspace(35e-6, 45e-6, 1000001)
-    line = np.polyval(np.polyfit(even, pwl(even, points), 1), even)
-    expected = 1e3 * np.ptp(pwl(even, points) - line)
-    time = uneven(points)
-    assert figures.ripple_mv(time, pwl(time, points), WINDOW) == pytest.approx(expected, rel=1e-4)
-    assert expected == pytest.approx(2.0, rel=1e-3)
+def test_drift_of_a_steady_ripple_is_zero():
+    ripple = ripple_points(amplitude=2e-3)
+    time = uneven(ripple, clock_points(60.0))
+    vout = 3.3 + pwl(time, [(0, 0.0), *ripple, (60, 0.0)])
+    assert figures.drift_mv(time, vout, clock_edges(time)) == pytest.approx(0.0, abs=1e-3)
 
 
 def test_efficiency_with_uneven_steps_and_supply_sign():

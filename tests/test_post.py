@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from synthetic import MICRO, top_run
+from synthetic import MICRO, light_run, top_run
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -35,7 +35,9 @@ def expected_top():
     return {
         "vout_v": [3.7775],
         "vout_err_pct": [100 * (lowest - 3.8) / 3.8, 100 * (3.82 - 3.8) / 3.8],
-        "ripple_mv": [2.0],
+        # a 2 mV triangle on a slope of 0.5 mV/us over the whole periods from 35.03 to 44.93 us
+        "ripple_mv": [1e3 * ((3.78 + 1e-3 - 0.05e-3) - (3.78 - 0.5e-3 * 9.85 - 1e-3))],
+        "drift_mv": [0.5 * 9.8],
         "eff_pct": [100 * 3.7775 * 50e-6 / mean_in],
         "t90_us": [23 - 5.05],
         "pin_noload_mw": [1e3 * 1.8 * 40e-6],
@@ -67,8 +69,8 @@ def test_directory_on_the_command_line(tmp_path):
 def test_no_line_but_the_figures_looks_like_a_figure(tmp_path):
     result = post("top", folder=top_run(tmp_path, change=slow_start))
     figure_lines = [line for line in result.stdout.splitlines() if FIGURE.match(line)]
-    assert len(figure_lines) == 9
-    assert len(result.stdout.splitlines()) == 12
+    assert len(figure_lines) == 10
+    assert len(result.stdout.splitlines()) == 13
 
 
 def slow_start(time, columns):
@@ -136,3 +138,23 @@ def test_unknown_bench_fails(tmp_path):
     result = post("nobench", folder=tmp_path)
     assert result.returncode != 0
     assert "invalid choice" in result.stderr
+
+
+def test_light_loads_print_each_window(tmp_path):
+    result = post("light", folder=light_run(tmp_path))
+    assert result.returncode == 0, result.stderr
+    found = figures_of(result.stdout)
+    assert found["load_ua"] == pytest.approx([5.0, 10.0, 15.0], rel=1e-3)
+    assert found["vout_err_pct"] == pytest.approx(
+        [100 * (3.2965 - 3.3) / 3.3, 100 * (3.29 - 3.3) / 3.3, 100 * 0.033 / 3.3], rel=1e-3)
+    # whole periods from 30.03 to 34.93 us, 45.03 to 49.93 us and 60.03 to 64.93 us
+    assert found["ripple_mv"] == pytest.approx([1.0, 4.93 - 0.03, 0.0], rel=1e-3, abs=1e-6)
+    assert found["drift_mv"] == pytest.approx([0.0, 49.88 - 45.08, 0.0], abs=1e-3)
+    assert "load window 45 to 50 us" in result.stdout
+
+
+def test_light_loads_need_every_window(tmp_path):
+    result = post("light", folder=light_run(tmp_path, end=62.0))
+    assert result.returncode != 0
+    assert "not the whole window 60 to 65 us" in result.stderr
+    assert result.stdout == ""

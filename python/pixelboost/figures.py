@@ -6,6 +6,8 @@ from .reading import MeasureError
 
 LOAD_WINDOW = (35e-6, 45e-6)
 NO_LOAD_WINDOW = (55e-6, 60e-6)
+# bench light steps the load from 5 to 10 and 15 uA at 35 and 50 us
+LIGHT_WINDOWS = ((30e-6, 35e-6), (45e-6, 50e-6), (60e-6, 65e-6))
 # device nodes are d g s b for a MOS and c0 c1 for a MIM capacitor
 GATE_PAIRS = (("gate-source", 1, 2), ("gate-drain", 1, 0), ("gate-body", 1, 3))
 MIM_PAIRS = (("top-bottom", 0, 1),)
@@ -69,13 +71,23 @@ def mean_volts(time, vout, span):
     return time_mean(clipped, volts)
 
 
-def ripple_mv(time, vout, span):
-    clipped, (volts,) = window(time, span, vout)
-    # fit weighted by time step
-    scaled = (clipped - clipped[0]) * 1e6
-    slope, offset = np.polyfit(scaled, volts, 1, w=np.sqrt(weights(clipped)))
-    residual = volts - (slope * scaled + offset)
-    return 1e3 * float(np.ptp(residual))
+def whole_periods(time, clock, vin, span):
+    edges = crossings(time, clock - vin / 2, rising=True)
+    inside = edges[(edges >= span[0]) & (edges <= span[1])]
+    if inside.size < 3:
+        raise MeasureError(f"the window {microseconds(span)} holds fewer than two whole clock periods")
+    return inside
+
+
+def ripple_mv(time, vout, edges):
+    _, (volts,) = window(time, (edges[0], edges[-1]), vout)
+    return 1e3 * float(np.ptp(volts))
+
+
+def drift_mv(time, vout, edges):
+    first = mean_volts(time, vout, (edges[0], edges[1]))
+    last = mean_volts(time, vout, (edges[-2], edges[-1]))
+    return 1e3 * abs(last - first)
 
 
 def input_power(vin, vin_source_current):
@@ -96,15 +108,17 @@ def input_power_mw(time, vin, vin_source_current, span):
     return 1e3 * time_mean(clipped, input_power(supply, drawn))
 
 
+def crossings(time, values, rising):
+    above = values >= 0
+    found = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    before, after = values[found], values[found + 1]
+    fraction = before / (before - after)
+    return time[found] + fraction * (time[found + 1] - time[found])
+
+
 def rising_edge(time, values, level):
-    above = values >= level
-    edges = np.flatnonzero(~above[:-1] & above[1:])
-    if not edges.size:
-        return None
-    first = edges[0]
-    before, after = values[first], values[first + 1]
-    fraction = (level - before) / (after - before)
-    return float(time[first] + fraction * (time[first + 1] - time[first]))
+    edges = crossings(time, values - level, rising=True)
+    return float(edges[0]) if edges.size else None
 
 
 def enable_time(time, en, vin):

@@ -4,10 +4,10 @@ import os
 import sys
 from pathlib import Path
 
-from . import figures
+from . import events, figures
 from .reading import MeasureError, flatten, read_netlist, read_wrdata
 
-BENCH_NODES = ("vin", "vvin#branch", "vout", "vsense#branch", "en", "target")
+BENCH_NODES = ("vin", "vvin#branch", "vout", "vsense#branch", "en", "clk", "target")
 
 
 def run_folder(argument):
@@ -30,15 +30,40 @@ def stress_line(name, stress):
     return f"{name}: {stress.device} {stress.pair} at {stress.time * 1e6:.2f} us"
 
 
-def top(folder, load=figures.LOAD_WINDOW, no_load=figures.NO_LOAD_WINDOW):
-    # input files
-    for name in ("run.sp", "top.dat"):
+def read_run(folder, data):
+    for name in ("run.sp", data):
         if not (folder / name).is_file():
             raise MeasureError(f"{folder / name} is missing")
     flat = flatten(read_netlist(folder / "run.sp"))
-    waves = read_wrdata(folder / "top.dat")
+    waves = read_wrdata(folder / data)
     waves.require(BENCH_NODES)
     waves.require_devices(flat.mos + flat.mim)
+    return flat, waves
+
+
+def stress_lines(waves, flat):
+    gate = figures.gate_stress(waves, flat.mos)
+    mim = figures.mim_stress(waves, flat.mim)
+    return [
+        figure("vg_max_v", gate.volts),
+        stress_line("vg_max_device", gate),
+        figure("vmim_max_v", mim.volts),
+        stress_line("vmim_max_device", mim),
+    ]
+
+
+def steady_lines(waves, span):
+    time, vout = waves.time, waves.column("vout")
+    edges = figures.whole_periods(time, waves.column("clk"), waves.column("vin"), span)
+    return [
+        figure("vout_err_pct", figures.worst_error_pct(time, vout, waves.column("target"), span)),
+        figure("ripple_mv", figures.ripple_mv(time, vout, edges)),
+        figure("drift_mv", figures.drift_mv(time, vout, edges)),
+    ]
+
+
+def top(folder, load=figures.LOAD_WINDOW, no_load=figures.NO_LOAD_WINDOW):
+    flat, waves = read_run(folder, "top.dat")
 
     # bench waveforms
     time = waves.time
@@ -51,20 +76,14 @@ def top(folder, load=figures.LOAD_WINDOW, no_load=figures.NO_LOAD_WINDOW):
 
     # figures in print order
     t90, reached = figures.startup_us(time, en, vin, vout, target)
-    gate = figures.gate_stress(waves, flat.mos)
-    mim = figures.mim_stress(waves, flat.mim)
     lines = flat.notes + [
         figure("vout_v", figures.mean_volts(time, vout, load)),
-        figure("vout_err_pct", figures.worst_error_pct(time, vout, target, load)),
+        *steady_lines(waves, load),
         figure("vout_err_pct", figures.worst_error_pct(time, vout, target, no_load)),
-        figure("ripple_mv", figures.ripple_mv(time, vout, load)),
         figure("eff_pct", figures.efficiency_pct(time, vout, load_current, vin, drawn, load)),
         figure("t90_us", t90),
         figure("pin_noload_mw", figures.input_power_mw(time, vin, drawn, no_load)),
-        figure("vg_max_v", gate.volts),
-        stress_line("vg_max_device", gate),
-        figure("vmim_max_v", mim.volts),
-        stress_line("vmim_max_device", mim),
+        *stress_lines(waves, flat),
     ]
     if not reached:
         lines.append("t90_note: vout never reached 90% of target, "
@@ -72,15 +91,54 @@ def top(folder, load=figures.LOAD_WINDOW, no_load=figures.NO_LOAD_WINDOW):
     return lines
 
 
+def light(folder, spans=figures.LIGHT_WINDOWS):
+    flat, waves = read_run(folder, "light.dat")
+    lines = list(flat.notes)
+    for span in spans:
+        drawn = figures.mean_volts(waves.time, waves.column("vsense#branch"), span)
+        lines += [f"load window {figures.microseconds(span)}",
+                  figure("load_ua", 1e6 * drawn), *steady_lines(waves, span)]
+    return lines + stress_lines(waves, flat)
+
+
+def event_lines(found, run_end, waves):
+    time, vout, target = waves.time, waves.column("vout"), waves.column("target")
+    lines = []
+    for event, end in events.event_windows(found, run_end):
+        result = events.recovery(time, vout, target, event, end)
+        within = ", ".join(f"within {band:g}% after {value:.2f} us" + ("" if reached else " or more")
+                           for band, value, reached in zip(events.BANDS, result.times_us, result.reached))
+        lines += [f"{event.kind} at {event.time * 1e6:.2f} us: peak {result.peak_pct:.2f}% "
+                  f"at {result.peak_time * 1e6:.2f} us, {within}",
+                  figure("peak_pct", result.peak_pct),
+                  figure("recover_us", result.times_us[0]),
+                  figure("recover_1pct_us", result.times_us[1])]
+        if not result.reached[0]:
+            lines.append(f"recover_note: vout was not back within 3% of target before the {event.kind} "
+                         "window ended, so recover_us is the length of that window")
+    return lines
+
+
+def mode_changes(folder):
+    flat, waves = read_run(folder, "events.dat")
+    time = waves.time
+    found = events.find_events(time, waves.column("en"), waves.column("clk"), waves.column("vin"),
+                               waves.column("vsense#branch"), waves.column("target"), waves.column("vout"))
+    return flat.notes + event_lines(found, float(time[-1]), waves) + stress_lines(waves, flat)
+
+
+BENCHES = {"top": top, "light": light, "events": mode_changes}
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m pixelboost.post",
         description="Print the figures of a bench run as name = number lines.")
-    parser.add_argument("bench", choices=["top"])
+    parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder, by default $SIGNOFF_DIR")
     options = parser.parse_args(arguments)
     try:
-        lines = top(run_folder(options.dir))
+        lines = BENCHES[options.bench](run_folder(options.dir))
     except MeasureError as error:
         print(f"pixelboost.post {options.bench}: {error}", file=sys.stderr)
         return 1

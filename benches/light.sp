@@ -1,0 +1,39 @@
+osspixelboost whole circuit at light loads
+.param vsel=0
+.include ../spice/pb_top.spice
+
+xtop vin 0 clk en range vref ibias vout pb_top
+
+* supply ramp
+Vvin supply 0 pwl(0 0 2u {vdd})
+Rvin supply vin 0.5
+
+* pins
+Vclk clock_source 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+Rclk clock_source clk 50
+Ven enable_source 0 pwl(0 0 5u 0 5.005u {vdd})
+Ren enable_source en 1k
+Vrange range_source 0 pwl(0 0 2u {vsel*vdd})
+Rrange range_source range 1k
+Vvref reference_source 0 pwl(0 0 1n 0 2u 1.2)
+Rvref reference_source vref 1k
+Iibias 0 ibias pwl(0 0 2u 1u)
+Ribias ibias 0 100meg
+
+* load of 5 uA, stepped to 10 uA at 35 us and to 15 uA at 50 us
+Cload vout 0 200p
+Vsense vout load 0
+Vload_level load_level 0 pwl(0 5 35u 5 35.1u 10 50u 10 50.1u 15)
+Bload load 0 i = 1e-6 * v(load_level) * tanh(max(v(load), 0) / 0.1)
+Vtarget target 0 {3.3 + 0.5 * vsel}
+
+.include ../build/top_saves.spice
+.save v(vin) v(vout) v(en) v(clk) v(target) i(vvin) i(vsense)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 65u
+wrdata light.dat all
+.endc
+.end
