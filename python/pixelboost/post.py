@@ -108,8 +108,9 @@ def event_lines(found, run_end, waves):
         result = events.recovery(time, vout, target, event, end)
         within = ", ".join(f"within {band:g}% after {value:.2f} us" + ("" if reached else " or more")
                            for band, value, reached in zip(events.BANDS, result.times_us, result.reached))
-        lines += [f"{event.kind} at {event.time * 1e6:.2f} us: peak {result.peak_pct:.2f}% "
-                  f"at {result.peak_time * 1e6:.2f} us, {within}",
+        peak = (f"peak {result.peak_pct:.2f}% at {result.peak_time * 1e6:.2f} us" if result.peak_pct > 0
+                else "never above target")
+        lines += [f"{event.kind} at {event.time * 1e6:.2f} us: {peak}, {within}",
                   figure("peak_pct", result.peak_pct),
                   figure("recover_us", result.times_us[0]),
                   figure("recover_1pct_us", result.times_us[1])]

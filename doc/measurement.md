@@ -1,11 +1,12 @@
 # Measurement of the whole-circuit transient
 
-The package `pixelboost` turns a run of bench `top` into the figures that sign-off judges. Its command `python3 -m pixelboost.post top` reads the run folder named by the environment variable `SIGNOFF_DIR`, or by `--dir PATH` when it is run by hand. It prints one figure a line as `name = number`, and every other line it prints has another form. A missing or garbled input ends it with a message on stderr and a non-zero exit, before any figure is printed.
+The package `pixelboost` turns a run of the whole-circuit benches `top`, `light` and `events` into the figures that sign-off judges. Its command `python3 -m pixelboost.post BENCH` reads the run folder named by the environment variable `SIGNOFF_DIR`, or by `--dir PATH` when it is run by hand. It prints one figure a line as `name = number`, and every other line it prints has another form. A missing or garbled input ends it with a message on stderr and a non-zero exit, before any figure is printed.
 
 | Module | Role |
 |---|---|
 | `reading.py` | Flattens the netlist and reads the waveforms that ngspice writes with `wrdata` |
 | `figures.py` | Computes each figure from the waveforms, and holds the measurement windows |
+| `events.py` | Finds the mode changes of bench `events` and times the return of VOUT after each |
 | `post.py` | Command line |
 | `saves.py` | Types out the deck's save list from the netlists |
 | `conditions.py` | Turns the make variables RANGE and ILOAD into bench parameters |
@@ -15,9 +16,9 @@ The package `pixelboost` turns a run of bench `top` into the figures that sign-o
 | File in the run folder | Content |
 |---|---|
 | `run.sp` | The deck as run, with the files it includes relative to its folder (`cells.spice`) |
-| `top.dat` | Output of `wrdata top.dat all`, with `set wr_singlescale` and `set wr_vecnames` |
+| `top.dat`, `light.dat` or `events.dat` | Output of `wrdata`, with `set wr_singlescale` and `set wr_vecnames` |
 
-The first line of `top.dat` names the vectors and starts with `time`, and each further line holds one number per vector. Where a name repeats, as `time` does, the first column is used. Every value must be finite and time must not run backwards.
+The first line of the data file names the vectors and starts with `time`, and each further line holds one number per vector. Where a name repeats, as `time` does, the first column is used. Every value must be finite and time must not run backwards.
 
 The deck saves the vectors below and every node of a MOS or MIM capacitor, from the list that `python3 -m pixelboost.saves` types out during `make build` (`build/top_saves.spice`). Saving every node instead wrote 1.2 GB for one run.
 
@@ -28,29 +29,57 @@ The deck saves the vectors below and every node of a MOS or MIM capacitor, from 
 | `vout` | VOUT |
 | `vsense#branch` | Load current through the 0 V source Vsense, positive |
 | `en` | EN pin, at VIN level |
-| `target` | Constant node at the target output |
+| `clk` | CLK pin, at VIN level |
+| `target` | Node at the target output, constant except at the RANGE steps of bench `events` |
 
 ## Figures
 
-Means are weighted by the time step, since ngspice's steps are not uniform. Waveforms are interpolated linearly at the window edges. A window that the run does not cover, or that holds fewer than two samples, is an error. The windows are `LOAD_WINDOW` and `NO_LOAD_WINDOW` in `figures.py`.
+Means are weighted by the time step, since ngspice's steps are not uniform. Waveforms are interpolated linearly at the window edges. A window that the run does not cover, or that holds fewer than two samples, is an error. The windows are `LOAD_WINDOW`, `NO_LOAD_WINDOW` and `LIGHT_WINDOWS` in `figures.py`.
 
-| Window | Span |
-|---|---|
-| load | 35 to 45 us, with 50 uA drawn |
-| no load | 55 to 60 us |
+| Bench | Window | Span |
+|---|---|---|
+| top | load | 35 to 45 us, with 50 uA drawn |
+| top | no load | 55 to 60 us |
+| light | light | 30 to 35 us at 5 uA, 45 to 50 us at 10 uA, 60 to 65 us at 15 uA |
+
+Ripple and drift are read over the whole clock periods of a window, from its first to its last rising edge of CLK through VIN/2. A window with fewer than two whole periods is an error.
 
 | Figure | Window | Definition |
 |---|---|---|
 | `vout_v` | load | Mean VOUT |
 | `vout_err_pct` | load, then no load | 100 (VOUT - target) / target at the sample farthest from target, signed, printed once for each window |
-| `ripple_mv` | load | Peak-to-peak VOUT after subtracting a straight line fitted by least squares with time-step weights |
+| `ripple_mv` | load | Peak-to-peak VOUT over the whole clock periods, with nothing subtracted |
+| `drift_mv` | load | Mean VOUT over the last whole period less that over the first, in magnitude |
 | `eff_pct` | load | 100 mean(VOUT x load current) / mean(VIN pin power) |
 | `t90_us` | whole run | From the first rising crossing of EN through VIN/2 to the first time VOUT reaches 0.9 target |
 | `pin_noload_mw` | no load | Mean VIN pin power, where the pin power is V(vin) times minus the current of Vvin |
 | `vg_max_v` | whole run | Largest gate-to-source, gate-to-drain or gate-to-body voltage of any MOS |
 | `vmim_max_v` | whole run | Largest voltage across any MIM capacitor |
 
+Bench `light` prints `load_ua` (the mean load current), `vout_err_pct`, `ripple_mv` and `drift_mv` for each of its windows, and then `vg_max_v` and `vmim_max_v`. A drift row holds each ripple window to steady state, since a window in which VOUT still settles would otherwise read as ripple or pass unseen.
+
 When VOUT never reaches 0.9 target, `t90_us` is the time from the EN crossing to the end of the run, which is a lower bound, and a line `t90_note` says so. With the bench's run length this bound exceeds the start-up limit, so the row fails as unmet instead of the post failing. The lines `vg_max_device` and `vmim_max_device` name the device, the terminal pair and the time of each worst case. Exact ties go to the device found first in the netlist, and then to the pair in the order of the table above.
+
+## Mode changes
+
+Bench `events` runs the whole circuit through six events. `events.py` finds them in the waveforms once VOUT has first reached 90% of target after enable, and times each from its end.
+
+| Event | Found as | Timed from | Starts at |
+|---|---|---|---|
+| enable | a second rising crossing of EN through VIN/2 | that crossing | the falling crossing before it |
+| clock | a gap of more than 1 us between crossings of CLK through VIN/2 | the first crossing after the gap | the last crossing before it |
+| range_down, range_up | a crossing of target through the middle of its span | that crossing | the same time |
+| release, restore | a crossing of the load current through half of its largest value | that crossing | the same time |
+
+A run that lacks one of the six kinds is an error. Each event's window runs from its time to the start of the next event, or to the end of the run. The target in a window is the median of the target node over it. For each event the post prints a line that names it, and then three figures.
+
+| Figure | Definition |
+|---|---|
+| `peak_pct` | Largest 100 (VOUT - target) / target in the window, or zero if VOUT stays at or below target. After a RANGE step it counts only from the first time VOUT reaches the new target. |
+| `recover_us` | From the event to the last time that VOUT leaves the 3% band, interpolated, or zero if it never leaves it |
+| `recover_1pct_us` | The same for the 1% band |
+
+When VOUT is still outside the band at the end of the window, the figure is the window's length, which is a lower bound, and for the 3% band a line `recover_note` says so. The bench also prints `vg_max_v` and `vmim_max_v` over the whole run.
 
 ## Netlist
 
@@ -65,7 +94,7 @@ The netlist is read without regard to case. Continuation lines, comments, `.cont
 | defined in the files read | flattened | its ports |
 | anything else | error | |
 
-A plain M element counts as a MOS with pins d g s b. A device node that `top.dat` lacks is an error that names the node and the device.
+A plain M element counts as a MOS with pins d g s b. A device node that the data file lacks is an error that names the node and the device.
 
 ## Tests
 
