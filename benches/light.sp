@@ -20,10 +20,10 @@ Rvref reference_source vref 1k
 Iibias 0 ibias pwl(0 0 2u 1u)
 Ribias ibias 0 100meg
 
-* load of 5 uA, stepped to 10 uA at 35 us and to 15 uA at 50 us
+* load of 5 uA, stepped to 10 uA at 45 us and to 15 uA at 65 us
 Cload vout 0 200p
 Vsense vout load 0
-Vload_level load_level 0 pwl(0 5 35u 5 35.1u 10 50u 10 50.1u 15)
+Vload_level load_level 0 pwl(0 5 45u 5 45.1u 10 65u 10 65.1u 15)
 Bload load 0 i = 1e-6 * v(load_level) * tanh(max(v(load), 0) / 0.1)
 Vtarget target 0 {3.3 + 0.5 * vsel}
 
@@ -33,7 +33,7 @@ Vtarget target 0 {3.3 + 0.5 * vsel}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 65u
+tran 1n 85u
 wrdata light.dat all
 .endc
 .end

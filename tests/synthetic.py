@@ -130,28 +130,28 @@ def events_run(folder, change=None):
 
 
 LIGHT = {
-    "vin": [(0, 0.0), (2, 1.8), (65, 1.8)],
-    "en": [(0, 0.0), (5, 0.0), (5.1, 1.8), (65, 1.8)],
-    "target": [(0, 3.3), (65, 3.3)],
-    "vsense#branch": [(0, 5e-6), (35, 5e-6), (35.1, 10e-6), (50, 10e-6), (50.1, 15e-6), (65, 15e-6)],
-    "vvin#branch": [(0, 0.0), (2, -100e-6), (65, -100e-6)],
-    "xtop.vpump": [(0, 0.0), (15, 5.5), (65, 5.5)],
-    "xtop.xreg.pg": [(0, 0.0), (6, 5.0), (65, 5.0)],
+    "vin": [(0, 0.0), (2, 1.8), (85, 1.8)],
+    "en": [(0, 0.0), (5, 0.0), (5.1, 1.8), (85, 1.8)],
+    "target": [(0, 3.3), (85, 3.3)],
+    "vsense#branch": [(0, 5e-6), (45, 5e-6), (45.1, 10e-6), (65, 10e-6), (65.1, 15e-6), (85, 15e-6)],
+    "vvin#branch": [(0, 0.0), (2, -100e-6), (85, -100e-6)],
+    "xtop.vpump": [(0, 0.0), (15, 5.5), (85, 5.5)],
+    "xtop.xreg.pg": [(0, 0.0), (6, 5.0), (85, 5.0)],
     # 3 mV low with a 1 mV triangle at 5 uA, then a 1 mV/us settling tail at 10 uA, then 1% high at 15 uA
-    "vout": [(0, 0.0), (5, 0.0), (20, 3.297), (35, 3.297), (36, 3.29), (45, 3.29), (50, 3.295),
-             (51, 3.333), (65, 3.333)],
+    "vout": [(0, 0.0), (5, 0.0), (20, 3.297), (45, 3.297), (46, 3.29), (60, 3.29), (65, 3.295),
+             (66, 3.333), (85, 3.333)],
 }
 
 
-def light_run(folder, end=65.0):
+def light_run(folder, end=85.0):
     folder = Path(folder)
     for name in ("run.sp", "cells.spice"):
         shutil.copy(CASES / "top" / name, folder / name)
-    ripple = ripple_points(30.0, 35.0, amplitude=0.5e-3)
+    ripple = ripple_points(40.0, 45.0, amplitude=0.5e-3)
     clock = clock_points(end)
-    time = grid(*LIGHT.values(), ripple, clock, end=end, dense=(30.0, 31.0))
+    time = grid(*LIGHT.values(), ripple, clock, end=end, dense=(40.0, 41.0))
     columns = {name: pwl(time, points) for name, points in LIGHT.items()}
-    columns["vout"] += pwl(time, [(0, 0.0), (29.99, 0.0), *ripple, (35.01, 0.0), (end, 0.0)])
+    columns["vout"] += pwl(time, [(0, 0.0), (39.99, 0.0), *ripple, (45.01, 0.0), (end, 0.0)])
     columns["clk"] = pwl(time, clock)
     columns["supply"] = columns["vin"]
     write_wrdata(folder / "light.dat", time, columns)

@@ -147,14 +147,14 @@ def test_light_loads_print_each_window(tmp_path):
     assert found["load_ua"] == pytest.approx([5.0, 10.0, 15.0], rel=1e-3)
     assert found["vout_err_pct"] == pytest.approx(
         [100 * (3.2965 - 3.3) / 3.3, 100 * (3.29 - 3.3) / 3.3, 100 * 0.033 / 3.3], rel=1e-3)
-    # whole periods from 30.03 to 34.93 us, 45.03 to 49.93 us and 60.03 to 64.93 us
+    # whole periods from 40.03 to 44.93 us, 60.03 to 64.93 us and 80.03 to 84.93 us
     assert found["ripple_mv"] == pytest.approx([1.0, 4.93 - 0.03, 0.0], rel=1e-3, abs=1e-6)
-    assert found["drift_mv"] == pytest.approx([0.0, 49.88 - 45.08, 0.0], abs=1e-3)
-    assert "load window 45 to 50 us" in result.stdout
+    assert found["drift_mv"] == pytest.approx([0.0, 64.88 - 60.08, 0.0], abs=1e-3)
+    assert "load window 60 to 65 us" in result.stdout
 
 
 def test_light_loads_need_every_window(tmp_path):
-    result = post("light", folder=light_run(tmp_path, end=62.0))
+    result = post("light", folder=light_run(tmp_path, end=82.0))
     assert result.returncode != 0
-    assert "not the whole window 60 to 65 us" in result.stderr
+    assert "not the whole window 80 to 85 us" in result.stderr
     assert result.stdout == ""

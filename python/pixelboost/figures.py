@@ -6,8 +6,8 @@ from .reading import MeasureError
 
 LOAD_WINDOW = (35e-6, 45e-6)
 NO_LOAD_WINDOW = (55e-6, 60e-6)
-# bench light steps the load from 5 to 10 and 15 uA at 35 and 50 us
-LIGHT_WINDOWS = ((30e-6, 35e-6), (45e-6, 50e-6), (60e-6, 65e-6))
+# bench light steps the load from 5 to 10 and 15 uA at 45 and 65 us, and each window ends a step
+LIGHT_WINDOWS = ((40e-6, 45e-6), (60e-6, 65e-6), (80e-6, 85e-6))
 # device nodes are d g s b for a MOS and c0 c1 for a MIM capacitor
 GATE_PAIRS = (("gate-source", 1, 2), ("gate-drain", 1, 0), ("gate-body", 1, 3))
 MIM_PAIRS = (("top-bottom", 0, 1),)

@@ -40,7 +40,7 @@ Means are weighted by the time step, since ngspice's steps are not uniform. Wave
 |---|---|---|
 | top | load | 35 to 45 us, with 50 uA drawn |
 | top | no load | 55 to 60 us |
-| light | light | 30 to 35 us at 5 uA, 45 to 50 us at 10 uA, 60 to 65 us at 15 uA |
+| light | light | 40 to 45 us at 5 uA, 60 to 65 us at 10 uA, 80 to 85 us at 15 uA |
 
 Ripple and drift are read over the whole clock periods of a window, from its first to its last rising edge of CLK through VIN/2. A window with fewer than two whole periods is an error.
 
