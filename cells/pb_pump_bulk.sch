@@ -42,14 +42,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=
 C {lab_pin.sym} 2100 -30 0 0 {name=l19 lab=TOPB}
 C {lab_pin.sym} 2100 30 0 0 {name=l20 lab=CB2}
 T {as C1} 2140 -60 0 0 0.2 0.2 {}
-C {capa.sym} 0 260 0 0 {name=cw_topa value=5f}
-C {lab_pin.sym} 0 230 0 0 {name=l21 lab=TOPA}
-C {lab_pin.sym} 0 290 0 0 {name=l22 lab=VSS}
-T {top-plate route} 40 200 0 0 0.2 0.2 {}
-C {capa.sym} 420 260 0 0 {name=cw_topb value=5f}
-C {lab_pin.sym} 420 230 0 0 {name=l23 lab=TOPB}
-C {lab_pin.sym} 420 290 0 0 {name=l24 lab=VSS}
-C {capa.sym} 840 260 0 0 {name=cw_vbulk value=30f}
-C {lab_pin.sym} 840 230 0 0 {name=l25 lab=VBULK}
-C {lab_pin.sym} 840 290 0 0 {name=l26 lab=VSS}
-T {route to the stage 2 well ties} 880 200 0 0 0.2 0.2 {}
