@@ -87,31 +87,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 420 520 0 0 {name=C4 model=cap_mim_m3_1 W=30 L
 C {lab_pin.sym} 420 490 0 0 {name=l45 lab=TOP2B}
 C {lab_pin.sym} 420 550 0 0 {name=l46 lab=CB2}
 T {as C3} 460 460 0 0 0.2 0.2 {}
-C {capa.sym} 840 520 0 0 {name=cw_top1a value=20f}
-C {lab_pin.sym} 840 490 0 0 {name=l47 lab=TOP1A}
-C {lab_pin.sym} 840 550 0 0 {name=l48 lab=VSS}
-T {top-plate route} 880 460 0 0 0.2 0.2 {}
-C {capa.sym} 1260 520 0 0 {name=cw_top1b value=20f}
-C {lab_pin.sym} 1260 490 0 0 {name=l49 lab=TOP1B}
-C {lab_pin.sym} 1260 550 0 0 {name=l50 lab=VSS}
-T {top-plate route} 1300 460 0 0 0.2 0.2 {}
-C {capa.sym} 1680 520 0 0 {name=cw_top2a value=20f}
-C {lab_pin.sym} 1680 490 0 0 {name=l51 lab=TOP2A}
-C {lab_pin.sym} 1680 550 0 0 {name=l52 lab=VSS}
-T {top-plate route} 1720 460 0 0 0.2 0.2 {}
-C {capa.sym} 2100 520 0 0 {name=cw_top2b value=20f}
-C {lab_pin.sym} 2100 490 0 0 {name=l53 lab=TOP2B}
-C {lab_pin.sym} 2100 550 0 0 {name=l54 lab=VSS}
-T {top-plate route} 2140 460 0 0 0.2 0.2 {}
-C {capa.sym} 0 780 0 0 {name=cw_v1 value=30f}
-C {lab_pin.sym} 0 750 0 0 {name=l55 lab=V1}
-C {lab_pin.sym} 0 810 0 0 {name=l56 lab=VSS}
-T {route to stage 2 and the bulk stage} 40 720 0 0 0.2 0.2 {}
-C {capa.sym} 420 780 0 0 {name=cw_well1 value=10f}
-C {lab_pin.sym} 420 750 0 0 {name=l57 lab=WELL1}
-C {lab_pin.sym} 420 810 0 0 {name=l58 lab=VSS}
-T {well tie route} 460 720 0 0 0.2 0.2 {}
-C {capa.sym} 840 780 0 0 {name=cw_well2 value=10f}
-C {lab_pin.sym} 840 750 0 0 {name=l59 lab=WELL2}
-C {lab_pin.sym} 840 810 0 0 {name=l60 lab=VSS}
-T {well tie route} 880 720 0 0 0.2 0.2 {}
