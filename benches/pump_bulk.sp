@@ -1,4 +1,7 @@
 pump bulk bench: bulk stage from a bench V1 with the stage 2 plates driven, VBULK unloaded
+* between the on-resistances of the drivers' output NMOS and PMOS, 95 and 163 ohm at tt
+.param rdrive=150
+
 * supply
 vsupply supply 0 {vdd}
 rsupply supply VIN 1
@@ -9,16 +12,17 @@ vfirst first 0 {2 * vdd}
 rfirst first V1 5k
 
 * plates
-* A and B cross at mid-swing through about the drivers' on-resistance
+* A and B cross at mid-swing, as from pb_drivers
 vphasea drivea 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 vphaseb driveb 0 pulse({vdd} 0 0 1n 1n 49n 100n)
-rca2 drivea CA2 100
-rcb2 driveb CB2 100
+rca2 drivea CA2 {rdrive}
+rcb2 driveb CB2 {rdrive}
 
 xbulk V1 CA2 CB2 VBULK VIN 0 pb_pump_bulk
 
-.save v(VBULK) v(V1) v(VIN)
+.save v(VBULK) v(V1) v(VIN) v(drivea) v(CA2)
 .tran 0.2n 6u
+.csparam rdrive = {rdrive}
 .control
 run
 meas tran vbulk_v avg v(VBULK) from=4u to=6u
@@ -29,5 +33,10 @@ let shortfall_mv = 1000 * (v1_v + vin_v - vbulk_v)
 let settle_mv = 1000 * (vbulk_v - vbulk_early)
 echo "shortfall_mv = $&shortfall_mv"
 echo "settle_mv = $&settle_mv"
+* plate current, peak over the whole run with start-up
+let plate = abs(v(drivea) - v(CA2)) / rdrive
+meas tran plate_peak max plate
+let plate_peak_ma = 1000 * plate_peak
+echo "plate_peak_ma = $&plate_peak_ma"
 .endc
 .end

@@ -34,7 +34,9 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# the column between the two capacitors holds the switches, and the two halves are mirror images
+# The two capacitors are mirror images about x = 0, with the switches in the column between
+# them. The plate current peaks at 0.33 mA (bench pump_bulk at tt, extracted), so 0.6 um of
+# met2 holds it within the kit's rms limit of 6.1 mA/um.
 set column 9.0
 set nmos_y 22.0
 set pmos_y 40.0
@@ -59,9 +61,8 @@ foreach unit {0 1} {
 # top plate trunks on met3, outside the gate trunks
 both rect m3 7.2 12.8 6.0 50.4
 
-# NMOS in deep n-well, their p-well at VIN
-# the deep n-well is tied to VIN, which equals the p-well and is the supply at power-up,
-# so the well junctions never conduct
+# NMOS in a p-well at VIN inside a deep n-well that is tied to VIN as well. VIN is the supply
+# itself, so the deep n-well is never below the p-well, at power-up included.
 place m1 sky130_fd_pr__nfet_g5v0d10v5 -1.61 $nmos_y 0 w 2 l 0.5 nf 1 guard 1 viagl 100 viagr 100 viagt 60 viagb 60
 place m2 sky130_fd_pr__nfet_g5v0d10v5 1.61 $nmos_y 0 w 2 l 0.5 nf 1 guard 1 viagl 100 viagr 100 viagt 60 viagb 60
 box -5.1um [expr {$nmos_y - 4.35}]um 5.1um [expr {$nmos_y + 4.35}]um
@@ -96,7 +97,8 @@ both rect m2 7.2 [expr {$pmos_y - 0.3}] 1.875 [expr {$pmos_y + 0.3}]
 both via via1 2.135 [expr {$pmos_y - 0.3}] 1.875 [expr {$pmos_y + 0.3}]
 both via via2 7.2 [expr {$pmos_y - 0.3}] 6.0 [expr {$pmos_y + 0.3}]
 
-# gate trunks, each crossed over to the top plate trunk of the other half
+# gate trunks, each crossed over to the top plate trunk of the other half by links of equal
+# length 7 um apart in y
 set nmos_gate [expr {$nmos_y - 1.275}]
 set pmos_gate [expr {$pmos_y - 1.32}]
 both rect m3 1.31 [expr {$nmos_gate - 0.3}] 1.91 [expr {$pmos_gate + 0.3}]
