@@ -13,6 +13,10 @@ Each design failure met so far, with its cause and fix. Figures come from the sc
 | VPUMP at -1.07 V after the symbols were written | `cells/symbols.py` wrote input pins first, and xschem takes a subcircuit's port order from its symbol, so `pb_pump_core` and `pb_pump_bulk` lost the architecture's port order | the pin boxes now follow the schematic's port order, and every netlist's `.subckt` line was checked |
 | VBULK a few tens of mV below VPUMP at ff_hot with no load in an exploratory run | the bulk stage had 0.8 pF capacitors and 4 um switches, so its top-plate parasitics took a larger share of its swing than in stage 2 | capacitors of 3.6 pF and switches of 2 um |
 | The first pump run took about 90 s of CPU | a print step of 0.1 ns also capped the time step | a print step of 0.5 ns, which moved VPUMP by a few mV |
+| Magic stopped on the first run of `layout/pb_pump_bulk.tcl` with `wrong # args` | a helper procedure of the script was named `port`, which replaced Magic's own `port` command that `port make` needs | the helper is named `pin` |
+| Magic's full DRC of the generated devices alone gave mcon.2 and met1.1 errors | with guard-ring vias on all four sides at 100%, the generator puts mcon arrays that collide at the ring corners | ring vias at 100% on the left and right sides, and 60% (narrow devices) or 90% (wide PMOS) on the top and bottom |
+| Magic's full DRC of the first bulk stage layout gave subcell-overlap, mcon.2 and met1.1 errors at its PMOS pair and hvntm.2 between its NMOS | each pair shared one guard-ring side by overlapping the two generated rings, whose contact arrays do not line up, and the n+ diffusions of the NMOS pair came closer than the 0.7 um spacing of their implant | each device keeps its own ring 0.8 um from its twin, and the n-wells of a PMOS pair are joined by drawn n-well |
+| Magic's full DRC of the first pump core layout gave met2.2 and met2.3a errors beside the V1 riser | the via1 landings on the V1 contacts of the stage 1 PMOS and stage 2 NMOS stood 0.05 um out of their bars, next to a riser 2 um wide | riser widened to 2.8 um, so that it takes in the landings |
 
 ## Regulator
 
