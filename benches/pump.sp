@@ -1,5 +1,6 @@
 pump bench: clock generator, drivers, pump core, bulk stage and filter at a load current
 .param iload=60u
+* the probes name devices of the schematic, which extraction renumbers, so run this bench with --schematic
 
 * supply and clock
 vsupply supply 0 {vdd}

@@ -1,5 +1,6 @@
 pump gap bench: pump core, bulk stage and filter with the bottom plates driven from bench sources
 .param iload=60u gap=0
+* the probes name devices of the schematic, which extraction renumbers, so run this bench with --schematic
 
 * supply
 vsupply supply 0 {vdd}
