@@ -16,13 +16,13 @@ rselect select rsel 50
 .include ../spice/pb_top.spice
 vclock clock 0 0
 rclock clock clk 50
-xpump clk vin biasok vpump vpf vin 0 pb_pump
+xpump clk eng biasok vpump vpf vin 0 pb_pump
 vpump pump 0 {vpump}
 lpump pump vpump 1G
 
 * regulator
-xbias ibias vref ib biasok vin vpf 0 pb_bias
-xota vref fb pg vout vpf vin ib 0 pb_ota
+xbias ibias vref vin ib biasok eng vin vpf 0 pb_bias
+xota vref fb eng pg vout vpf vin ib 0 pb_ota
 xpass pg vpf vout pb_pass
 xdivider vout fb rsel 0 pb_divider
 

@@ -6,12 +6,13 @@ S {}
 E {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=VREF}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=FB}
-C {opin.sym} -400 -240 0 0 {name=p3 lab=PG}
-C {iopin.sym} -400 -210 0 0 {name=p4 lab=VOUT}
-C {iopin.sym} -400 -180 0 0 {name=p5 lab=VPF}
-C {iopin.sym} -400 -150 0 0 {name=p6 lab=VIN}
-C {iopin.sym} -400 -120 0 0 {name=p7 lab=IB}
-C {iopin.sym} -400 -90 0 0 {name=p8 lab=VSS}
+C {ipin.sym} -400 -240 0 0 {name=p3 lab=ENG}
+C {opin.sym} -400 -210 0 0 {name=p4 lab=PG}
+C {iopin.sym} -400 -180 0 0 {name=p5 lab=VOUT}
+C {iopin.sym} -400 -150 0 0 {name=p6 lab=VPF}
+C {iopin.sym} -400 -120 0 0 {name=p7 lab=VIN}
+C {iopin.sym} -400 -90 0 0 {name=p8 lab=IB}
+C {iopin.sym} -400 -60 0 0 {name=p9 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VPF}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=IB}
@@ -29,13 +30,13 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VPF}
 C {lab_pin.sym} 620 30 0 0 {name=l10 lab=bias_n}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=IB}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VPF}
-T {0.25 uA into the NMOS bias diode} 640 -60 0 0 0.2 0.2 {}
+T {about 0.4 uA into the NMOS bias diode; the narrow device carries more than a quarter of M1} 640 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 0 0 0 {name=M4 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=bias_n}
 C {lab_pin.sym} 920 30 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 880 0 0 0 {name=l15 lab=bias_n}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {NMOS bias diode at 0.25 uA} 940 -60 0 0 0.2 0.2 {}
+T {NMOS bias diode, the unit of every NMOS current source of W 1 and L 4} 940 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=M5 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 1220 30 0 0 {name=l18 lab=stage1}
@@ -79,127 +80,343 @@ C {lab_pin.sym} 1520 330 0 0 {name=l41 lab=limit}
 C {lab_pin.sym} 1480 300 0 0 {name=l42 lab=stage1}
 C {lab_pin.sym} 1520 300 0 0 {name=l43 lab=VSS}
 T {second stage, 0.3 to 1 uA, 1/50 of the pass current; 16 um2 for flicker noise} 1540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l44 lab=PG}
-C {lab_pin.sym} 20 630 0 0 {name=l45 lab=cascode}
-C {lab_pin.sym} -20 600 0 0 {name=l46 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=M27 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l44 lab=limit}
+C {lab_pin.sym} 20 630 0 0 {name=l45 lab=VSS}
+C {lab_pin.sym} -20 600 0 0 {name=l46 lab=bias_n}
 C {lab_pin.sym} 20 600 0 0 {name=l47 lab=VSS}
-T {cascode at VIN, keeps VPF off M9} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 600 0 0 {name=M11 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 570 0 0 {name=l48 lab=VPF}
-C {lab_pin.sym} 320 630 0 0 {name=l49 lab=PG}
-C {lab_pin.sym} 280 600 0 0 {name=l50 lab=PG}
-C {lab_pin.sym} 320 600 0 0 {name=l51 lab=VPF}
-T {PG diode, one finger of the pass device} 340 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 600 0 0 {name=M12 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {3 uA, 8 times M4, bounds the second stage so that the pass device carries no more than about 150 uA} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 600 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 570 0 0 {name=l48 lab=PG}
+C {lab_pin.sym} 320 630 0 0 {name=l49 lab=cascode}
+C {lab_pin.sym} 280 600 0 0 {name=l50 lab=VIN}
+C {lab_pin.sym} 320 600 0 0 {name=l51 lab=VSS}
+T {cascode at VIN, keeps VPF off M9} 340 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 600 0 0 {name=M11 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l52 lab=VPF}
-C {lab_pin.sym} 620 630 0 0 {name=l53 lab=sense}
+C {lab_pin.sym} 620 630 0 0 {name=l53 lab=PG}
 C {lab_pin.sym} 580 600 0 0 {name=l54 lab=PG}
 C {lab_pin.sym} 620 600 0 0 {name=l55 lab=VPF}
-T {pass current sense, one finger of the pass device} 640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 600 0 0 {name=M13 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 920 570 0 0 {name=l56 lab=sense}
-C {lab_pin.sym} 920 630 0 0 {name=l57 lab=VSS}
-C {lab_pin.sym} 880 600 0 0 {name=l58 lab=sense}
-C {lab_pin.sym} 920 600 0 0 {name=l59 lab=VSS}
-T {sense diode, long for flicker noise} 940 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 600 0 0 {name=M14 L=8 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l60 lab=bleed}
+T {PG diode, one finger of the pass device} 640 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 600 0 0 {name=M12 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 570 0 0 {name=l56 lab=VPF}
+C {lab_pin.sym} 920 630 0 0 {name=l57 lab=sense}
+C {lab_pin.sym} 880 600 0 0 {name=l58 lab=PG}
+C {lab_pin.sym} 920 600 0 0 {name=l59 lab=VPF}
+T {pass current sense, one finger of the pass device} 940 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 600 0 0 {name=M13 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l60 lab=sense}
 C {lab_pin.sym} 1220 630 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1180 600 0 0 {name=l62 lab=sense}
 C {lab_pin.sym} 1220 600 0 0 {name=l63 lab=VSS}
-T {subtracts 1.25 times the sense current, so the bleeder falls by about 3 uA per uA of pass current} 1240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 600 0 0 {name=M15 L=4 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 0 {name=l64 lab=VPF}
-C {lab_pin.sym} 1520 630 0 0 {name=l65 lab=bleed}
-C {lab_pin.sym} 1480 600 0 0 {name=l66 lab=IB}
-C {lab_pin.sym} 1520 600 0 0 {name=l67 lab=VPF}
-T {0.5 uA, the bleeder's full scale over its gain} 1540 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 900 0 0 {name=M16 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 870 0 0 {name=l68 lab=bleed}
-C {lab_pin.sym} 20 930 0 0 {name=l69 lab=VSS}
-C {lab_pin.sym} -20 900 0 0 {name=l70 lab=bleed}
-C {lab_pin.sym} 20 900 0 0 {name=l71 lab=VSS}
-T {bleeder diode} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 900 0 0 {name=M17 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 870 0 0 {name=l72 lab=VOUT}
+T {sense diode, long for flicker noise} 1240 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 600 0 0 {name=M14 L=8 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 0 {name=l64 lab=bleed}
+C {lab_pin.sym} 1520 630 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 1480 600 0 0 {name=l66 lab=sense}
+C {lab_pin.sym} 1520 600 0 0 {name=l67 lab=VSS}
+T {subtracts 1.25 times the sense current, so the bleeder falls by about 3 uA per uA of pass current} 1540 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 900 0 0 {name=M15 L=4 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=l68 lab=VPF}
+C {lab_pin.sym} 20 930 0 0 {name=l69 lab=bleed}
+C {lab_pin.sym} -20 900 0 0 {name=l70 lab=IB}
+C {lab_pin.sym} 20 900 0 0 {name=l71 lab=VPF}
+T {0.5 uA, the bleeder's full scale over its gain} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 900 0 0 {name=M16 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 870 0 0 {name=l72 lab=bleed}
 C {lab_pin.sym} 320 930 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 280 900 0 0 {name=l74 lab=bleed}
 C {lab_pin.sym} 320 900 0 0 {name=l75 lab=VSS}
-T {bleeder, 80 times M16, 12 to 15 uA at no load} 340 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 900 0 0 {name=M18 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 870 0 0 {name=l76 lab=VPF}
-C {lab_pin.sym} 620 930 0 0 {name=l77 lab=compare_tail}
-C {lab_pin.sym} 580 900 0 0 {name=l78 lab=IB}
-C {lab_pin.sym} 620 900 0 0 {name=l79 lab=VPF}
-T {comparator tail 0.25 uA} 640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 900 0 0 {name=M19 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 920 870 0 0 {name=l80 lab=compare_tail}
-C {lab_pin.sym} 920 930 0 0 {name=l81 lab=boost_sense}
-C {lab_pin.sym} 880 900 0 0 {name=l82 lab=FB}
-C {lab_pin.sym} 920 900 0 0 {name=l83 lab=compare_tail}
-T {comparator pair on FB} 940 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 900 0 0 {name=M20 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 0 {name=l84 lab=compare_tail}
+T {bleeder diode} 340 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 900 0 0 {name=M17 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 870 0 0 {name=l76 lab=VOUT}
+C {lab_pin.sym} 620 930 0 0 {name=l77 lab=VSS}
+C {lab_pin.sym} 580 900 0 0 {name=l78 lab=bleed}
+C {lab_pin.sym} 620 900 0 0 {name=l79 lab=VSS}
+T {bleeder, 80 times M16, 12 to 15 uA at no load} 640 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 900 0 0 {name=M18 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 870 0 0 {name=l80 lab=VPF}
+C {lab_pin.sym} 920 930 0 0 {name=l81 lab=detect_ref}
+C {lab_pin.sym} 880 900 0 0 {name=l82 lab=IB}
+C {lab_pin.sym} 920 900 0 0 {name=l83 lab=VPF}
+T {copy of the boost and release tails} 940 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 900 0 0 {name=M19 L=4 W=5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 0 {name=l84 lab=detect_ref}
 C {lab_pin.sym} 1220 930 0 0 {name=l85 lab=VSS}
-C {lab_pin.sym} 1180 900 0 0 {name=l86 lab=VREF}
-C {lab_pin.sym} 1220 900 0 0 {name=l87 lab=compare_tail}
-T {comparator pair on VREF} 1240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 900 0 0 {name=M21 L=4 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1520 870 0 0 {name=l88 lab=boost_sense}
-C {lab_pin.sym} 1520 930 0 0 {name=l89 lab=VSS}
-C {lab_pin.sym} 1480 900 0 0 {name=l90 lab=bias_n}
-C {lab_pin.sym} 1520 900 0 0 {name=l91 lab=VSS}
-T {0.2 uA, 80% of the comparator tail, so boost_sense rises while FB is below about 0.9 VREF} 1540 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=M22 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l92 lab=boost_switch}
-C {lab_pin.sym} 20 1230 0 0 {name=l93 lab=boost_sink}
-C {lab_pin.sym} -20 1200 0 0 {name=l94 lab=boost_sense}
-C {lab_pin.sym} 20 1200 0 0 {name=l95 lab=VSS}
-T {boost switch} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1200 0 0 {name=M26 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 1170 0 0 {name=l96 lab=boost_mirror}
-C {lab_pin.sym} 320 1230 0 0 {name=l97 lab=boost_switch}
-C {lab_pin.sym} 280 1200 0 0 {name=l98 lab=VIN}
-C {lab_pin.sym} 320 1200 0 0 {name=l99 lab=VSS}
-T {cascode at VIN; with the boost off boost_mirror floats near VPF, which M22 alone would see from its gate} 340 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1200 0 0 {name=M23 L=4 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 0 {name=l100 lab=boost_sink}
+C {lab_pin.sym} 1180 900 0 0 {name=l86 lab=detect_ref}
+C {lab_pin.sym} 1220 900 0 0 {name=l87 lab=VSS}
+T {five units, so that three units sink 0.6 of a tail at every corner} 1240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 900 0 0 {name=M20 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1520 870 0 0 {name=l88 lab=VPF}
+C {lab_pin.sym} 1520 930 0 0 {name=l89 lab=boost_tail}
+C {lab_pin.sym} 1480 900 0 0 {name=l90 lab=IB}
+C {lab_pin.sym} 1520 900 0 0 {name=l91 lab=VPF}
+T {boost tail, 1 uA} 1540 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=M21 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l92 lab=boost_tail}
+C {lab_pin.sym} 20 1230 0 0 {name=l93 lab=boost}
+C {lab_pin.sym} -20 1200 0 0 {name=l94 lab=FB}
+C {lab_pin.sym} 20 1200 0 0 {name=l95 lab=boost_tail}
+T {boost pair, wide for weak inversion and a sharp threshold} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1200 0 0 {name=M22 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 0 {name=l96 lab=boost_tail}
+C {lab_pin.sym} 320 1230 0 0 {name=l97 lab=VSS}
+C {lab_pin.sym} 280 1200 0 0 {name=l98 lab=VREF}
+C {lab_pin.sym} 320 1200 0 0 {name=l99 lab=boost_tail}
+T {boost pair, as M21} 340 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1200 0 0 {name=M23 L=4 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 0 {name=l100 lab=boost}
 C {lab_pin.sym} 620 1230 0 0 {name=l101 lab=VSS}
-C {lab_pin.sym} 580 1200 0 0 {name=l102 lab=bias_n}
+C {lab_pin.sym} 580 1200 0 0 {name=l102 lab=detect_ref}
 C {lab_pin.sym} 620 1200 0 0 {name=l103 lab=VSS}
-T {7 uA, 28 times M4} 640 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1200 0 0 {name=M24 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 920 1170 0 0 {name=l104 lab=VPF}
-C {lab_pin.sym} 920 1230 0 0 {name=l105 lab=boost_mirror}
-C {lab_pin.sym} 880 1200 0 0 {name=l106 lab=boost_mirror}
-C {lab_pin.sym} 920 1200 0 0 {name=l107 lab=VPF}
-T {boost diode} 940 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1200 0 0 {name=M25 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l108 lab=VPF}
-C {lab_pin.sym} 1220 1230 0 0 {name=l109 lab=tail}
-C {lab_pin.sym} 1180 1200 0 0 {name=l110 lab=boost_mirror}
-C {lab_pin.sym} 1220 1200 0 0 {name=l111 lab=VPF}
-T {about 15 uA of extra tail while the boost is on} 1240 1140 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1200 0 0 {name=cw_stage1 value=5f}
-C {lab_pin.sym} 1500 1170 0 0 {name=l112 lab=stage1}
-C {lab_pin.sym} 1500 1230 0 0 {name=l113 lab=VSS}
-T {route of stage1} 1540 1140 0 0 0.2 0.2 {}
-C {capa.sym} 0 1500 0 0 {name=cw_mirror value=5f}
-C {lab_pin.sym} 0 1470 0 0 {name=l114 lab=mirror}
-C {lab_pin.sym} 0 1530 0 0 {name=l115 lab=VSS}
-T {route of mirror} 40 1440 0 0 0.2 0.2 {}
-C {capa.sym} 300 1500 0 0 {name=cw_pg value=10f}
-C {lab_pin.sym} 300 1470 0 0 {name=l116 lab=PG}
-C {lab_pin.sym} 300 1530 0 0 {name=l117 lab=VSS}
-T {route of PG} 340 1440 0 0 0.2 0.2 {}
-C {capa.sym} 600 1500 0 0 {name=cw_tail value=5f}
-C {lab_pin.sym} 600 1470 0 0 {name=l118 lab=tail}
-C {lab_pin.sym} 600 1530 0 0 {name=l119 lab=VSS}
-T {route of tail} 640 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1800 0 0 {name=M27 L=4 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 920 1770 0 0 {name=l120 lab=limit}
-C {lab_pin.sym} 920 1830 0 0 {name=l121 lab=VSS}
-C {lab_pin.sym} 880 1800 0 0 {name=l122 lab=bias_n}
-C {lab_pin.sym} 920 1800 0 0 {name=l123 lab=VSS}
-T {3 uA, 12 times M4, bounds the second stage so that dropout draws no more than 150 uA through the pass device} 940 1740 0 0 0.2 0.2 {}
+T {0.6 of the tail, so that the boost starts with FB about 2% below VREF} 640 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1200 0 0 {name=M24 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 1170 0 0 {name=l104 lab=boost}
+C {lab_pin.sym} 920 1230 0 0 {name=l105 lab=VSS}
+C {lab_pin.sym} 880 1200 0 0 {name=l106 lab=boost}
+C {lab_pin.sym} 920 1200 0 0 {name=l107 lab=VSS}
+T {boost diode, takes the FB side's current above 0.6 of the tail} 940 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1200 0 0 {name=M25 L=0.5 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l108 lab=mirror}
+C {lab_pin.sym} 1220 1230 0 0 {name=l109 lab=VSS}
+C {lab_pin.sym} 1180 1200 0 0 {name=l110 lab=boost}
+C {lab_pin.sym} 1220 1200 0 0 {name=l111 lab=VSS}
+T {up to 3 uA from the mirror diode, which M8 then no longer takes from stage1} 1240 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1200 0 0 {name=M26 L=0.5 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 0 {name=l112 lab=boost_switch}
+C {lab_pin.sym} 1520 1230 0 0 {name=l113 lab=VSS}
+C {lab_pin.sym} 1480 1200 0 0 {name=l114 lab=boost}
+C {lab_pin.sym} 1520 1200 0 0 {name=l115 lab=VSS}
+T {up to 10 uA into the boost diode M29} 1540 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1500 0 0 {name=M28 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l116 lab=boost_mirror}
+C {lab_pin.sym} 20 1530 0 0 {name=l117 lab=boost_switch}
+C {lab_pin.sym} -20 1500 0 0 {name=l118 lab=VIN}
+C {lab_pin.sym} 20 1500 0 0 {name=l119 lab=VSS}
+T {cascode at VIN; with the boost off boost_mirror floats near VPF} 40 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1500 0 0 {name=M29 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 1470 0 0 {name=l120 lab=VPF}
+C {lab_pin.sym} 320 1530 0 0 {name=l121 lab=boost_mirror}
+C {lab_pin.sym} 280 1500 0 0 {name=l122 lab=boost_mirror}
+C {lab_pin.sym} 320 1500 0 0 {name=l123 lab=VPF}
+T {boost diode at VPF} 340 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1500 0 0 {name=M30 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 0 {name=l124 lab=VPF}
+C {lab_pin.sym} 620 1530 0 0 {name=l125 lab=tail}
+C {lab_pin.sym} 580 1500 0 0 {name=l126 lab=boost_mirror}
+C {lab_pin.sym} 620 1500 0 0 {name=l127 lab=VPF}
+T {up to 13 uA of extra tail, which charges C2 at a restart from the held state} 640 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1500 0 0 {name=M31 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 1470 0 0 {name=l128 lab=bleed}
+C {lab_pin.sym} 920 1530 0 0 {name=l129 lab=VSS}
+C {lab_pin.sym} 880 1500 0 0 {name=l130 lab=boost}
+C {lab_pin.sym} 920 1500 0 0 {name=l131 lab=VSS}
+T {turns the bleeder off while the boost runs} 940 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1500 0 0 {name=M32 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=l132 lab=VPF}
+C {lab_pin.sym} 1220 1530 0 0 {name=l133 lab=release_tail}
+C {lab_pin.sym} 1180 1500 0 0 {name=l134 lab=IB}
+C {lab_pin.sym} 1220 1500 0 0 {name=l135 lab=VPF}
+T {release tail, 1 uA} 1240 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1500 0 0 {name=M33 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1520 1470 0 0 {name=l136 lab=release_tail}
+C {lab_pin.sym} 1520 1530 0 0 {name=l137 lab=VSS}
+C {lab_pin.sym} 1480 1500 0 0 {name=l138 lab=FB}
+C {lab_pin.sym} 1520 1500 0 0 {name=l139 lab=release_tail}
+T {release pair, as M21} 1540 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1800 0 0 {name=M34 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l140 lab=release_tail}
+C {lab_pin.sym} 20 1830 0 0 {name=l141 lab=release}
+C {lab_pin.sym} -20 1800 0 0 {name=l142 lab=VREF}
+C {lab_pin.sym} 20 1800 0 0 {name=l143 lab=release_tail}
+T {release pair, as M21} 40 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1800 0 0 {name=M35 L=4 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 1770 0 0 {name=l144 lab=release}
+C {lab_pin.sym} 320 1830 0 0 {name=l145 lab=VSS}
+C {lab_pin.sym} 280 1800 0 0 {name=l146 lab=detect_ref}
+C {lab_pin.sym} 320 1800 0 0 {name=l147 lab=VSS}
+T {0.6 of the tail, so that the release starts with FB about 2% above VREF} 340 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1800 0 0 {name=M36 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 0 {name=l148 lab=release}
+C {lab_pin.sym} 620 1830 0 0 {name=l149 lab=VSS}
+C {lab_pin.sym} 580 1800 0 0 {name=l150 lab=release}
+C {lab_pin.sym} 620 1800 0 0 {name=l151 lab=VSS}
+T {release diode} 640 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1800 0 0 {name=M37 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 1770 0 0 {name=l152 lab=stage1}
+C {lab_pin.sym} 920 1830 0 0 {name=l153 lab=VSS}
+C {lab_pin.sym} 880 1800 0 0 {name=l154 lab=release}
+C {lab_pin.sym} 920 1800 0 0 {name=l155 lab=VSS}
+T {up to 9 uA from stage1, which turns the pass device off and the bleeder fully on} 940 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1800 0 0 {name=M38 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 0 {name=l156 lab=VPF}
+C {lab_pin.sym} 1220 1830 0 0 {name=l157 lab=windup_tail}
+C {lab_pin.sym} 1180 1800 0 0 {name=l158 lab=IB}
+C {lab_pin.sym} 1220 1800 0 0 {name=l159 lab=VPF}
+T {windup tail, 1 uA} 1240 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1800 0 0 {name=M39 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1520 1770 0 0 {name=l160 lab=windup_tail}
+C {lab_pin.sym} 1520 1830 0 0 {name=l161 lab=VSS}
+C {lab_pin.sym} 1480 1800 0 0 {name=l162 lab=limit}
+C {lab_pin.sym} 1520 1800 0 0 {name=l163 lab=windup_tail}
+T {eight units against one, balanced with limit near 60 mV, where M27 runs out of current} 1540 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2100 0 0 {name=M40 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l164 lab=windup_tail}
+C {lab_pin.sym} 20 2130 0 0 {name=l165 lab=windup}
+C {lab_pin.sym} -20 2100 0 0 {name=l166 lab=VSS}
+C {lab_pin.sym} 20 2100 0 0 {name=l167 lab=windup_tail}
+T {reference side with its gate at VSS} 40 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2100 0 0 {name=M41 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 2070 0 0 {name=l168 lab=windup}
+C {lab_pin.sym} 320 2130 0 0 {name=l169 lab=VSS}
+C {lab_pin.sym} 280 2100 0 0 {name=l170 lab=bias_n}
+C {lab_pin.sym} 320 2100 0 0 {name=l171 lab=VSS}
+T {0.4 of the tail; limit below 40 mV in regulation keeps this side under it} 340 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 2100 0 0 {name=M42 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 2070 0 0 {name=l172 lab=windup}
+C {lab_pin.sym} 620 2130 0 0 {name=l173 lab=VSS}
+C {lab_pin.sym} 580 2100 0 0 {name=l174 lab=windup}
+C {lab_pin.sym} 620 2100 0 0 {name=l175 lab=VSS}
+T {windup diode} 640 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2100 0 0 {name=M43 L=1 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 2070 0 0 {name=l176 lab=stage1}
+C {lab_pin.sym} 920 2130 0 0 {name=l177 lab=VSS}
+C {lab_pin.sym} 880 2100 0 0 {name=l178 lab=windup}
+C {lab_pin.sym} 920 2100 0 0 {name=l179 lab=VSS}
+T {clamp, takes the first stage's current once the second stage is at its limit} 940 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2100 0 0 {name=M44 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 0 {name=l180 lab=boost}
+C {lab_pin.sym} 1220 2130 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 1180 2100 0 0 {name=l182 lab=windup}
+C {lab_pin.sym} 1220 2100 0 0 {name=l183 lab=VSS}
+T {turns the boost off at the limit, where it would only load VPF} 1240 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 2100 0 0 {name=M45 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1520 2070 0 0 {name=l184 lab=VIN}
+C {lab_pin.sym} 1520 2130 0 0 {name=l185 lab=hold}
+C {lab_pin.sym} 1480 2100 0 0 {name=l186 lab=ENG}
+C {lab_pin.sym} 1520 2100 0 0 {name=l187 lab=VIN}
+T {logic at VIN} 1540 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2400 0 0 {name=M46 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 0 {name=l188 lab=hold}
+C {lab_pin.sym} 20 2430 0 0 {name=l189 lab=VSS}
+C {lab_pin.sym} -20 2400 0 0 {name=l190 lab=ENG}
+C {lab_pin.sym} 20 2400 0 0 {name=l191 lab=VSS}
+T {logic at VIN} 40 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2400 0 0 {name=M47 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 2370 0 0 {name=l192 lab=stage1}
+C {lab_pin.sym} 320 2430 0 0 {name=l193 lab=VSS}
+C {lab_pin.sym} 280 2400 0 0 {name=l194 lab=hold}
+C {lab_pin.sym} 320 2400 0 0 {name=l195 lab=VSS}
+T {holds stage1 at its start level} 340 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 2400 0 0 {name=M48 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 2370 0 0 {name=l196 lab=damping}
+C {lab_pin.sym} 620 2430 0 0 {name=l197 lab=VSS}
+C {lab_pin.sym} 580 2400 0 0 {name=l198 lab=hold}
+C {lab_pin.sym} 620 2400 0 0 {name=l199 lab=VSS}
+T {holds C2 at its start level} 640 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2400 0 0 {name=M49 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 2370 0 0 {name=l200 lab=bleed}
+C {lab_pin.sym} 920 2430 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 880 2400 0 0 {name=l202 lab=hold}
+C {lab_pin.sym} 920 2400 0 0 {name=l203 lab=VSS}
+T {bleeder off while held} 940 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2400 0 0 {name=M50 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 0 {name=l204 lab=boost}
+C {lab_pin.sym} 1220 2430 0 0 {name=l205 lab=VSS}
+C {lab_pin.sym} 1180 2400 0 0 {name=l206 lab=hold}
+C {lab_pin.sym} 1220 2400 0 0 {name=l207 lab=VSS}
+T {boost off while held, so that it does not drain VPF} 1240 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 2400 0 0 {name=M51 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1520 2370 0 0 {name=l208 lab=VPF}
+C {lab_pin.sym} 1520 2430 0 0 {name=l209 lab=pg_hold}
+C {lab_pin.sym} 1480 2400 0 0 {name=l210 lab=pg_hold}
+C {lab_pin.sym} 1520 2400 0 0 {name=l211 lab=VPF}
+T {level shift diode, holds the gate of M54 one Vgs under VPF} 1540 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2700 0 0 {name=M52 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 0 {name=l212 lab=pg_hold}
+C {lab_pin.sym} 20 2730 0 0 {name=l213 lab=pg_switch}
+C {lab_pin.sym} -20 2700 0 0 {name=l214 lab=VIN}
+C {lab_pin.sym} 20 2700 0 0 {name=l215 lab=VSS}
+T {cascode at VIN, keeps VPF off M53} 40 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2700 0 0 {name=M53 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 2670 0 0 {name=l216 lab=pg_switch}
+C {lab_pin.sym} 320 2730 0 0 {name=l217 lab=VSS}
+C {lab_pin.sym} 280 2700 0 0 {name=l218 lab=hold}
+C {lab_pin.sym} 320 2700 0 0 {name=l219 lab=VSS}
+T {3 to 6 uA while held, long so that the level shift draws little at ff_hot} 340 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2700 0 0 {name=M54 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 2670 0 0 {name=l220 lab=VPF}
+C {lab_pin.sym} 620 2730 0 0 {name=l221 lab=PG}
+C {lab_pin.sym} 580 2700 0 0 {name=l222 lab=pg_hold}
+C {lab_pin.sym} 620 2700 0 0 {name=l223 lab=VPF}
+T {holds PG at VPF, so that the pass device is off} 640 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 2700 0 0 {name=M55 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 2670 0 0 {name=l224 lab=VIN}
+C {lab_pin.sym} 920 2730 0 0 {name=l225 lab=sense}
+C {lab_pin.sym} 880 2700 0 0 {name=l226 lab=ENG}
+C {lab_pin.sym} 920 2700 0 0 {name=l227 lab=VIN}
+T {lifts sense while held, so that M12 does not see VPF from gate to drain} 940 2640 0 0 0.2 0.2 {}
+C {capa.sym} 1200 2700 0 0 {name=cw_stage1 value=5f}
+C {lab_pin.sym} 1200 2670 0 0 {name=l228 lab=stage1}
+C {lab_pin.sym} 1200 2730 0 0 {name=l229 lab=VSS}
+T {route of stage1} 1240 2640 0 0 0.2 0.2 {}
+C {capa.sym} 1500 2700 0 0 {name=cw_mirror value=5f}
+C {lab_pin.sym} 1500 2670 0 0 {name=l230 lab=mirror}
+C {lab_pin.sym} 1500 2730 0 0 {name=l231 lab=VSS}
+T {route of mirror} 1540 2640 0 0 0.2 0.2 {}
+C {capa.sym} 0 3000 0 0 {name=cw_pg value=10f}
+C {lab_pin.sym} 0 2970 0 0 {name=l232 lab=PG}
+C {lab_pin.sym} 0 3030 0 0 {name=l233 lab=VSS}
+T {route of PG} 40 2940 0 0 0.2 0.2 {}
+C {capa.sym} 300 3000 0 0 {name=cw_tail value=5f}
+C {lab_pin.sym} 300 2970 0 0 {name=l234 lab=tail}
+C {lab_pin.sym} 300 3030 0 0 {name=l235 lab=VSS}
+T {route of tail} 340 2940 0 0 0.2 0.2 {}
+C {capa.sym} 600 3000 0 0 {name=cw_detect_ref value=5f}
+C {lab_pin.sym} 600 2970 0 0 {name=l236 lab=detect_ref}
+C {lab_pin.sym} 600 3030 0 0 {name=l237 lab=VSS}
+T {route of detect_ref} 640 2940 0 0 0.2 0.2 {}
+C {capa.sym} 900 3000 0 0 {name=cw_boost_tail value=2f}
+C {lab_pin.sym} 900 2970 0 0 {name=l238 lab=boost_tail}
+C {lab_pin.sym} 900 3030 0 0 {name=l239 lab=VSS}
+T {route of boost_tail} 940 2940 0 0 0.2 0.2 {}
+C {capa.sym} 1200 3000 0 0 {name=cw_boost value=5f}
+C {lab_pin.sym} 1200 2970 0 0 {name=l240 lab=boost}
+C {lab_pin.sym} 1200 3030 0 0 {name=l241 lab=VSS}
+T {route of boost} 1240 2940 0 0 0.2 0.2 {}
+C {capa.sym} 1500 3000 0 0 {name=cw_boost_switch value=2f}
+C {lab_pin.sym} 1500 2970 0 0 {name=l242 lab=boost_switch}
+C {lab_pin.sym} 1500 3030 0 0 {name=l243 lab=VSS}
+T {route of boost_switch} 1540 2940 0 0 0.2 0.2 {}
+C {capa.sym} 0 3300 0 0 {name=cw_boost_mirror value=5f}
+C {lab_pin.sym} 0 3270 0 0 {name=l244 lab=boost_mirror}
+C {lab_pin.sym} 0 3330 0 0 {name=l245 lab=VSS}
+T {route of boost_mirror} 40 3240 0 0 0.2 0.2 {}
+C {capa.sym} 300 3300 0 0 {name=cw_release_tail value=2f}
+C {lab_pin.sym} 300 3270 0 0 {name=l246 lab=release_tail}
+C {lab_pin.sym} 300 3330 0 0 {name=l247 lab=VSS}
+T {route of release_tail} 340 3240 0 0 0.2 0.2 {}
+C {capa.sym} 600 3300 0 0 {name=cw_release value=5f}
+C {lab_pin.sym} 600 3270 0 0 {name=l248 lab=release}
+C {lab_pin.sym} 600 3330 0 0 {name=l249 lab=VSS}
+T {route of release} 640 3240 0 0 0.2 0.2 {}
+C {capa.sym} 900 3300 0 0 {name=cw_windup_tail value=2f}
+C {lab_pin.sym} 900 3270 0 0 {name=l250 lab=windup_tail}
+C {lab_pin.sym} 900 3330 0 0 {name=l251 lab=VSS}
+T {route of windup_tail} 940 3240 0 0 0.2 0.2 {}
+C {capa.sym} 1200 3300 0 0 {name=cw_windup value=5f}
+C {lab_pin.sym} 1200 3270 0 0 {name=l252 lab=windup}
+C {lab_pin.sym} 1200 3330 0 0 {name=l253 lab=VSS}
+T {route of windup} 1240 3240 0 0 0.2 0.2 {}
+C {capa.sym} 1500 3300 0 0 {name=cw_hold value=10f}
+C {lab_pin.sym} 1500 3270 0 0 {name=l254 lab=hold}
+C {lab_pin.sym} 1500 3330 0 0 {name=l255 lab=VSS}
+T {route of hold} 1540 3240 0 0 0.2 0.2 {}
+C {capa.sym} 0 3600 0 0 {name=cw_pg_hold value=5f}
+C {lab_pin.sym} 0 3570 0 0 {name=l256 lab=pg_hold}
+C {lab_pin.sym} 0 3630 0 0 {name=l257 lab=VSS}
+T {route of pg_hold} 40 3540 0 0 0.2 0.2 {}
+C {capa.sym} 300 3600 0 0 {name=cw_pg_switch value=2f}
+C {lab_pin.sym} 300 3570 0 0 {name=l258 lab=pg_switch}
+C {lab_pin.sym} 300 3630 0 0 {name=l259 lab=VSS}
+T {route of pg_switch} 340 3540 0 0 0.2 0.2 {}
