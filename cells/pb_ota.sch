@@ -134,24 +134,24 @@ C {lab_pin.sym} 620 930 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 580 900 0 0 {name=l78 lab=bleed}
 C {lab_pin.sym} 620 900 0 0 {name=l79 lab=VSS}
 T {bleeder, 80 times M16, 12 to 15 uA at no load} 640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 900 0 0 {name=M18 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 900 0 0 {name=M18 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 870 0 0 {name=l80 lab=VPF}
 C {lab_pin.sym} 920 930 0 0 {name=l81 lab=detect_ref}
 C {lab_pin.sym} 880 900 0 0 {name=l82 lab=IB}
 C {lab_pin.sym} 920 900 0 0 {name=l83 lab=VPF}
 T {copy of the boost and release tails} 940 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 900 0 0 {name=M19 L=4 W=5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 900 0 0 {name=M19 L=4 W=9 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l84 lab=detect_ref}
 C {lab_pin.sym} 1220 930 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 1180 900 0 0 {name=l86 lab=detect_ref}
 C {lab_pin.sym} 1220 900 0 0 {name=l87 lab=VSS}
-T {five units, so that three units sink 0.6 of a tail at every corner} 1240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 900 0 0 {name=M20 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {nine units, so that five units sink 0.56 of a tail at every corner} 1240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 900 0 0 {name=M20 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 0 {name=l88 lab=VPF}
 C {lab_pin.sym} 1520 930 0 0 {name=l89 lab=boost_tail}
 C {lab_pin.sym} 1480 900 0 0 {name=l90 lab=IB}
 C {lab_pin.sym} 1520 900 0 0 {name=l91 lab=VPF}
-T {boost tail, 1 uA} 1540 840 0 0 0.2 0.2 {}
+T {boost tail, 0.55 uA} 1540 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=M21 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l92 lab=boost_tail}
 C {lab_pin.sym} 20 1230 0 0 {name=l93 lab=boost}
@@ -164,25 +164,25 @@ C {lab_pin.sym} 320 1230 0 0 {name=l97 lab=VSS}
 C {lab_pin.sym} 280 1200 0 0 {name=l98 lab=VREF}
 C {lab_pin.sym} 320 1200 0 0 {name=l99 lab=boost_tail}
 T {boost pair, as M21} 340 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1200 0 0 {name=M23 L=4 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1200 0 0 {name=M23 L=4 W=5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l100 lab=boost}
 C {lab_pin.sym} 620 1230 0 0 {name=l101 lab=VSS}
 C {lab_pin.sym} 580 1200 0 0 {name=l102 lab=detect_ref}
 C {lab_pin.sym} 620 1200 0 0 {name=l103 lab=VSS}
-T {0.6 of the tail, so that the boost starts with FB about 2% below VREF} 640 1140 0 0 0.2 0.2 {}
+T {0.56 of the tail, so that the boost starts with FB about 1.5% below VREF} 640 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1200 0 0 {name=M24 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 0 {name=l104 lab=boost}
 C {lab_pin.sym} 920 1230 0 0 {name=l105 lab=VSS}
 C {lab_pin.sym} 880 1200 0 0 {name=l106 lab=boost}
 C {lab_pin.sym} 920 1200 0 0 {name=l107 lab=VSS}
-T {boost diode, takes the FB side's current above 0.6 of the tail} 940 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1200 0 0 {name=M25 L=0.5 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {boost diode, takes the FB side's current above 0.56 of the tail} 940 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1200 0 0 {name=M25 L=0.5 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l108 lab=mirror}
 C {lab_pin.sym} 1220 1230 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 1180 1200 0 0 {name=l110 lab=boost}
 C {lab_pin.sym} 1220 1200 0 0 {name=l111 lab=VSS}
 T {up to 3 uA from the mirror diode, which M8 then no longer takes from stage1} 1240 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1200 0 0 {name=M26 L=0.5 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1200 0 0 {name=M26 L=0.5 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 1170 0 0 {name=l112 lab=boost_switch}
 C {lab_pin.sym} 1520 1230 0 0 {name=l113 lab=VSS}
 C {lab_pin.sym} 1480 1200 0 0 {name=l114 lab=boost}
@@ -206,18 +206,18 @@ C {lab_pin.sym} 620 1530 0 0 {name=l125 lab=tail}
 C {lab_pin.sym} 580 1500 0 0 {name=l126 lab=boost_mirror}
 C {lab_pin.sym} 620 1500 0 0 {name=l127 lab=VPF}
 T {up to 13 uA of extra tail, which charges C2 at a restart from the held state} 640 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1500 0 0 {name=M31 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1500 0 0 {name=M31 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 0 {name=l128 lab=bleed}
 C {lab_pin.sym} 920 1530 0 0 {name=l129 lab=VSS}
 C {lab_pin.sym} 880 1500 0 0 {name=l130 lab=boost}
 C {lab_pin.sym} 920 1500 0 0 {name=l131 lab=VSS}
 T {turns the bleeder off while the boost runs} 940 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1500 0 0 {name=M32 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1500 0 0 {name=M32 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 0 {name=l132 lab=VPF}
 C {lab_pin.sym} 1220 1530 0 0 {name=l133 lab=release_tail}
 C {lab_pin.sym} 1180 1500 0 0 {name=l134 lab=IB}
 C {lab_pin.sym} 1220 1500 0 0 {name=l135 lab=VPF}
-T {release tail, 1 uA} 1240 1440 0 0 0.2 0.2 {}
+T {release tail, 0.55 uA} 1240 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1500 0 0 {name=M33 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 1470 0 0 {name=l136 lab=release_tail}
 C {lab_pin.sym} 1520 1530 0 0 {name=l137 lab=VSS}
@@ -230,30 +230,30 @@ C {lab_pin.sym} 20 1830 0 0 {name=l141 lab=release}
 C {lab_pin.sym} -20 1800 0 0 {name=l142 lab=VREF}
 C {lab_pin.sym} 20 1800 0 0 {name=l143 lab=release_tail}
 T {release pair, as M21} 40 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1800 0 0 {name=M35 L=4 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1800 0 0 {name=M35 L=4 W=5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 1770 0 0 {name=l144 lab=release}
 C {lab_pin.sym} 320 1830 0 0 {name=l145 lab=VSS}
 C {lab_pin.sym} 280 1800 0 0 {name=l146 lab=detect_ref}
 C {lab_pin.sym} 320 1800 0 0 {name=l147 lab=VSS}
-T {0.6 of the tail, so that the release starts with FB about 2% above VREF} 340 1740 0 0 0.2 0.2 {}
+T {0.56 of the tail, so that the release starts with FB about 1.5% above VREF} 340 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1800 0 0 {name=M36 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 0 {name=l148 lab=release}
 C {lab_pin.sym} 620 1830 0 0 {name=l149 lab=VSS}
 C {lab_pin.sym} 580 1800 0 0 {name=l150 lab=release}
 C {lab_pin.sym} 620 1800 0 0 {name=l151 lab=VSS}
 T {release diode} 640 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1800 0 0 {name=M37 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1800 0 0 {name=M37 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 1770 0 0 {name=l152 lab=stage1}
 C {lab_pin.sym} 920 1830 0 0 {name=l153 lab=VSS}
 C {lab_pin.sym} 880 1800 0 0 {name=l154 lab=release}
 C {lab_pin.sym} 920 1800 0 0 {name=l155 lab=VSS}
 T {up to 9 uA from stage1, which turns the pass device off and the bleeder fully on} 940 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1800 0 0 {name=M38 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1800 0 0 {name=M38 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 0 {name=l156 lab=VPF}
 C {lab_pin.sym} 1220 1830 0 0 {name=l157 lab=windup_tail}
 C {lab_pin.sym} 1180 1800 0 0 {name=l158 lab=IB}
 C {lab_pin.sym} 1220 1800 0 0 {name=l159 lab=VPF}
-T {windup tail, 1 uA} 1240 1740 0 0 0.2 0.2 {}
+T {windup tail, 0.55 uA} 1240 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1800 0 0 {name=M39 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 1770 0 0 {name=l160 lab=windup_tail}
 C {lab_pin.sym} 1520 1830 0 0 {name=l161 lab=VSS}
@@ -266,25 +266,25 @@ C {lab_pin.sym} 20 2130 0 0 {name=l165 lab=windup}
 C {lab_pin.sym} -20 2100 0 0 {name=l166 lab=VSS}
 C {lab_pin.sym} 20 2100 0 0 {name=l167 lab=windup_tail}
 T {reference side with its gate at VSS} 40 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2100 0 0 {name=M41 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2100 0 0 {name=M41 L=4 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 2070 0 0 {name=l168 lab=windup}
 C {lab_pin.sym} 320 2130 0 0 {name=l169 lab=VSS}
-C {lab_pin.sym} 280 2100 0 0 {name=l170 lab=bias_n}
+C {lab_pin.sym} 280 2100 0 0 {name=l170 lab=detect_ref}
 C {lab_pin.sym} 320 2100 0 0 {name=l171 lab=VSS}
-T {0.4 of the tail; limit below 40 mV in regulation keeps this side under it} 340 2040 0 0 0.2 0.2 {}
+T {0.44 of the tail; limit below 40 mV in regulation keeps this side under it} 340 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 2100 0 0 {name=M42 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 2070 0 0 {name=l172 lab=windup}
 C {lab_pin.sym} 620 2130 0 0 {name=l173 lab=VSS}
 C {lab_pin.sym} 580 2100 0 0 {name=l174 lab=windup}
 C {lab_pin.sym} 620 2100 0 0 {name=l175 lab=VSS}
 T {windup diode} 640 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2100 0 0 {name=M43 L=1 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2100 0 0 {name=M43 L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 2070 0 0 {name=l176 lab=stage1}
 C {lab_pin.sym} 920 2130 0 0 {name=l177 lab=VSS}
 C {lab_pin.sym} 880 2100 0 0 {name=l178 lab=windup}
 C {lab_pin.sym} 920 2100 0 0 {name=l179 lab=VSS}
 T {clamp, takes the first stage's current once the second stage is at its limit} 940 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2100 0 0 {name=M44 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2100 0 0 {name=M44 L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 2070 0 0 {name=l180 lab=boost}
 C {lab_pin.sym} 1220 2130 0 0 {name=l181 lab=VSS}
 C {lab_pin.sym} 1180 2100 0 0 {name=l182 lab=windup}
