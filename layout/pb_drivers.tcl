@@ -1,3 +1,4 @@
+# Magic's empty start cell becomes the drivers, since load would read the previous run's .mag from this folder
 cellname rename (UNNAMED) pb_drivers
 load pb_drivers -silent
 drc off
@@ -79,7 +80,7 @@ proc source_to_rails {cx side wn wp} {
 
 # inverter whose output leaves on side (+1 right, -1 left) and ends on the gate of the next column
 proc inverter {name wn wp cx side} {
-    global nmos_top pmos_bottom track_mid pitch
+    global nmos_top pmos_bottom
     nmos ${name}n $wn $cx
     pmos ${name}p $wp $cx
     paint_box metal1 [expr {$cx - 0.145}] [expr {$nmos_top - 0.28}] [expr {$cx + 0.145}] [expr {$pmos_bottom + 0.295}]
@@ -138,8 +139,6 @@ proc output_stage {name cx side} {
     set xs2 [expr {$cx - $side * 1.2}]
     paint_box metal1 $xs1 $n_bottom $xs2 [lindex $rail_vss 1]
     paint_box metal1 $xs1 $p_top $xs2 [lindex $rail_vin 0]
-    paint_box metal1 [expr {$cx - $side * 0.335}] $n_bottom $xs1 $n_top
-    paint_box metal1 [expr {$cx - $side * 0.335}] $p_bottom $xs1 $p_top
 
     # separate gates, each reached from its own path
     paint_box metal1 [expr {$cx - 0.16}] [expr {$track_up - 0.19}] [expr {$cx + 0.16}] [expr {$pmos_bottom + 0.295}]
