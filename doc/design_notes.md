@@ -13,6 +13,13 @@ Each design failure met so far, with its cause and fix. Figures come from the sc
 | VPUMP at -1.07 V after the symbols were written | `cells/symbols.py` wrote input pins first, and xschem takes a subcircuit's port order from its symbol, so `pb_pump_core` and `pb_pump_bulk` lost the architecture's port order | the pin boxes now follow the schematic's port order, and every netlist's `.subckt` line was checked |
 | VBULK a few tens of mV below VPUMP at ff_hot with no load in an exploratory run | the bulk stage had 0.8 pF capacitors and 4 um switches, so its top-plate parasitics took a larger share of its swing than in stage 2 | capacitors of 3.6 pF and switches of 2 um |
 | The first pump run took about 90 s of CPU | a print step of 0.1 ns also capped the time step | a print step of 0.5 ns, which moved VPUMP by a few mV |
+| At ss_cold the falling plate of stage 1 led the rising one by 180 ps and the two crossed at 0.20 V (loss bench, schematic) | the two-inverter pull-down path turned the output NMOS on before the three-inverter pull-up path turned on the other plate's PMOS, so a stage 1 PMOS whose gate had not yet risen passed V1 back into the falling top plate | the inverter into the output NMOS gate has a 0.6 um pull-up, so the NMOS turns on just after the other plate's PMOS, and stage 1 crosses at 0.76 V at ss_cold and 1.07 V at ff_hot |
+| Bench pump reads 455.2 uW at ff_hot and 58 uA for the circuit that the loss bench reads at 447.5 uW, and it ranked two sets of driver sizes the other way round from runs at 0.1 and 0.02 ns steps | the 0.5 ns print step of bench pump does not resolve plate edges of about 0.3 ns | driver sizes compared in the loss bench at 0.02 ns |
+| Bench pump_gap reads 12 uW of switching loss at ff_hot and 58 uA, while the loss bench finds 84 uW beyond the ideal in the drivers' output stages alone | the pulse sources of pump_gap take charge back on their falling ramps, so the top-plate parasitics cost them almost nothing | none in pump_gap; the loss bench feeds every block from DC supplies |
+| LVS found every port of the drawn drivers shorted to the substrate after a second `make layout` | `load pb_drivers` read the previous run's .mag from build/layout, and the script painted the new cell over it | the script renames Magic's empty start cell instead of loading one |
+| Magic's DRC flagged PMOS diffusion more than 15 um from an n-tap (LU.3) | the only n-tap row ran under VIN, 25 um above the short PMOS at the bottom of the well | n-tap strips along both edges of every chain |
+
+The loss bench is `benches/loss.sp`, which feeds the clock generator's sections, each driver chain's predriver and output stage, the core, the bulk stage and the filter from supplies of their own. `python3 benches/loss_split.py` writes its split netlists and a configuration from the built schematics, and `signoff sim build/loss/loss.toml loss --corner ff_hot` (or ss_cold) runs it at 58 uA with a 0.02 ns step. Bench pump figures come from `signoff sim signoff/pixelboost.toml pump --corner ff_hot --at iload=5.8e-5`, and the pump_gap figure from the same command with pump_gap.
 
 ## Regulator
 
