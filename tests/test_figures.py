@@ -244,3 +244,15 @@ def test_stress_needs_devices():
         figures.gate_stress(waves, [])
     with pytest.raises(MeasureError, match="no MIM"):
         figures.mim_stress(waves, [])
+
+
+def test_startup_ignores_enable_while_the_supply_is_still_off():
+    # EN crosses VIN/2 at a few zeptovolts while the supply is still off
+    vin_points = [(0, 0), (0.001, 0), (2, 1.8), (60, 1.8)]
+    en_points = [(0, -1e-20), (0.0005, 1e-20), (5, 1e-20), (5.1, 1.8), (60, 1.8)]
+    time = uneven(vin_points, en_points)
+    vin = pwl(time, vin_points)
+    en = pwl(time, en_points)
+    vout = pwl(time, [(0, 0), (5, 0), (25, 3.8), (60, 3.8)])
+    t90, _ = figures.startup_us(time, en, vin, vout, constant(time, 3.8))
+    assert t90 == pytest.approx(23 - 5.05, rel=1e-9)

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .figures import crossings, window
+from .figures import crossings, enable_edges, window
 from .reading import MeasureError
 
 KINDS = ("enable", "clock", "range_down", "range_up", "release", "restore")
@@ -40,9 +40,8 @@ def target_steps(time, target):
 
 
 def enable_events(time, en, vin):
-    level = en - vin / 2
-    rises = crossings(time, level, rising=True)
-    falls = crossings(time, level, rising=False)
+    rises = enable_edges(time, en, vin, rising=True)
+    falls = enable_edges(time, en, vin, rising=False)
     events = []
     for rise in rises[1:]:
         before = falls[falls < rise]
@@ -67,7 +66,7 @@ def load_events(time, load_current, after):
 
 
 def settled(time, en, vin, vout, target):
-    enables = crossings(time, en - vin / 2, rising=True)
+    enables = enable_edges(time, en, vin, rising=True)
     if not enables.size:
         raise MeasureError("EN never rises through half of VIN")
     later = time > enables[0]

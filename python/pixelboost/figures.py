@@ -121,11 +121,17 @@ def rising_edge(time, values, level):
     return float(edges[0]) if edges.size else None
 
 
+def enable_edges(time, en, vin, rising):
+    # while VIN ramps up from zero, EN and VIN/2 are both near zero and cross at random
+    edges = crossings(time, en - vin / 2, rising)
+    return edges[np.interp(edges, time, vin) >= 0.5 * np.max(vin)]
+
+
 def enable_time(time, en, vin):
-    edge = rising_edge(time, en - vin / 2, 0.0)
-    if edge is None:
+    edges = enable_edges(time, en, vin, rising=True)
+    if not edges.size:
         raise MeasureError("EN never rises through half of VIN")
-    return edge
+    return float(edges[0])
 
 
 def startup_us(time, en, vin, vout, target):
