@@ -37,13 +37,13 @@ C {lab_pin.sym} 920 30 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 880 0 0 0 {name=l15 lab=bias_n}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
 T {NMOS bias diode, the unit of every NMOS current source of W 1 and L 4} 940 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=M5 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=M5 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 1220 30 0 0 {name=l18 lab=stage1}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=FB}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=tail}
-T {input pair, moderate inversion for gm1 at 1 uA, still well under the mirror gm; 64 um2 for flicker noise} 1240 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 0 0 0 {name=M6 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {input pair, moderate inversion for gm1 at 1 uA, still well under the mirror gm; 48 um2 for flicker noise} 1240 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 0 0 0 {name=M6 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=tail}
 C {lab_pin.sym} 1520 30 0 0 {name=l22 lab=mirror}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=VREF}
@@ -61,10 +61,10 @@ C {lab_pin.sym} 320 330 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 280 300 0 0 {name=l31 lab=mirror}
 C {lab_pin.sym} 320 300 0 0 {name=l32 lab=VSS}
 T {mirror output, as M7} 340 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C1 model=cap_mim_m3_1 W=74 L=74 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C1 model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l33 lab=VOUT}
 C {lab_pin.sym} 600 330 0 0 {name=l34 lab=mirror}
-T {Cc about 11 pF, sets the crossover beta gm1/(2 pi Cc) inside 30 to 60 kHz} 640 240 0 0 0.2 0.2 {}
+T {Cc about 8.2 pF, sets the crossover beta gm1/(2 pi Cc) inside 30 to 60 kHz} 640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R1 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 270 0 0 {name=l35 lab=stage1}
 C {lab_pin.sym} 900 330 0 0 {name=l36 lab=damping}
