@@ -59,15 +59,20 @@ noise: build
 	signoff sim $(CONFIG) noise --corner tt
 
 # only a last line of SIGNOFF PASS is signed off; OPEN means every failure is in signoff/pending
+# the configurations run side by side, since the whole circuit's runs outlast the drawn cells' by far
 test: build
 	python3 -m pytest -q
-	@mkdir -p build/logs; status=0; configs="$(filter-out %.limits.toml,$(wildcard signoff/*.toml))"; \
+	@mkdir -p build/logs; rm -f build/logs/*.code; status=0; configs="$(filter-out %.limits.toml,$(wildcard signoff/*.toml))"; \
 	[ -n "$$configs" ] || { echo "make test: no sign-off configuration in signoff/" >&2; exit 1; }; \
 	for config in $$configs; do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/logs/$$name.log 2>&1; code=$$?; \
+	  { signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.code; } & \
+	done; \
+	wait; \
+	for config in $$configs; do \
+	  name=$$(basename $$config .toml); \
 	  cat build/logs/$$name.log; \
-	  [ $$code -eq 0 ] || status=1; \
+	  [ "$$(cat build/logs/$$name.code)" = 0 ] || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

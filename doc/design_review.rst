@@ -66,9 +66,9 @@ it. Figures come from the schematic, through ``signoff sim`` on the named bench 
    * - Ripple and efficiency are bound on the extracted core, but the core's wiring is only
        estimated until it is drawn.
      - serious
-     - Not built yet. The core keeps its estimated wire loads, and both rows stay on the pending
-       list until the whole-circuit bench runs the extracted core.
-     - Pending list.
+     - The core, the bulk stage and the drivers are drawn in Magic, and every whole-circuit bench
+       runs their extracted netlists with capacitance.
+     - Rows ripple and efficiency, and the analog configurations of the three cells.
 
 Runs of the serious findings
 ----------------------------
@@ -100,7 +100,8 @@ Each run was made once, outside CI, on the schematic with estimated wire loads.
 6. Clock stop (bench ``top``, tt, 3.8 V, 50 uA, CLK held high from 25 to 35 us). VOUT falls from
    3.80 V to 1.68 V while the clock is held and is back within 3% at 38.0 us, with no gate above
    4.57 V. The loop winds up during the stop, and VOUT then overshoots to 4.63 V at 41.9 us.
-   This overshoot is open and stands on the pending list.
+   That overshoot was the windup of the first stage, which the hold and the windup comparator
+   now remove (findings of the first landing below).
 7. CPU time (bench ``top``, tt, 3.3 V, 50 uA, run by hand with ngspice's ``rusage``). The 60 us
    run took 138.7 s of analysis time with 79,955 accepted points and 342,356 iterations, against
    the 5 CPU minute budget. ``make test`` (pytest and the whole ``signoff run``) took 15.6 minutes on 8 cores.
@@ -123,8 +124,80 @@ The three cases of the second reading of the plan were taken into the design as 
      - Fixed. The bleeder falls linearly with the pass current, and the rows phase_margin_light,
        vout_light and ripple_light hold 5, 10 and 15 uA at every corner.
    * - Ripple and efficiency on the extracted core
-     - Not built yet, and listed. The core is not drawn, so both rows are judged on the schematic
-       with estimated wire loads, and the pending list keeps them open.
+     - Fixed. Both rows are judged with the core, the bulk stage and the drivers extracted.
+
+Findings of the first landing
+-----------------------------
+
+Four faults were found in runs of bench ``top`` and variants of it on the schematic after the
+first landing. Each was fixed at its cause, and no limit was eased. The figures in the last
+column come from one run of ``signoff run signoff/pixelboost.toml`` with the core, the bulk
+stage and the drivers extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - With 50 uA and the 3.8 V range at tt, EN low for 5 us drove VOUT to 4.21 V on restart,
+       10.7% over target, and a 10 us clock stop to 4.63 V. The first stage and its damping
+       capacitor wound up to a rail while the pump was off or the pass device in dropout.
+     - While ENG is low the regulator holds PG at VPF and the first-stage output and damping node
+       at VSS, so each enable restarts as at power-up. A windup comparator at the second stage's
+       current limit clamps the first stage while the pass device is in dropout.
+     - Rows events_peak and events_recovery (bench ``events``). After EN the peak is at most
+       2.09% and the return within 3% at most 5.57 us, after the held clock 2.28% and 7.60 us.
+   * - Removing 50 uA lifted VOUT by 4.6 to 6.2% at every corner, and only the divider and the
+       bleeder discharged the 200 pF, so VOUT needed about 13 us to return within 1%.
+     - A release comparator, the mirror image of the slew boost, takes up to 9 uA from the
+       first-stage output once FB is about 1.5% above VREF, which turns the pass device off and
+       the bleeder fully on.
+     - Rows events_peak and events_recovery. The release peaks at 3.74% at ff_hot and is back
+       within 3% after at most 1.16 us and within 1% after at most 4.97 us.
+   * - Efficiency at ff_hot was 34.4% against 30% and noise 281 uV against 300 uV before the
+       drawn parasitics were added.
+     - The drivers' output stages were made smaller with a slow NMOS turn-on, which took the
+       switching loss at ff_hot and 58 uA from 122.7 to 103.0 uW (loss bench, schematic). The
+       first-stage tail went from 4 to 2 uA with a moderate-inversion input pair and Cc of
+       8.2 pF, which repaid the current of the new comparators and lowered the noise.
+     - Row efficiency, 30.48% at ff_hot with the drawn cells extracted. Row noise, 211 uV at
+       ff_hot in the 3.8 V range with no load.
+   * - The worst ripple, 2.31 mV at ss_cold in the 3.8 V range, was start-up settling, which the
+       straight line removed from the window left in.
+     - Ripple is read over whole clock periods with nothing removed, and the drift of VOUT over
+       the window has a row of its own, settling, at 1 mV.
+     - Rows ripple and settling. The worst ripple is 0.36 mV and the worst drift 0.34 mV, both at
+       ff_hot in the 3.8 V range.
+
+Findings on the plan's additions
+--------------------------------
+
+Three findings on the plan's later additions bear on this cut. The others concern the model,
+which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - The events bench could not produce usable figures. After a RANGE step down VOUT starts
+       15.2% above the new target, and recovery counted from the start of an EN-low or held-clock
+       event holds the event itself.
+     - Each event is timed from its end. After a RANGE step the peak is taken against the new
+       target and only once VOUT has first crossed it.
+     - Bench ``events`` at every corner, with each event's peak and return times printed. Its
+       post has pytest cases on synthetic waveforms with known events.
+   * - A 1% recovery in 10 us is beyond a loop that crosses near 30 kHz.
+     - The row holds the return within 3% to 10 us, and the 1% time is printed with no bound.
+     - Row events_recovery. The 1% times reach 11.50 us, after the held clock at ss_cold.
+   * - CI could not hold 30 minutes with the new runs, since ``top`` ran 40 times.
+     - ``events`` runs once per corner and visits both ranges, and the light loads are load steps
+       in one run per range and corner (bench ``light``).
+     - The CI time, recorded in the README.
 
 Corner crossings
 ----------------
@@ -154,6 +227,44 @@ ff_hot with VIN of 1.62 V and at ss_cold with VIN of 1.98 V. No row was missed.
      - 3.82 and 3.22 V
      - 4.24 and 3.84 V
 
-The output error at ff_hot with 1.62 V comes from the slow return after the load is removed at
-45 us and leaves little margin to the 3% row. The crossings of passives against transistors have
-no corner of their own yet and were not run.
+The output error at ff_hot with 1.62 V came from the slow return after the load was removed at
+45 us, which the release comparator now shortens. The supply crossings were not rerun after the
+mode changes.
+
+The crossings of devices against passives have corners of their own in
+``benches/crossings.toml``, outside ``signoff/``, and ``make crossings`` runs top, loop and noise
+at both. The figures below come from that run on the design as it stands, with the core, the bulk
+stage and the drivers extracted. Every row of those benches was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ss_cold devices, fast passives
+     - ff_hot devices, slow passives
+   * - ``top``, efficiency at 3.3 V
+     - 43.24%
+     - 31.15%
+   * - ``top``, worst output error (3.3 and 3.8 V)
+     - 0.03% and 0.08%
+     - 0.13% and 0.18%
+   * - ``top``, ripple and drift at 3.8 V
+     - 0.49 and 0.46 mV
+     - 0.08 and 0.06 mV
+   * - ``top``, t90 at 3.8 V
+     - 8.8 us
+     - 6.3 us
+   * - ``top``, largest gate and MIM voltages
+     - 3.83 and 3.16 V
+     - 4.24 and 3.81 V
+   * - ``loop``, worst phase margin and inner margin
+     - 84.0 and 66.2 deg
+     - 79.5 and 93.6 deg
+   * - ``noise``, worst, 3.8 V, no load
+     - 192 uV
+     - 208 uV
+
+The first run of ``make crossings`` after the mode changes, with Cc of 11 pF, missed row settling
+at the slow-device crossing in the 3.8 V range (1.20 mV against 1 mV), because VOUT overshot by
+1.7% on leaving dropout at the end of start-up. Cc of 8.2 pF with a smaller input pair fixed it,
+as the design notes record.

@@ -38,7 +38,8 @@ The loss bench is `benches/loss.sp`, which feeds the clock generator's sections,
 | VOUT rose to 4.21 V (10.7% over target) after EN was low for 5 us (top variant, tt, 3.8 V, 50 uA) | with the pump stopped the loop went into dropout, the first stage and its damping capacitor ran to a rail, and on restart the pass device was driven fully on | ENG, the AND of EN and BIASOK made in pb_bias, holds PG at VPF, the first-stage output and the damping node at VSS, and the bleeder and boost off while low, so each enable restarts as at power-up |
 | Removing 50 uA lifted VOUT by 4.6 to 6.2% at every corner, and it needed about 13 us to return within 1% | PG follows VPF up as the pump unloads, and only the divider and the bleeder discharged the 200 pF | a release pair, the mirror image of the boost pair, pulls up to 9 uA from the first-stage output once FB is about 1.5% above VREF, which turns the pass device off and the bleeder fully on |
 | With PG held at VPF the sense copy of the pass device (M12) carried no current, and its drain fell to VSS through the sense diode | M12 then had its gate at VPF and its drain near VSS, up to about 5.9 V at ff_hot against the 5.5 V gate limit | a PMOS cascode whose gate two diodes hold about 2 V under VPF keeps the drain of M12 near VPF |
-| Efficiency at ff_hot, 3.3 V, 50 uA fell to 29.87% (top, ff_hot, core, bulk stage and drivers extracted) | the windup and release detectors added about 2 uA from VPF, which the pump supplies at three times VIN | first-stage tail 4 uA to 2 uA. With the input pair unchanged and Cc 4.9 pF the efficiency rose to 30.46%, but noise rose to 305.6 uV at ff_hot, 3.8 V, no load, since the pair's gm fell. The pair went to W 8 in moderate inversion with Cc 11 pF, after which the worst noise is 191 uV and the efficiency 30.49% (noise and top at ff_hot) |
+| Efficiency at ff_hot, 3.3 V, 50 uA fell to 29.87% (top, ff_hot, core, bulk stage and drivers extracted) | the windup and release detectors added about 2 uA from VPF, which the pump supplies at three times VIN | first-stage tail 4 uA to 2 uA. With the input pair unchanged and Cc 4.9 pF the efficiency rose to 30.46%, but noise rose to 305.6 uV at ff_hot, 3.8 V, no load, since the pair's gm fell. The pair went to W 8 in moderate inversion with Cc 11 pF, after which the worst noise was 191 uV and the efficiency 30.49% (noise and top at ff_hot) |
+| With Cc of 11 pF, VOUT drifted 1.20 mV over the ripple window at the crossing of slow devices and fast passives, 3.8 V, 50 uA (make crossings), against the 1 mV settling row | on leaving dropout at the end of start-up the first stage slews Cc and the damping node by about 0.18 V with its 2 uA tail, and VOUT overshot by 1.7% and then settled at the loop's rate | Cc of 8.2 pF with the input pair at W 6, which keeps the crossover under 60 kHz. In trials at that crossing the drift was 0.60 mV with Cc 9.5 pF, 0.10 mV with 8 pF at W 8 (crossover about 71 kHz at ss_cold), 0.35 mV with 8 pF at W 6 and 0.58 mV with 8.45 pF at W 6 |
 
 ## Whole circuit
 
@@ -50,10 +51,14 @@ The loss bench is `benches/loss.sp`, which feeds the clock generator's sections,
 | With the limit in place, the same run rose slowly, overshot to 4.3 V and settled only after 45 us | the stage 2 PMOS (40 um) worked in saturation with little overdrive while VPUMP rose under load, and the first stage wound up its damping capacitor, which a 1 uA tail discharged in about 9 us | stage 2 PMOS 120 um and stage 1 PMOS 250 um, first-stage tail 4 uA with Cc 6.8 pF |
 | Inner phase margin of 39.6 deg at ss_cold with no load after the tail went to 4 uA | the mirror diode's gm doubled, which doubled the gain of the loop through Cc | damping resistor 50 kohm and capacitor 20 pF, the same corner at half the resistance; 56.7 deg with 70 kohm, 72.8 deg with 50 kohm |
 | A clamp on the first-stage output, turned on by the limit node, changed nothing | the limit node rose to only 0.4 V, under the clamp's threshold | not kept |
-| VOUT overshoots to 4.63 V at 41.9 us after a 10 us clock stop (top, tt, 3.8 V, clock held from 25 to 35 us) | the first stage winds up its damping capacitor while the loop is in dropout | a windup detector compares the second stage's limit node with a fixed level and, once the limit is reached, clamps the first-stage output and turns the boost off. Bench events at every corner holds the peak after a held clock to 2.5% |
+| VOUT overshoots to 4.63 V at 41.9 us after a 10 us clock stop (top, tt, 3.8 V, clock held from 25 to 35 us) | the first stage winds up its damping capacitor while the loop is in dropout | a windup detector compares the second stage's limit node with a fixed level and, once the limit is reached, clamps the first-stage output and turns the boost off. Bench events holds the peak after a held clock to 2.28% at every corner (signoff run) |
 
 ## Measurement
 
 | Failure | Cause | Fix |
 |---|---|---|
 | A run that stops exactly at the end of the no-load window was rejected as too short. | Time is a rounded floating-point number, and `wrdata` keeps nine digits of it, so the last sample can read just short of the window end. | A window counts as covered within one part in 10^8 of its end time. |
+| Start-up read 13 to 40 us from a time near zero at some corners | EN and VIN/2 both start at zero and cross at random while VIN ramps, so the first EN edge was found before the supply was up | EN edges count only once VIN has reached half its largest value |
+| Drift of the light-load windows read 1 to 3 mV at ss_cold | the first windows ended 5 us after each load step, while VOUT was still settling from the step | the windows are the last 5 us before each next step, 15 to 20 us after it |
+| The events figures of a RANGE step read against the old target | the target node moves with the range pin, and its mean over a window that holds the step lies between the two targets | each window takes the median of the target node, which is the target after the step |
+| Ripple of 2.31 mV at ss_cold, 3.8 V, 50 uA was start-up settling | VOUT was still coming down from a start-up overshoot through the window, and removing a straight line left that curve in | ripple is read over whole clock periods with nothing removed, and the drift of VOUT over the window is a figure with a row of its own (settling) |

@@ -1,6 +1,6 @@
 # Pump side
 
-The pump side is four leaf schematics. `pb_clkgen` gates the 10 MHz clock with ENG and BIASOK and makes two non-overlapping phases. `pb_drivers` turns each phase pair into four bottom-plate drives. `pb_pump_core` holds the two cross-coupled doubler stages, and `pb_pump_bulk` makes VBULK for the stage 2 PMOS wells. All figures below are from the schematic, with the estimated wire loads, run through `signoff sim signoff/pixelboost.toml BENCH --corner X --schematic`.
+The pump side is four leaf schematics. `pb_clkgen` gates the 10 MHz clock with ENG and BIASOK and makes two non-overlapping phases. `pb_drivers` turns each phase pair into four bottom-plate drives. `pb_pump_core` holds the two cross-coupled doubler stages, and `pb_pump_bulk` makes VBULK for the stage 2 PMOS wells. The figures of the sections on the pump bench, the plate gap and the overdrive come from the schematic of the cut before the layout, with estimated wire loads and the larger drivers, run through `signoff sim signoff/pixelboost.toml BENCH --corner X --schematic`. The section on the layout gives the figures of the drawn cells.
 
 | Cell | Ports | Devices |
 |---|---|---|
@@ -68,3 +68,47 @@ The bench `pump` also prints the threshold and the overdrive of one NMOS and one
 | Stage 2 PMOS, M7 | 1.155 V | 0.268 V |
 
 The NMOS thresholds come out lower than the design review's estimate of about 1.5 V. The stage 1 PMOS is the weak switch. Its body sits one VIN above its source and it ends each transfer in weak inversion, which leaves V1 about 0.2 V short of twice VIN. The target is still met, so the specified ties stay.
+
+## Layout
+
+The core, the bulk stage and the drivers are drawn by the Magic scripts `layout/pb_pump_core.tcl`, `layout/pb_pump_bulk.tcl` and `layout/pb_drivers.tcl`, which place the kit's device generators and draw wires, wells, taps and guard rings by hand. `make layout` runs them into `build/layout`. Each cell has a configuration of kind analog in `signoff/` with DRC, LVS, extraction of capacitance and one row on the block alone.
+
+| Cell | Size | Area | Row of its own configuration |
+|---|---|---|---|
+| pb_pump_core | 316.1 um by 198.8 um | 62,837 um2 | pump_core_vpump, VPUMP at 58 uA, at least 4.20 V |
+| pb_pump_bulk | 81.7 um by 63.2 um | 5,165 um2 | pump_bulk_crest, VBULK shortfall under V1 plus VIN, at most 50 mV |
+| pb_drivers | 47.0 um by 32.0 um | 1,503 um2 | drivers_gap, time both plates of a stage spend below 30% of VIN, at most 0.3 ns |
+
+The two halves of each stage are mirror images about the cell's centre line, and so are the wires from the drivers to the two plates of a stage. Each flying capacitor is twelve kit MIM units with its met3 bottom plate on the driver and its top plate on the switch node. The stage 1 NMOS bodies sit at VSS and the stage 2 NMOS bodies at VIN in their own isolated p-well. The deep n-wells are tied to VIN, which keeps every junction reverse-biased from the first edge of VIN. The PMOS wells WELL1 and WELL2 are separate n-wells, each tied through five res_high_po segments of 40 um. Plate wires carry 6 mA at the peak of a plate edge and are sized for it.
+
+![pb_pump_core](pb_pump_core.png)
+
+Extraction adds the capacitance below, read from the extracted netlist that `signoff sim signoff/pixelboost.toml events` writes (capacitance only).
+
+| Node | Added capacitance |
+|---|---|
+| CA1, CB1, to VSS | 173.0 fF each |
+| CA2, CB2, to VSS | 174.0 fF each |
+| TOP1A, TOP1B | 123.0 and 121.8 fF |
+| TOP2A, TOP2B | 77.3 and 78.5 fF |
+| V1 | 121.9 fF |
+| VPUMP | 64.9 fF |
+| VBULK | 2.4 fF |
+| WELL1, WELL2 | 118.9 and 63.9 fF |
+| across each flying capacitor | about 1.0 pF |
+
+The last row is not a real parasitic. Magic counts the met4 over met3 overlap under each MIM top plate as wire capacitance, about 82 fF for each unit, although the kit's MIM model already holds it. The capacitance stays in the extracted netlist because the sign-off extracts it, and it is listed as a tool fault in the pending list. A rerun without it gave 4.483 V at ss_cold in bench pump_core against 4.501 V with it.
+
+The whole circuit at 50 uA, before and after extraction, from bench top in `signoff sim signoff/pixelboost.toml top --schematic --corner tt,ss_cold,ff_hot --samples 0` (the three cells from their schematics, which hold no wire loads) and in `signoff run signoff/pixelboost.toml` (the three cells extracted):
+
+| Corner | Efficiency at 3.3 V, schematic | Efficiency at 3.3 V, extracted | Ripple at 3.3 V, schematic | Ripple at 3.3 V, extracted | Ripple at 3.8 V, schematic | Ripple at 3.8 V, extracted |
+|---|---|---|---|---|---|---|
+| tt | 41.81% | 37.44% | 0.04 mV | 0.04 mV | 0.16 mV | 0.15 mV |
+| ss_cold | 48.42% | 43.91% | 0.05 mV | 0.05 mV | 0.24 mV | 0.17 mV |
+| ff_hot | 35.71% | 30.48% | 0.05 mV | 0.05 mV | 0.37 mV | 0.36 mV |
+
+Extraction costs 4.4 to 5.2 points of efficiency, since the drivers charge the plates' capacitance to VSS on every edge and the core's switch nodes carry their wiring. The ripple changes little, because the filter and the regulator remove most of it, and its larger figures at 3.8 V are the drift of VOUT through the window.
+
+The drivers add 12.7 fF to each plate and about 15.8 fF to PH1 and PH2. The loss bench (design notes) found the switch capacitance of the core the largest loss at ff_hot, about 69 uW, and the drivers' output stages were made smaller and slower to turn on before they were drawn, which brought the switching loss at ff_hot and 58 uA from 122.7 to 103.0 uW (schematic, 0.02 ns step).
+
+Bench top runs with a time step of up to 1 ns, which reads the efficiency about half a point low. At ff_hot in the 3.3 V range with the drivers extracted it gave 30.58% against 31.18% with a 0.1 ns step (runs of a copy of bench top with the step changed), in an earlier cut of the regulator. The row judges the bench as it runs in CI.

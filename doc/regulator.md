@@ -6,7 +6,7 @@ The regulator is a PMOS low-dropout stage fed from VPF. A two-stage OTA on 5 V d
 
 | cell | ports | content |
 |---|---|---|
-| pb_ota | VREF FB ENG PG VOUT VPF VIN IB VSS | PMOS pair (W 8, L 8) with a 2 uA tail, NMOS mirror (W 16, L 8), Cc of about 11 pF, damping of 50 kohm and 20 pF, second stage with cascode at VIN and a 3 uA limit, PG diode, bleeder, boost, release and windup comparators, hold switches |
+| pb_ota | VREF FB ENG PG VOUT VPF VIN IB VSS | PMOS pair (W 6, L 8) with a 2 uA tail, NMOS mirror (W 16, L 8), Cc of about 8.2 pF, damping of 50 kohm and 20 pF, second stage with cascode at VIN and a 3 uA limit, PG diode, bleeder, boost, release and windup comparators, hold switches |
 | pb_pass | PG VPF VOUT | pfet_g5v0d10v5, 50 fingers of W 2, L 1 |
 | pb_divider | VOUT FB RSEL VSS | 143 res_high_po units of about 9.2 kohm (W 1.41, L 38.5), switch at the bottom, feed-forward capacitor of about 0.8 pF |
 | pb_bias | IBIAS VREF EN IB BIASOK ENG VIN VPF VSS | NMOS mirror, bias and reference detectors, NOR and NAND at VIN |
@@ -35,78 +35,79 @@ While ENG is low, PG is pulled to VPF through a level-shifted switch, so the pas
 
 ## Results
 
-All figures in this section come from `signoff sim signoff/pixelboost.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`, with pb_pump_core, pb_pump_bulk and pb_drivers extracted and the regulator's cells from the schematic. In the loop and noise benches the pump is frozen with its clock held low and VPUMP is held at its estimated loaded level through 1 GH. The gain margin is the attenuation at 1 GHz because the phase does not reach -180 deg below it.
+All figures in this section come from one run of `signoff run signoff/pixelboost.toml`, with pb_pump_core, pb_pump_bulk and pb_drivers extracted and the regulator's cells from the schematic. In the loop and noise benches the pump is frozen with its clock held low and VPUMP is held at its estimated loaded level through 1 GH. The gain margin is the attenuation at 1 GHz because the phase does not reach -180 deg below it.
 
 | Corner | Range | Load (uA) | pm_deg | fc_khz | gm_db | pm_inner_deg | fc_inner_khz | ibleed_ua |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.3 V | 0 | 92.4 | 42.9 | 17.1 | 85.1 | 434 | 15.7 |
-| tt | 3.3 V | 5 | 92.7 | 42.9 | 17.1 | 82.9 | 448 | 12.2 |
-| tt | 3.3 V | 10 | 92.9 | 42.9 | 17.1 | 79.8 | 452 | 8.6 |
-| tt | 3.3 V | 15 | 92.9 | 42.9 | 17.1 | 74.9 | 434 | 5.1 |
-| tt | 3.3 V | 50 | 86.4 | 38.9 | 17.1 | 107.1 | 231 | 0.0 |
-| tt | 3.8 V | 0 | 92.9 | 37.3 | 17.1 | 84.7 | 435 | 15.0 |
-| tt | 3.8 V | 5 | 93.1 | 37.3 | 17.1 | 82.3 | 447 | 11.4 |
-| tt | 3.8 V | 10 | 93.3 | 37.3 | 17.1 | 78.7 | 447 | 7.8 |
-| tt | 3.8 V | 15 | 93.2 | 37.3 | 17.1 | 73.2 | 416 | 4.2 |
-| tt | 3.8 V | 50 | 87.3 | 33.5 | 17.1 | 107.9 | 222 | 0.0 |
-| ss_cold | 3.3 V | 0 | 94.2 | 51.6 | 16.0 | 72.0 | 771 | 15.5 |
-| ss_cold | 3.3 V | 5 | 94.5 | 51.6 | 16.0 | 68.1 | 774 | 11.6 |
-| ss_cold | 3.3 V | 10 | 94.6 | 51.6 | 16.0 | 63.4 | 739 | 7.7 |
-| ss_cold | 3.3 V | 15 | 94.5 | 51.7 | 16.0 | 59.7 | 619 | 3.9 |
-| ss_cold | 3.3 V | 50 | 87.7 | 46.1 | 16.0 | 112.7 | 317 | 0.0 |
-| ss_cold | 3.8 V | 0 | 94.5 | 44.9 | 16.0 | 70.9 | 774 | 14.5 |
-| ss_cold | 3.8 V | 5 | 94.7 | 44.9 | 16.0 | 66.6 | 767 | 10.6 |
-| ss_cold | 3.8 V | 10 | 94.8 | 45.0 | 16.0 | 61.8 | 713 | 6.6 |
-| ss_cold | 3.8 V | 15 | 94.6 | 45.1 | 16.0 | 59.8 | 544 | 2.7 |
-| ss_cold | 3.8 V | 50 | 88.9 | 39.1 | 16.0 | 114.8 | 299 | 0.0 |
-| ff_hot | 3.3 V | 0 | 92.0 | 37.6 | 18.0 | 86.8 | 306 | 16.8 |
-| ff_hot | 3.3 V | 5 | 92.3 | 37.6 | 18.0 | 85.8 | 316 | 13.5 |
-| ff_hot | 3.3 V | 10 | 92.6 | 37.6 | 18.0 | 84.3 | 324 | 10.2 |
-| ff_hot | 3.3 V | 15 | 92.8 | 37.6 | 18.0 | 81.8 | 325 | 6.9 |
-| ff_hot | 3.3 V | 50 | 86.5 | 36.0 | 18.0 | 100.2 | 194 | 0.0 |
-| ff_hot | 3.8 V | 0 | 92.5 | 32.7 | 18.0 | 86.5 | 305 | 16.2 |
-| ff_hot | 3.8 V | 5 | 92.7 | 32.7 | 18.0 | 85.4 | 315 | 12.8 |
-| ff_hot | 3.8 V | 10 | 93.0 | 32.7 | 18.0 | 83.7 | 321 | 9.4 |
-| ff_hot | 3.8 V | 15 | 93.0 | 32.7 | 18.0 | 80.8 | 320 | 6.1 |
-| ff_hot | 3.8 V | 50 | 87.5 | 31.4 | 18.0 | 100.1 | 188 | 0.0 |
+| tt | 3.3 V | 0 | 88.6 | 48.4 | 17.6 | 93.6 | 402 | 15.7 |
+| tt | 3.3 V | 5 | 89.0 | 48.5 | 17.6 | 91.2 | 417 | 12.2 |
+| tt | 3.3 V | 10 | 89.3 | 48.5 | 17.6 | 88.0 | 423 | 8.6 |
+| tt | 3.3 V | 15 | 89.3 | 48.6 | 17.6 | 83.4 | 407 | 5.1 |
+| tt | 3.3 V | 50 | 81.6 | 42.4 | 17.6 | 117.9 | 196 | 0.0 |
+| tt | 3.8 V | 0 | 89.6 | 42.3 | 17.6 | 93.2 | 403 | 15.0 |
+| tt | 3.8 V | 5 | 90.0 | 42.3 | 17.6 | 90.6 | 416 | 11.4 |
+| tt | 3.8 V | 10 | 90.2 | 42.4 | 17.6 | 87.1 | 418 | 7.8 |
+| tt | 3.8 V | 15 | 90.1 | 42.4 | 17.6 | 82.0 | 389 | 4.2 |
+| tt | 3.8 V | 50 | 83.0 | 36.7 | 17.6 | 118.6 | 186 | 0.0 |
+| ss_cold | 3.3 V | 0 | 91.3 | 58.4 | 16.6 | 79.1 | 735 | 15.5 |
+| ss_cold | 3.3 V | 5 | 91.6 | 58.5 | 16.6 | 75.1 | 739 | 11.6 |
+| ss_cold | 3.3 V | 10 | 91.8 | 58.6 | 16.6 | 70.6 | 706 | 7.7 |
+| ss_cold | 3.3 V | 15 | 91.6 | 58.8 | 16.6 | 67.5 | 589 | 3.9 |
+| ss_cold | 3.3 V | 50 | 83.4 | 50.2 | 16.6 | 124.5 | 263 | 0.0 |
+| ss_cold | 3.8 V | 0 | 92.0 | 51.1 | 16.6 | 78.0 | 737 | 14.5 |
+| ss_cold | 3.8 V | 5 | 92.3 | 51.2 | 16.6 | 73.7 | 733 | 10.6 |
+| ss_cold | 3.8 V | 10 | 92.4 | 51.3 | 16.6 | 69.2 | 681 | 6.6 |
+| ss_cold | 3.8 V | 15 | 92.0 | 51.5 | 16.6 | 68.2 | 514 | 2.7 |
+| ss_cold | 3.8 V | 50 | 85.4 | 42.5 | 16.6 | 126.9 | 243 | 0.0 |
+| ff_hot | 3.3 V | 0 | 87.8 | 42.4 | 18.6 | 95.5 | 281 | 16.8 |
+| ff_hot | 3.3 V | 5 | 88.3 | 42.5 | 18.6 | 94.3 | 292 | 13.5 |
+| ff_hot | 3.3 V | 10 | 88.6 | 42.5 | 18.6 | 92.6 | 300 | 10.2 |
+| ff_hot | 3.3 V | 15 | 88.8 | 42.6 | 18.6 | 90.2 | 302 | 6.9 |
+| ff_hot | 3.3 V | 50 | 80.9 | 39.7 | 18.6 | 109.8 | 169 | 0.0 |
+| ff_hot | 3.8 V | 0 | 88.9 | 37.0 | 18.6 | 95.2 | 281 | 16.2 |
+| ff_hot | 3.8 V | 5 | 89.3 | 37.1 | 18.6 | 93.9 | 291 | 12.8 |
+| ff_hot | 3.8 V | 10 | 89.6 | 37.1 | 18.6 | 92.1 | 297 | 9.4 |
+| ff_hot | 3.8 V | 15 | 89.7 | 37.2 | 18.6 | 89.4 | 297 | 6.1 |
+| ff_hot | 3.8 V | 50 | 82.3 | 34.8 | 18.6 | 109.8 | 163 | 0.0 |
 
 Output noise in uV rms from 10 Hz to 1 MHz, an estimate from .noise:
 
 | Corner | 3.3 V, 0 uA | 3.8 V, 0 uA | 3.3 V, 50 uA | 3.8 V, 50 uA |
 |---|---|---|---|---|
-| tt | 176 | 181 | 134 | 140 |
-| ss_cold | 159 | 164 | 123 | 130 |
-| ff_hot | 187 | 191 | 141 | 147 |
+| tt | 195 | 202 | 150 | 157 |
+| ss_cold | 179 | 186 | 138 | 146 |
+| ff_hot | 205 | 211 | 156 | 164 |
 
-The first-stage input pair works in moderate inversion at 1 uA a side, which keeps its gm high for its current, and Cc of about 11 pF keeps the crossover within 31 to 52 kHz. The noise row holds with its largest figure, 191 uV, at ff_hot in the 3.8 V range with no load.
+The first-stage input pair works in moderate inversion at 1 uA a side, which keeps its gm high for its current. Cc of about 8.2 pF keeps the crossover within 34.8 to 58.8 kHz and lets the first stage slew Cc quickly when the pass device leaves dropout at the end of start-up (design notes). The noise row holds with its largest figure, 211 uV, at ff_hot in the 3.8 V range with no load. The phase margin is at least 80.9 deg and the margin of the loop through Cc at least 67.5 deg.
 
 ## Mode changes
 
-Bench `events` runs the whole circuit at 50 uA through every mode change once per corner. Each event is timed from its end. The peak is the largest excursion above target, and after a RANGE step it is taken against the new target once VOUT has first crossed it.
+Bench `events` runs the whole circuit at 50 uA through every mode change once per corner, in the same run as the figures above. Each event is timed from its end. The peak is the largest excursion above target, and after a RANGE step it is taken against the new target once VOUT has first crossed it.
 
 | Corner | Event | Peak above target | Within 3% after | Within 1% after |
 |---|---|---|---|---|
-| tt | EN high again | 0.30% | 4.50 us | 5.57 us |
-| tt | first clock edge after the hold | 0.77% | 4.38 us | 5.21 us |
-| tt | RANGE to 3.3 V | 2.64% | 2.44 us | 7.07 us |
-| tt | load released | 3.32% | 1.04 us | 3.59 us |
-| tt | load restored | none | 1.27 us | 4.72 us |
-| tt | RANGE to 3.8 V | none | 2.29 us | 3.90 us |
-| ss_cold | EN high again | 1.74% | 5.45 us | 9.37 us |
-| ss_cold | first clock edge after the hold | 1.78% | 7.65 us | 11.54 us |
-| ss_cold | RANGE to 3.3 V | 2.18% | 2.32 us | 5.28 us |
-| ss_cold | load released | 2.89% | 0.00 us | 1.23 us |
-| ss_cold | load restored | none | 1.08 us | 3.06 us |
-| ss_cold | RANGE to 3.8 V | 0.40% | 1.90 us | 2.88 us |
-| ff_hot | EN high again | none | 4.73 us | 7.03 us |
-| ff_hot | first clock edge after the hold | 1.76% | 3.00 us | 9.11 us |
-| ff_hot | RANGE to 3.3 V | 2.76% | 1.46 us | 9.48 us |
-| ff_hot | load released | 3.64% | 1.11 us | 5.05 us |
-| ff_hot | load restored | none | 1.40 us | 6.76 us |
-| ff_hot | RANGE to 3.8 V | none | 2.78 us | 6.58 us |
+| tt | EN high again | 1.52% | 4.42 us | 9.75 us |
+| tt | first clock edge after the hold | 1.83% | 4.24 us | 9.23 us |
+| tt | RANGE to 3.3 V | 1.12% | 2.43 us | 6.13 us |
+| tt | load released | 3.43% | 1.07 us | 3.52 us |
+| tt | load restored | none | 1.30 us | 4.59 us |
+| tt | RANGE to 3.8 V | 0.55% | 2.13 us | 3.21 us |
+| ss_cold | EN high again | 2.09% | 5.57 us | 9.47 us |
+| ss_cold | first clock edge after the hold | 2.11% | 7.60 us | 11.50 us |
+| ss_cold | RANGE to 3.3 V | 0.06% | 2.31 us | 2.86 us |
+| ss_cold | load released | 3.03% | 1.00 us | 1.25 us |
+| ss_cold | load restored | none | 1.14 us | 3.04 us |
+| ss_cold | RANGE to 3.8 V | 1.13% | 1.79 us | 6.65 us |
+| ff_hot | EN high again | 0.74% | 4.55 us | 5.57 us |
+| ff_hot | first clock edge after the hold | 2.28% | 2.96 us | 9.20 us |
+| ff_hot | RANGE to 3.3 V | 1.59% | 1.46 us | 8.68 us |
+| ff_hot | load released | 3.74% | 1.16 us | 4.97 us |
+| ff_hot | load restored | none | 1.51 us | 6.61 us |
+| ff_hot | RANGE to 3.8 V | none | 2.54 us | 4.33 us |
 
 
-The largest peak is 3.64% after the load release at ff_hot, and the longest return within 3% is 7.65 us after the held clock at ss_cold. The 1% times reach 11.54 us, which a loop crossing near 40 kHz does not beat.
+
+The largest peak is 3.74% after the load release at ff_hot, and the longest return within 3% is 7.60 us after the held clock at ss_cold. The 1% times reach 11.50 us, which a loop crossing near 40 kHz does not beat.
 
 ## Cases
 
