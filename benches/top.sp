@@ -4,6 +4,10 @@ osspixelboost whole circuit in transient
 .param reference_delay=0 clock_hold=100u
 .include ../spice/pb_top.spice
 
+* KLU gives the same figures as the default solver in this switching run, about 15% sooner,
+* but in the loop bench it ran 2.4 times slower and once found a false operating point, so it is set here alone
+.options klu
+
 xtop vin 0 clk en range vref ibias vout pb_top
 
 * supply ramp
