@@ -106,7 +106,7 @@ bash .ci/run
 | `make test` | pytest, then `signoff run` on each configuration in `signoff/`, then the pending list |
 
 
-In a clean clone with an empty HOME, `.ci/run` took 1826 s on 8 cores, 26 s over the 30 minute goal. The whole circuit's sign-off took 1699 s of it, and its last minutes run the light-load runs, which start after the events runs.
+In a clean clone with an empty HOME, `.ci/run` took 1695 s on 8 cores in its last run and 1826 s in the run before it on the same design, so it sits at the 30 minute goal. The whole circuit's sign-off takes most of it, and its last minutes run the light-load runs, which start after the events runs.
 
 RANGE takes 3v3 or 3v8, and ILOAD a current from 0 to 50u. Anything else stops with an error before a simulation starts.
 

@@ -63,4 +63,4 @@ The loss bench is `benches/loss.sp`, which feeds the clock generator's sections,
 | The events figures of a RANGE step read against the old target | the target node moves with the range pin, and its mean over a window that holds the step lies between the two targets | each window takes the median of the target node, which is the target after the step |
 | Ripple of 2.31 mV at ss_cold, 3.8 V, 50 uA was start-up settling | VOUT was still coming down from a start-up overshoot through the window, and removing a straight line left that curve in | ripple is read over whole clock periods with nothing removed, and the drift of VOUT over the window is a figure with a row of its own (settling) |
 | With KLU set for every bench, the loop bench at ss_cold, 3.3 V, 5 uA found an operating point with VOUT at 0.73 V and VPF at 1.23 V, and its inner-loop measure found nothing (CI run) | the circuit has more than one DC solution once the hold and comparator paths exist, and the sparse solver's Newton path ended in another one, which the default solver did not reach at any of the 30 loop runs | KLU is set in the transient benches alone, where it gave the same figures as the default solver sooner |
-| CI took about 41 minutes on 8 cores, over the 30 minute goal | KLU slowed the loop bench from 25 to 61 CPU minutes, and the events runs started last, after the light-load runs | KLU in the transient benches alone, and the mode-change rows placed before the light-load rows so that the events runs start earlier. The next CI run took 1826 s, still 26 s over, and the light-load runs now finish last |
+| CI took about 41 minutes on 8 cores, over the 30 minute goal | KLU slowed the loop bench from 25 to 61 CPU minutes, and the events runs started last, after the light-load runs | KLU in the transient benches alone, and the mode-change rows placed before the light-load rows so that the events runs start earlier. The next two CI runs took 1826 s and 1695 s, and the light-load runs now finish last |
