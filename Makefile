@@ -5,8 +5,10 @@ CONFIG := signoff/pixelboost.toml
 CELLS := pb_clkgen pb_drivers pb_pump_core pb_pump_bulk pb_filter pb_ota pb_pass pb_divider pb_bias
 NETLISTS := $(CELLS:%=build/%.spice)
 
+LOGIC := build/pb_ctrl.vvp build/pb_ctrl_gates.spice build/pb_ctrl_cells.spice
+
 .PHONY: build
-build: $(NETLISTS) build/top_saves.spice layout
+build: $(NETLISTS) $(LOGIC) build/top_saves.spice layout
 
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -29,9 +31,23 @@ build/%.spice: cells/%.sch
 cells/pb_divider.sch: cells/pb_divider.py
 	python3 cells/pb_divider.py
 
+# control logic, synthesised for d_cosim and typed out at transistor level
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+build/pb_ctrl_gates.v: rtl/pb_ctrl.sv rtl/synth.tcl
+	@mkdir -p build
+	TMPDIR=/tmp SOURCE=$< LIBERTY=$(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib OUTPUT=$@ \
+	  yosys -q -c rtl/synth.tcl -l build/pb_ctrl_synth.log > /dev/null
+	@grep -q '^module pb_ctrl' $@ || { echo "yosys wrote no module pb_ctrl in $@" >&2; rm -f $@; exit 1; }
+
+build/pb_ctrl.vvp: rtl/pb_ctrl_cosim.sv build/pb_ctrl_gates.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s pb_ctrl_cosim -o $@ $^ $(KIT_CELLS)/verilog/primitives.v $(KIT_CELLS)/verilog/sky130_fd_sc_hd.v
+
+build/pb_ctrl_gates.spice build/pb_ctrl_cells.spice &: build/pb_ctrl_gates.v python/pixelboost/gates.py
+	PYTHONPATH=python python3 -m pixelboost.gates $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice build/pb_ctrl_gates.spice build/pb_ctrl_cells.spice
+
 # the whole-circuit bench saves every MOS and MIM node for the gate stress figures, and nothing else
-build/top_saves.spice: benches/top.sp spice/pb_top.spice $(NETLISTS) python/pixelboost/saves.py python/pixelboost/reading.py
-	PYTHONPATH=python python3 -m pixelboost.saves "$$(grep -i '^xtop ' benches/top.sp)" spice/pb_top.spice $(NETLISTS) > $@.partial
+build/top_saves.spice: benches/top.sp spice/pb_top.spice spice/pb_ctrl_cosim.spice $(NETLISTS) python/pixelboost/saves.py python/pixelboost/reading.py
+	PYTHONPATH=python python3 -m pixelboost.saves "$$(grep -i '^xtop ' benches/top.sp)" spice/pb_top.spice spice/pb_ctrl_cosim.spice $(NETLISTS) > $@.partial
 	mv $@.partial $@
 
 .PHONY: symbols
@@ -88,3 +104,12 @@ CROSSINGS := ss_cold_passives_fast,ff_hot_passives_slow
 .PHONY: crossings
 crossings: build
 	signoff sim benches/crossings.toml top loop noise --corner $(CROSSINGS) --samples 0
+
+# the top bench with the logic's gate netlist at transistor level, at tt, from a configuration that CI does not run
+build/top_gates.sp: benches/top.sp
+	sed -e 's#^\.include ../spice/pb_ctrl_cosim.spice$$#.include ../build/pb_ctrl_gates.spice#' $< > $@
+	@grep -q '^\.include ../build/pb_ctrl_gates.spice' $@ || { echo "benches/top.sp no longer includes spice/pb_ctrl_cosim.spice" >&2; exit 1; }
+
+.PHONY: gates
+gates: build build/top_gates.sp
+	signoff sim benches/gates.toml top top_gates --corner tt --samples 0 --at vsel=1 --at iload=5e-5

@@ -1,16 +1,23 @@
 osspixelboost whole circuit through its mode changes
 .param iload=50u
 .include ../spice/pb_top.spice
+.include ../spice/pb_ctrl_cosim.spice
+.include ../build/pb_ctrl_cells.spice
+.model pb_ctrl_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/pb_ctrl.vvp"])
 
 * KLU gives the same figures as the default solver in this switching run, about 15% sooner,
 * but in the loop bench it ran 2.4 times slower and once found a false operating point, so it is set here alone
 .options klu
 
-xtop vin 0 clk en range vref ibias vout pb_top
+xtop vin 0 clk rstn en range vref ibias vout pb_top
 
 * supply ramp
 Vvin supply 0 pwl(0 0 2u {vdd})
 Rvin supply vin 0.5
+
+* reset released after the supply ramp
+Vrstn reset_source 0 pwl(0 0 3u 0 3.005u {vdd})
+Rrstn reset_source rstn 1k
 
 * pump disabled from 25 to 30 us
 Ven enable_source 0 pwl(0 0 5u 0 5.005u {vdd} 25u {vdd} 25.005u 0 30u 0 30.005u {vdd})
@@ -43,6 +50,9 @@ Bload load 0 i = {iload} * v(load_control) * tanh(max(v(load), 0) / 0.1)
 .save v(vin) v(vout) v(en) v(clk) v(target) i(vvin) i(vsense)
 
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present, which more than
+* doubles the time points; the logic's bridges need no such step control, so the default is kept
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 tran 1n 140u

@@ -11,17 +11,19 @@ rreference reference vref 1k
 ibias vin ibias 1u
 vselect select 0 {vsel*vdd}
 rselect select rsel 50
+venable enable 0 {vdd}
+renable enable eng 50
 
 * pump frozen with its clock held low, VPUMP held at its loaded level through a short at DC that is open from 10 Hz
 .include ../spice/pb_top.spice
 vclock clock 0 0
 rclock clock clk 50
-xpump clk eng biasok vpump vpf vin 0 pb_pump
+xpump clk eng vpump vpf vin 0 pb_pump
 vpump pump 0 {vpump}
 lpump pump vpump 1G
 
 * regulator
-xbias ibias vref vin ib biasok eng vin vpf 0 pb_bias
+xbias ibias vref ib biasok vin vpf 0 pb_bias
 xota vref fb_ota eng pg vout_ota vpf vin ib 0 pb_ota
 xpass pg vpf vout pb_pass
 xdivider vout fb rsel 0 pb_divider

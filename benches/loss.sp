@@ -36,7 +36,7 @@ vclock clock 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclock clock CLKG 50
 
 * pump
-xclkgen CLKG VGATE VGATE PH1 PH2 0 VGATE VNOR1 VDELAY1 VOUT1 VNOR2 VDELAY2 VOUT2 pb_clkgen_split
+xclkgen CLKG VGATE PH1 PH2 0 VGATE VNOR1 VDELAY1 VOUT1 VNOR2 VDELAY2 VOUT2 pb_clkgen_split
 xdrivers PH1 PH2 CA1 CB1 CA2 CB2 0 VPRE_A1 VOUT_A1 VRET_A1 VPRE_B1 VOUT_B1 VRET_B1
 + VPRE_A2 VOUT_A2 VRET_A2 VPRE_B2 VOUT_B2 VRET_B2 pb_drivers_split
 xcore VCORE CA1 CB1 CA2 CB2 V1 VPUMP VBULK 0 pb_pump_core

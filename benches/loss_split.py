@@ -20,7 +20,7 @@ def split_clkgen(netlist):
     lines = []
     for line in netlist.splitlines():
         if line.startswith(".subckt pb_clkgen "):
-            line = f".subckt pb_clkgen_split CLKG ENG BIASOK PH1 PH2 VSS {supplies}"
+            line = f".subckt pb_clkgen_split CLKG ENG PH1 PH2 VSS {supplies}"
         elif line.startswith(".ends"):
             line = ".ends pb_clkgen_split"
         elif match := re.match(r"X(M\w+) ", line):

@@ -9,7 +9,7 @@ vclock clock 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclock clock CLKG 50
 
 * pump
-xclkgen CLKG VIN VIN PH1 PH2 VIN 0 pb_clkgen
+xclkgen CLKG VIN PH1 PH2 VIN 0 pb_clkgen
 xdrivers PH1 PH2 CA1 CB1 CA2 CB2 VIN 0 pb_drivers
 xcore VIN CA1 CB1 CA2 CB2 V1 VPUMP VBULK 0 pb_pump_core
 xbulk V1 CA2 CB2 VBULK VIN 0 pb_pump_bulk

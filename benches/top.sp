@@ -3,12 +3,15 @@ osspixelboost whole circuit in transient
 * a late reference and a held clock, for the review's runs; the defaults lie outside the run
 .param reference_delay=0 clock_hold=100u
 .include ../spice/pb_top.spice
+.include ../spice/pb_ctrl_cosim.spice
+.include ../build/pb_ctrl_cells.spice
+.model pb_ctrl_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/pb_ctrl.vvp"])
 
 * KLU gives the same figures as the default solver in this switching run, about 15% sooner,
 * but in the loop bench it ran 2.4 times slower and once found a false operating point, so it is set here alone
 .options klu
 
-xtop vin 0 clk en range vref ibias vout pb_top
+xtop vin 0 clk rstn en range vref ibias vout pb_top
 
 * supply ramp
 Vvin supply 0 pwl(0 0 2u {vdd})
@@ -19,6 +22,8 @@ Vclk clock_source 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 Vhold hold 0 pwl(0 0 {clock_hold} 0 {clock_hold + 1n} 1 {clock_hold + 10u} 1 {clock_hold + 10.001u} 0)
 Bclk clock_held 0 v = max(v(clock_source), v(hold) * {vdd})
 Rclk clock_held clk 50
+Vrstn reset_source 0 pwl(0 0 3u 0 3.005u {vdd})
+Rrstn reset_source rstn 1k
 Ven enable_source 0 pwl(0 0 5u 0 5.005u {vdd})
 Ren enable_source en 1k
 Vrange range_source 0 pwl(0 0 2u {vsel*vdd})
@@ -39,6 +44,9 @@ Vtarget target 0 {3.3 + 0.5 * vsel}
 .save v(vin) v(vout) v(en) v(clk) v(target) i(vvin) i(vsense)
 
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present, which more than
+* doubles the time points; the logic's bridges need no such step control, so the default is kept
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 tran 1n 60u

@@ -6,10 +6,8 @@ S {}
 E {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=IBIAS}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=VREF}
-C {ipin.sym} -400 -240 0 0 {name=p3 lab=EN}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=IB}
 C {opin.sym} -400 -180 0 0 {name=p5 lab=BIASOK}
-C {opin.sym} -400 -150 0 0 {name=p6 lab=ENG}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=VIN}
 C {iopin.sym} -400 -90 0 0 {name=p8 lab=VPF}
 C {iopin.sym} -400 -60 0 0 {name=p9 lab=VSS}
@@ -91,47 +89,3 @@ C {lab_pin.sym} 20 630 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} -20 600 0 0 {name=l51 lab=vref_missing}
 C {lab_pin.sym} 20 600 0 0 {name=l52 lab=VSS}
 T {logic at VIN} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 900 0 0 {name=M14 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 870 0 0 {name=l53 lab=VIN}
-C {lab_pin.sym} 320 930 0 0 {name=l54 lab=enable_inverse}
-C {lab_pin.sym} 280 900 0 0 {name=l55 lab=EN}
-C {lab_pin.sym} 320 900 0 0 {name=l56 lab=VIN}
-T {NAND of EN and BIASOK at VIN} 340 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 900 0 0 {name=M15 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 620 870 0 0 {name=l57 lab=VIN}
-C {lab_pin.sym} 620 930 0 0 {name=l58 lab=enable_inverse}
-C {lab_pin.sym} 580 900 0 0 {name=l59 lab=BIASOK}
-C {lab_pin.sym} 620 900 0 0 {name=l60 lab=VIN}
-T {NAND of EN and BIASOK at VIN} 640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 900 0 0 {name=M16 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 920 870 0 0 {name=l61 lab=enable_inverse}
-C {lab_pin.sym} 920 930 0 0 {name=l62 lab=enable_stack}
-C {lab_pin.sym} 880 900 0 0 {name=l63 lab=EN}
-C {lab_pin.sym} 920 900 0 0 {name=l64 lab=VSS}
-T {NAND of EN and BIASOK at VIN} 940 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 900 0 0 {name=M17 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 0 {name=l65 lab=enable_stack}
-C {lab_pin.sym} 1220 930 0 0 {name=l66 lab=VSS}
-C {lab_pin.sym} 1180 900 0 0 {name=l67 lab=BIASOK}
-C {lab_pin.sym} 1220 900 0 0 {name=l68 lab=VSS}
-T {NAND of EN and BIASOK at VIN} 1240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 900 0 0 {name=M18 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1520 870 0 0 {name=l69 lab=VIN}
-C {lab_pin.sym} 1520 930 0 0 {name=l70 lab=ENG}
-C {lab_pin.sym} 1480 900 0 0 {name=l71 lab=enable_inverse}
-C {lab_pin.sym} 1520 900 0 0 {name=l72 lab=VIN}
-T {ENG, the pump enable, until pb_ctrl makes it} 1540 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=M19 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l73 lab=ENG}
-C {lab_pin.sym} 20 1230 0 0 {name=l74 lab=VSS}
-C {lab_pin.sym} -20 1200 0 0 {name=l75 lab=enable_inverse}
-C {lab_pin.sym} 20 1200 0 0 {name=l76 lab=VSS}
-T {ENG, the pump enable, until pb_ctrl makes it} 40 1140 0 0 0.2 0.2 {}
-C {capa.sym} 300 1200 0 0 {name=cw_enable_inverse value=2f}
-C {lab_pin.sym} 300 1170 0 0 {name=l77 lab=enable_inverse}
-C {lab_pin.sym} 300 1230 0 0 {name=l78 lab=VSS}
-T {route of enable_inverse} 340 1140 0 0 0.2 0.2 {}
-C {capa.sym} 600 1200 0 0 {name=cw_eng value=20f}
-C {lab_pin.sym} 600 1170 0 0 {name=l79 lab=ENG}
-C {lab_pin.sym} 600 1230 0 0 {name=l80 lab=VSS}
-T {route of ENG} 640 1140 0 0 0.2 0.2 {}

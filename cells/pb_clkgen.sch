@@ -6,7 +6,6 @@ S {}
 E {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=CLKG}
 C {ipin.sym} -400 -370 0 0 {name=p2 lab=ENG}
-C {ipin.sym} -400 -340 0 0 {name=p3 lab=BIASOK}
 C {opin.sym} -400 -310 0 0 {name=p4 lab=PH1}
 C {opin.sym} -400 -280 0 0 {name=p5 lab=PH2}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=VIN}
@@ -16,37 +15,25 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=GATED_INVERSE}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CLKG}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VIN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VIN}
-T {NAND of the clock and both enables, light load on CLKG} 40 -60 0 0 0.2 0.2 {}
+T {NAND of the gated clock and ENG, light load on CLKG} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 30 0 0 {name=l5 lab=GATED_INVERSE}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=ENG}
 C {lab_pin.sym} 440 -30 0 0 {name=l7 lab=VIN}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=VIN}
 T {as M1} 460 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 30 0 0 {name=l9 lab=GATED_INVERSE}
-C {lab_pin.sym} 820 0 0 0 {name=l10 lab=BIASOK}
-C {lab_pin.sym} 860 -30 0 0 {name=l11 lab=VIN}
-C {lab_pin.sym} 860 0 0 0 {name=l12 lab=VIN}
-T {as M1} 880 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=M4 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=GATED_INVERSE}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=CLKG}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 lab=STACK1}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=VSS}
-T {stack of three, 1.5 um to match the pull-up} 1300 -60 0 0 0.2 0.2 {}
+T {stack of two, 1.5 um wide for a fast falling edge} 1300 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M5 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 0 {name=l17 lab=STACK1}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=ENG}
-C {lab_pin.sym} 1700 30 0 0 {name=l19 lab=STACK2}
+C {lab_pin.sym} 1700 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 1700 0 0 0 {name=l20 lab=VSS}
 T {as M4} 1720 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M6 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 0 {name=l21 lab=STACK2}
-C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=BIASOK}
-C {lab_pin.sym} 2120 30 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 2120 0 0 0 {name=l24 lab=VSS}
-T {as M4} 2140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M7N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l25 lab=GATED}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=GATED_INVERSE}

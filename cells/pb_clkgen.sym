@@ -18,9 +18,6 @@ T {CLKG} -75 -5 0 0 0.2 0.2 {}
 L 4 -80 20 -100 20 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=ENG dir=in}
 T {ENG} -75 15 0 0 0.2 0.2 {}
-L 4 -80 40 -100 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=BIASOK dir=in}
-T {BIASOK} -75 35 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=PH1 dir=out}
 T {PH1} 75 -5 0 1 0.2 0.2 {}
