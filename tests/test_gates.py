@@ -51,9 +51,9 @@ def instance_lines(text):
 def test_cells_keep_the_kit_port_order_with_supplies_mapped():
     text, used = subcircuit(GATES, kit_subcircuits(KIT))
     lines = instance_lines(text)
-    assert lines["xcell_04_"] == ["CLK", "EN", "RSTN", "VSS", "VSS", "VIN", "VIN", "net_sync_0",
+    assert lines["xcell_04_"] == ["CLK", "EN", "RSTN", "VSS", "VSS", "VIN", "VIN", "sync_0",
                                   "sky130_fd_sc_hd__dfrtp_1"]
-    assert lines["xcell_05_"] == ["net_sync_0", "BIASOK", "VSS", "VSS", "VIN", "VIN", "ENG_logic",
+    assert lines["xcell_05_"] == ["sync_0", "BIASOK", "VSS", "VSS", "VIN", "VIN", "ENG_logic",
                                   "sky130_fd_sc_hd__and2_0"]
     assert used == ["sky130_fd_sc_hd__and2_0", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfrtp_1"]
 
