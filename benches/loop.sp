@@ -61,6 +61,11 @@ let fc_khz = fc/1e3
 echo "pm_deg = $&pm_deg"
 echo "fc_khz = $&fc_khz"
 
+* loop gain curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat tdb tph
+
 * gain margin at the first phase crossover above fc; with none up to 1 GHz, where the loop gain has flattened, the attenuation there
 let n = length(tph)
 let k = 0

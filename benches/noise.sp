@@ -33,6 +33,12 @@ iload vout 0 {iload}
 .control
 op
 noise v(vout) vreference dec 20 10 1meg
+
+* output noise density for the datasheet
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise.dat onoise_spectrum
 setplot noise2
 let vn_uv = onoise_total*1e6
 echo "vn_uv = $&vn_uv"

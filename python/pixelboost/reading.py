@@ -303,7 +303,7 @@ class Waves:
             raise MeasureError(f"{self.source} has no column for device node {shown}")
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time", columns=None):
     path = Path(path)
     try:
         with open(path) as handle:
@@ -311,8 +311,8 @@ def read_wrdata(path):
             names = handle.readline().lower().split()
             if not names:
                 raise MeasureError(f"{path} is empty")
-            if names[0] != "time":
-                raise MeasureError(f"{path} does not start with a header naming time "
+            if names[0] != scale:
+                raise MeasureError(f"{path} does not start with a header naming {scale} "
                                    "(the deck needs set wr_vecnames and set wr_singlescale)")
             # numbers
             try:
@@ -329,11 +329,16 @@ def read_wrdata(path):
     if data.shape[1] != len(names):
         raise MeasureError(f"{path} has {data.shape[1]} columns of data "
                            f"but {len(names)} names in its header")
+    if columns is not None:
+        kept = Waves(names, data, str(path))
+        kept.require([scale, *columns])
+        chosen = [kept.index[name.lower()] for name in (scale, *columns)]
+        names, data = [names[index] for index in chosen], data[:, chosen]
     broken = ~np.isfinite(data).all(axis=0)
     if broken.any():
         raise MeasureError(f"{path} has values that are not finite in column "
                            f"{names[int(np.argmax(broken))]}")
     waves = Waves(names, data, str(path))
-    if np.any(np.diff(waves.time) < 0):
-        raise MeasureError(f"{path} has time running backwards")
+    if np.any(np.diff(waves.column(scale)) < 0):
+        raise MeasureError(f"{path} has {scale} running backwards")
     return waves
