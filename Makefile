@@ -88,3 +88,36 @@ CROSSINGS := ss_cold_passives_fast,ff_hot_passives_slow
 .PHONY: crossings
 crossings: build
 	signoff sim benches/crossings.toml top loop noise --corner $(CROSSINGS) --samples 0
+
+# the datasheet reads the last sign-off run and runs only what is missing, since the whole sign-off takes about 30 minutes
+SIGNOFF_REPORT := build/signoff/pixelboost/report.json
+DRAWN_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+MODEL_RECORDS := build/model/load_step.csv build/model/ripple_spectrum.csv
+CURVES := build/datasheet/curves
+.PHONY: datasheet
+datasheet: build
+	@if [ ! -f $(SIGNOFF_REPORT) ]; then \
+	  echo "make datasheet: $(SIGNOFF_REPORT) is missing, so make test runs the whole sign-off first (about 30 minutes on 8 cores)"; \
+	  $(MAKE) --no-print-directory test || echo "make datasheet: the sign-off did not pass, and the datasheet shows its rows as they stand"; \
+	fi
+	@for config in $(DRAWN_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  [ -f build/signoff/$$name/report.json ] && continue; \
+	  echo "make datasheet: build/signoff/$$name/report.json is missing, so signoff runs $$config"; \
+	  signoff run -j 2 $$config || echo "make datasheet: $$config did not pass, and the datasheet shows its rows as they stand"; \
+	done
+	@for record in $(MODEL_RECORDS); do \
+	  [ -f $$record ] && continue; \
+	  if $(MAKE) -n model > /dev/null 2>&1; then \
+	    echo "make datasheet: $$record is missing, so make model runs"; $(MAKE) --no-print-directory model; break; \
+	  else \
+	    echo "make datasheet: $$record is missing and this checkout has no make model target, so the datasheet will be incomplete" >&2; \
+	  fi; \
+	done
+	$(MAKE) --no-print-directory $(CURVES)/stamp
+	PYTHONPATH=python python3 -m pixelboost.datasheet --curves $(CURVES)
+
+# loop gain and noise density curves at tt, which the sign-off run keeps no curve of
+$(CURVES)/stamp: benches/loop.sp benches/noise.sp spice/pb_top.spice $(NETLISTS) $(LAYOUTS:%=build/layout/%.gds)
+	signoff sim -j 2 --out $(CURVES) $(CONFIG) loop noise --corner tt --samples 0 --at vsel=0,1 --at iload=0,5e-5
+	touch $@

@@ -104,6 +104,7 @@ bash .ci/run
 | `make corners RANGE=3v8` | the benches top, loop and noise at tt, ss_cold and ff_hot |
 | `make noise` | the regulator's .noise estimate at typical |
 | `make test` | pytest, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, the drawn cells' runs and the model's records, running only what is missing |
 
 
 In a clean clone with an empty HOME, `.ci/run` took 1695 s on 8 cores in its last run and 1826 s in the run before it on the same design, so it sits at the 30 minute goal. The whole circuit's sign-off takes most of it, and its last minutes run the light-load runs, which start after the events runs.
@@ -127,4 +128,4 @@ RANGE takes 3v3 or 3v8, and ILOAD a current from 0 to 50u. Anything else stops w
 
 ## Pending
 
-`signoff/pending` lists what is not met or not built yet, and CI prints it. In short, the real-number model with `make fit` and `make model`, the control logic with its bench and flow, the planted faults of the stage 2 capacitors and the clock gate, and the datasheet are not built. One row starting with 'tool:' records that the sign-off's extraction counts the metal overlap under each MIM capacitor twice.
+`signoff/pending` lists what is not met or not built yet, and CI prints it. In short, the real-number model with `make fit` and `make model`, the control logic with its bench and flow, and the planted faults of the stage 2 capacitors and the clock gate are not built. The datasheet lacks its ripple spectrum and load-step sections until the model's records exist. One row starting with 'tool:' records that the sign-off's extraction counts the metal overlap under each MIM capacitor twice.

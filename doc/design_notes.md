@@ -64,3 +64,12 @@ The loss bench is `benches/loss.sp`, which feeds the clock generator's sections,
 | Ripple of 2.31 mV at ss_cold, 3.8 V, 50 uA was start-up settling | VOUT was still coming down from a start-up overshoot through the window, and removing a straight line left that curve in | ripple is read over whole clock periods with nothing removed, and the drift of VOUT over the window is a figure with a row of its own (settling) |
 | With KLU set for every bench, the loop bench at ss_cold, 3.3 V, 5 uA found an operating point with VOUT at 0.73 V and VPF at 1.23 V, and its inner-loop measure found nothing (CI run) | the circuit has more than one DC solution once the hold and comparator paths exist, and the sparse solver's Newton path ended in another one, which the default solver did not reach at any of the 30 loop runs | KLU is set in the transient benches alone, where it gave the same figures as the default solver sooner |
 | CI took about 41 minutes on 8 cores, over the 30 minute goal | KLU slowed the loop bench from 25 to 61 CPU minutes, and the events runs started last, after the light-load runs | KLU in the transient benches alone, and the mode-change rows placed before the light-load rows so that the events runs start earlier. The next two CI runs took 1826 s and 1695 s, and the light-load runs now finish last |
+
+## Datasheet
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The curve run of the loop and noise benches started four ngspice processes at once | `signoff sim` uses every core of the machine unless told otherwise | `make datasheet` runs it with `-j 2` |
+| The Where column of the loop and noise rows read "No. of Data Rows" | the line printed above a figure was also taken from a deck's own log, which holds ngspice's lines | that context is read from a post script's output (`post.log`) alone |
+| The core_area row came out with no worst figure | a figure of the layout itself has no line in `spec/values.csv` | its value is taken from `report.json` and its place from the sign-off table |
+| Every row of the models configuration reads "met on the schematic" in the sign-off table, although the whole-circuit benches run the drawn cells extracted | the sign-off labels the rows of a configuration of kind models by the configuration and not by the netlists that its runs use | the datasheet takes only the status word from the table and gives each row's view from the configuration |

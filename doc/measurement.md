@@ -10,6 +10,9 @@ The package `pixelboost` turns a run of the whole-circuit benches `top`, `light`
 | `post.py` | Command line |
 | `saves.py` | Types out the deck's save list from the netlists |
 | `conditions.py` | Turns the make variables RANGE and ILOAD into bench parameters |
+| `results.py` | Reads a sign-off run's report, table and values, and finds each row's worst figure |
+| `plots.py` | Reads the model's records and draws the datasheet's plots |
+| `datasheet.py` | Writes `doc/datasheet.md` (`make datasheet`) |
 
 ## Inputs
 
