@@ -3,18 +3,21 @@
 osspixelboost is a regulated boosted rail for the transfer-gate drivers of a CMOS image sensor, on SKY130. It takes VIN of 1.62 to 1.98 V and delivers 3.3 V or 3.8 V, chosen by the RANGE pin, at up to 50 uA into 200 pF, from -30 to 85 C. A charge-pump tripler with body biasing makes VPUMP at about three times VIN. An RC filter and a PMOS low-dropout regulator, referred to a 1.2 V reference, make VOUT from it.
 
 ```
- CLK                            RANGE
-  |                               |
-+-----------+ PH1 +------------+ CA1 CB1 +--------------+ VPUMP +-----------+ VPF +---------+
-| pb_clkgen |---->| pb_drivers |-------->| pb_pump_core |------>| pb_filter |---->| pb_pass |---> VOUT
-+-----------+ PH2 +------------+ CA2 CB2 | pb_pump_bulk |       +-----------+     +---------+
-     ^ ENG, BIASOK                       +--------------+                            ^ PG   |
-     |                                                                               |      |
-+---------+ IB +--------+--------------------------------------------------------------+      |
-| pb_bias |--->| pb_ota |<-- FB --+------------+                                             |
-+---------+    +--------+         | pb_divider |<--------------------------------------------+
-  ^     ^    ^   ^  VREF          +------------+
-IBIAS  VREF  EN  +-- VREF               ^ RANGE
+ CLK RSTN EN RANGE
+  |   |   |   |
++---------------+ CLKG, ENG +-----------+ PH1, PH2 +------------+ CA1..CB2 +--------------+ VPUMP +-----------+
+|    pb_ctrl    |---------->| pb_clkgen |--------->| pb_drivers |--------->| pb_pump_core |------>| pb_filter |
++---------------+           +-----------+          +------------+          | pb_pump_bulk |       +-----------+
+  | RSEL   ^ BIASOK   | ENG                                                +--------------+             | VPF
+  |        |          v                                                                                 v
+  |   +---------+ IB +--------+ PG  +---------+                                                         |
+  |   | pb_bias |--->| pb_ota |---->| pb_pass |<--------------------------------------------------------+
+  |   +---------+    +--------+     +---------+
+  |    ^     ^        ^    ^ FB          |
+  |  IBIAS  VREF    VREF   |             +---> VOUT
+  |                   +------------+     |
+  +------------------>| pb_divider |<----+
+                      +------------+
 ```
 
 ## Results
@@ -63,6 +66,7 @@ The corner crossings, slow devices against fast passives and fast devices agains
 | VIN | supply | 1.62 to 1.98 V input, the only supply |
 | VSS | supply | ground |
 | CLK | input | 10 MHz pump clock at VIN level |
+| RSTN | input | clears the control logic while low, released on the second CLK edge |
 | EN | input | enables the pump while high |
 | RANGE | input | low selects 3.3 V, high selects 3.8 V |
 | VREF | input | 1.2 V reference |
@@ -71,11 +75,12 @@ The corner crossings, slow devices against fast passives and fast devices agains
 
 ## Design
 
-Each leaf block is one xschem schematic in `cells/`, with the reason for each size written beside the device. The assembly `pb_top` in `spice/pb_top.spice` is hand-written SPICE. Until the control logic lands, `pb_bias` makes the pump enable ENG from EN and BIASOK, and RANGE reaches `pb_divider` directly. The core, the bulk stage and the drivers are drawn by short Magic scripts in `layout/`, which `make build` runs. The documents in `doc/` describe the pump side, the regulator and the measurement of the whole-circuit transient. The design review keeps the findings of the plan's review with the runs that cover them, and the design notes keep each design failure met.
+Each leaf block is one xschem schematic in `cells/`, with the reason for each size written beside the device. The assembly `pb_top` in `spice/pb_top.spice` is hand-written SPICE. The control logic `pb_ctrl` in `rtl/` is SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells. In the whole-circuit benches its gate netlist runs in Icarus through d_cosim, and its three outputs leave through kit buffer cells at transistor level, so the analog blocks see real edges at VIN level. `make gates` runs the top bench at tt with the same gate netlist at transistor level instead. The core, the bulk stage and the drivers are drawn by short Magic scripts in `layout/`, which `make build` runs. The documents in `doc/` describe the pump side, the regulator and the measurement of the whole-circuit transient. The design review keeps the findings of the plan's review with the runs that cover them, and the design notes keep each design failure met.
 
 | Block | Function |
 |---|---|
-| pb_clkgen | gates CLK with ENG and BIASOK and makes two non-overlapping phases |
+| pb_ctrl | releases RSTN through two flip-flops, synchronises EN, BIASOK and RANGE, gates CLK into CLKG with a falling-edge flip-flop, and makes ENG and RSEL |
+| pb_clkgen | holds its phases while ENG is low and makes two non-overlapping phases from CLKG |
 | pb_drivers | four tapered chains that drive the flying-capacitor bottom plates, complementary within a stage |
 | pb_pump_core | two cross-coupled doubler stages on 5 V devices, NMOS in deep n-well, PMOS wells tied through res_high_po to the next stage's output |
 | pb_pump_bulk | auxiliary stage that makes VBULK for the stage 2 PMOS wells |
@@ -83,7 +88,7 @@ Each leaf block is one xschem schematic in `cells/`, with the reason for each si
 | pb_ota | two-stage PMOS-input error amplifier on VPF, with Cc returned to the mirror diode, a damping RC, a bleeder, a second-stage current limit, boost, release and windup comparators, and a hold state while ENG is low |
 | pb_pass | PMOS pass device of 50 fingers, mirrored from the PG diode |
 | pb_divider | res_high_po unit divider of 143 units with the range switch at the bottom |
-| pb_bias | mirror of IBIAS, BIASOK once IBIAS flows and VREF is above about 0.9 V, and ENG, the AND of EN and BIASOK |
+| pb_bias | mirror of IBIAS, and BIASOK once IBIAS flows and VREF is above about 0.9 V |
 
 ## Set-up and use
 
@@ -100,6 +105,7 @@ bash .ci/run
 | `make layout` | runs the Magic scripts of `layout/` into `build/layout/CELL.mag` and GDS |
 | `make pictures` | writes the layout pictures `doc/CELL.png` with KLayout |
 | `make crossings` | the benches top, loop and noise at the two crossings of devices against passives |
+| `make gates` | the top bench at tt, 3.8 V and 50 uA, once with the logic co-simulated and once with its gate netlist at transistor level |
 | `make typ RANGE=3v3 ILOAD=50u` | the whole circuit at typical, printing `vout_v`, `ripple_mv` and `eff_pct` among its figures |
 | `make corners RANGE=3v8` | the benches top, loop and noise at tt, ss_cold and ff_hot |
 | `make noise` | the regulator's .noise estimate at typical |

@@ -73,3 +73,10 @@ The loss bench is `benches/loss.sp`, which feeds the clock generator's sections,
 | The Where column of the loop and noise rows read "No. of Data Rows" | the line printed above a figure was also taken from a deck's own log, which holds ngspice's lines | that context is read from a post script's output (`post.log`) alone |
 | The core_area row came out with no worst figure | a figure of the layout itself has no line in `spec/values.csv` | its value is taken from `report.json` and its place from the sign-off table |
 | Every row of the models configuration reads "met on the schematic" in the sign-off table, although the whole-circuit benches run the drawn cells extracted | the sign-off labels the rows of a configuration of kind models by the configuration and not by the netlists that its runs use | the datasheet takes only the status word from the table and gives each row's view from the configuration |
+
+## Logic in the whole circuit
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With the gate netlist in d_cosim, CLKG, ENG and RSEL stayed low, while the RTL in the same deck ran and raised ENG one clock edge after EN | the input bridge reads x between its two thresholds, and each clock edge then reached the cells as 0 to x and x to 1, which the kit's flip-flop models take as two edges (the gate netlist went to x, the RTL shifted twice) | both thresholds of the input bridge at VIN/2, so no input passes through x |
+| Bench top at tt, 3.8 V, 50 uA took 10.3 CPU minutes with the logic co-simulated against about 4 without it, with 184,326 time points against 81,423 | ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present | `set xtrtol=7` in the transient benches, which keeps the default step control: 4.3 CPU minutes and the same figures to the fourth digit |
