@@ -15,6 +15,7 @@ module pb_ctrl (
     logic [1:0] enable_sync;
     logic [1:0] biasok_sync;
     logic [1:0] range_sync;
+    logic       enable;
     logic       gate;
     logic       reset_n;
 
@@ -37,15 +38,18 @@ module pb_ctrl (
             range_sync  <= {range_sync[0], RANGE};
         end
 
-    assign ENG  = enable_sync[1] & biasok_sync[1];
-    assign RSEL = range_sync[1];
+    assign enable = enable_sync[1] & biasok_sync[1];
+    assign RSEL   = range_sync[1];
 
     // clock gate
     // The gate flip-flop changes only while CLK is low, so CLKG never carries a runt pulse.
     always_ff @(negedge CLK or negedge reset_n)
         if (!reset_n) gate <= 1'b0;
-        else          gate <= ENG;
+        else          gate <= enable;
 
+    // ENG is taken from the gate flip-flop, since pb_clkgen ANDs it with CLKG again and an ENG
+    // that fell at a rising edge of CLK would cut the last CLKG pulse short there.
     assign CLKG = CLK & gate;
+    assign ENG  = gate;
 
 endmodule
