@@ -83,6 +83,12 @@ pictures: $(LAYOUTS:%=doc/%.png)
 doc/%.png: build/layout/%.gds layout/picture.py
 	GDS=$< PNG=$@ klayout -zz -r layout/picture.py
 
+# control logic bench and reset test in Icarus, then the stock OpenROAD flow, into build/ctrl and build/flow
+.PHONY: ctrl
+ctrl:
+	python3 rtl/bench/run.py
+	python3 flow/pb_ctrl/run.py
+
 # slow devices against fast passives and the reverse, from a configuration that CI does not run
 CROSSINGS := ss_cold_passives_fast,ff_hot_passives_slow
 .PHONY: crossings

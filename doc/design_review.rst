@@ -45,7 +45,8 @@ it. Figures come from the schematic, through ``signoff sim`` on the named bench 
    * - A timer-only READY output would claim regulation that it cannot see.
      - serious
      - There is no READY output. A power-good output needs a comparator and a clock-loss detector.
-     - Run 6 below, for the clock stop.
+     - Run 6 below, for the clock stop. Row ctrl_bench, whose bench requires CLKG to stop within
+       two cycles of EN or BIASOK falling.
    * - Transistor-level logic makes the whole-circuit runs too slow for CI.
      - serious
      - No counter, a 60 us run, and the logic co-simulated on its gate netlist once it lands.

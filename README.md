@@ -99,6 +99,7 @@ bash .ci/run
 | `make build` | netlists every leaf with xschem into `build/` and draws the layouts |
 | `make layout` | runs the Magic scripts of `layout/` into `build/layout/CELL.mag` and GDS |
 | `make pictures` | writes the layout pictures `doc/CELL.png` with KLayout |
+| `make ctrl` | the control logic's Icarus bench and reset test, then its stock OpenROAD flow |
 | `make crossings` | the benches top, loop and noise at the two crossings of devices against passives |
 | `make typ RANGE=3v3 ILOAD=50u` | the whole circuit at typical, printing `vout_v`, `ripple_mv` and `eff_pct` among its figures |
 | `make corners RANGE=3v8` | the benches top, loop and noise at tt, ss_cold and ff_hot |
@@ -119,6 +120,9 @@ RANGE takes 3v3 or 3v8, and ILOAD a current from 0 to 50u. Anything else stops w
 | Magic | layout scripts, and extraction inside the sign-off |
 | Netgen | LVS inside the sign-off |
 | KLayout | layout pictures |
+| Icarus Verilog 13 | the control logic's bench and reset test, and the real-number model |
+| Yosys | synthesis of the control logic onto sky130_fd_sc_hd |
+| OpenROAD flow scripts under FLOW_HOME | place and route of the control logic, platform sky130hd |
 | sky130A under PDK_ROOT | device models and xschem symbols |
 | Python 3 with numpy, pytest and matplotlib | measurement and tests |
 | signoff | the project's sign-off |

@@ -53,6 +53,16 @@ The loss bench is `benches/loss.sp`, which feeds the clock generator's sections,
 | A clamp on the first-stage output, turned on by the limit node, changed nothing | the limit node rose to only 0.4 V, under the clamp's threshold | not kept |
 | VOUT overshoots to 4.63 V at 41.9 us after a 10 us clock stop (top, tt, 3.8 V, clock held from 25 to 35 us) | the first stage winds up its damping capacitor while the loop is in dropout | a windup detector compares the second stage's limit node with a fixed level and, once the limit is reached, clamps the first-stage output and turns the boost off. Bench events holds the peak after a held clock to 2.28% at every corner (signoff run) |
 
+## Logic
+
+Figures in this section come from `python3 rtl/bench/run.py` on the RTL and on the unit-delay gate netlist. model/pb_model.sv was not on this branch yet, so these runs used a placeholder of the model kept outside the repository. The pulse, synchroniser and reset checks do not read the model.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| CLKG AND ENG, the clock that pb_clkgen passes, carried a pulse of zero width in the RTL and of 1 ns in the gate netlist at every stop of the pump, 804 failed checks in each view | ENG was the AND of the two synchronisers, which falls at the rising edge of CLK that starts the last CLKG pulse, and pb_clkgen ANDs CLKG with ENG again | ENG is taken from the clock-gate flip-flop, which changes only while CLK is low |
+| The reset test counted every sample as unknown while CLKG, ENG and RSEL all read 0 | `$isunknown` of a concatenation returned true in Icarus Verilog 13 | the test compares the XOR reduction of the outputs with 1'bx |
+| On the gate netlist CLKG rose while RSTN was low, when RSTN fell less than 1 ns before a rising edge of CLK | the clear passes through three cells of 1 ns each before CLKG falls, so the pulse starts and is then cut | the pulse checks allow 5 ns after RSTN falls, the same bound as for CLK edges; a cut pulse at reset is a property of the asynchronous clear and is described in the logic's document |
+
 ## Measurement
 
 | Failure | Cause | Fix |
