@@ -198,10 +198,11 @@ module pb_ctrl_bench;
         #(5000.0);
         later = vout_v;
         if (earlier < target * (1.0 - VOUT_BAND))
-            check(later > earlier, $sformatf("%s VOUT fell from %0.4f to %0.4f V on its way to %0.2f V", when, earlier, later, target));
+            check(later > earlier, $sformatf("%s VOUT went from %0.4f to %0.4f V in 5 us, not up to %0.2f V", when, earlier, later, target));
         else if (earlier > target * (1.0 + VOUT_BAND))
-            check(later < earlier, $sformatf("%s VOUT rose from %0.4f to %0.4f V on its way to %0.2f V", when, earlier, later, target));
+            check(later < earlier, $sformatf("%s VOUT went from %0.4f to %0.4f V in 5 us, not down to %0.2f V", when, earlier, later, target));
         #(SETTLE - 5000.0);
+        $display("VOUT %0.4f V and VPF %0.4f V %0.0f us %s, target %0.2f V", vout_v, vpf_v, SETTLE / 1000.0, when, target);
         check(in_band(vout_v, target, VOUT_BAND), $sformatf("%s VOUT is %0.4f V, not within 3%% of %0.2f V", when, vout_v, target));
         check(vpf_v > vout_v, $sformatf("%s VPF %0.4f V is not above VOUT %0.4f V", when, vpf_v, vout_v));
     endtask
@@ -243,6 +244,7 @@ module pb_ctrl_bench;
         // the model follows RSEL
         reset_and_start(1'b0);
         #(SETTLE);
+        $display("VOUT %0.4f V and VPF %0.4f V %0.0f us after start-up, target %0.2f V", vout_v, vpf_v, SETTLE / 1000.0, VOUT_LOW);
         check(in_band(vout_v, VOUT_LOW, VOUT_BAND), $sformatf("after start-up VOUT is %0.4f V, not within 3%% of %0.2f V", vout_v, VOUT_LOW));
         heads_for(1'b1, "after RANGE rose");
         heads_for(1'b0, "after RANGE fell");
@@ -254,7 +256,8 @@ module pb_ctrl_bench;
 
         watch = 1'b0;
         failures += clkg_failures + pump_failures;
-        $display("checks %0d, CLKG pulses %0d, VOUT %0.4f V at the end", checks, clkg_pulses, stopped);
+        $display("VOUT %0.4f V 20 us after EN fell", stopped);
+        $display("checks %0d, CLKG pulses %0d", checks, clkg_pulses);
         $display("failures = %0d", failures);
         $finish;
     end
