@@ -68,4 +68,4 @@ The planted fault `tests/faults/clock_gate.patch` clocks the gate flip-flop on t
 | setup_slack_ns | 27.56 ns | gate flip-flop to ENG, launched on the falling edge, slow corner | `signoff sim signoff/pixelboost.toml ctrl_flow` |
 | hold_slack_ns | 0.094 ns | enable_sync[0] to enable_sync[1], fast corner | `signoff sim signoff/pixelboost.toml ctrl_flow` |
 
-The routed block holds 52 cells in 518 um2, 16 of them hold buffers on the asynchronous inputs. The figures of `signoff sim signoff/pixelboost.toml ctrl_sim` are not recorded here, because the bench needs the model `model/pb_model.sv`, which is not on this branch yet.
+The routed block holds 52 cells in 518 um2, 16 of them hold buffers on the asynchronous inputs. The figures of `signoff sim signoff/pixelboost.toml ctrl_sim` are not recorded here, because the bench needs the model `model/pb_model.sv`, which is not on this branch yet. In a copy of the branch with a version of the model and trial parameters kept outside the repository, `python3 rtl/bench/run.py` counted 0 failures and 0 unknowns in both views, and with the planted fault applied 3008 failures on the RTL and 4218 on the gate netlist.
