@@ -14,8 +14,8 @@ MODEL = ROOT / "model/pb_model.sv"
 RTL = ROOT / "rtl/pb_ctrl.sv"
 
 
-def run(command, log):
-    result = subprocess.run([str(part) for part in command], cwd=ROOT, text=True,
+def run(command, log, environment=None):
+    result = subprocess.run([str(part) for part in command], cwd=ROOT, text=True, env=environment,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     log.write_text(result.stdout)
     if result.returncode != 0:
@@ -28,7 +28,7 @@ def main():
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
     liberty = library / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
     cells = [library / "verilog/primitives.v", library / "verilog/sky130_fd_sc_hd.v"]
-    for path in [RTL, MODEL, liberty, *cells]:
+    for path in [RTL, ROOT / "rtl/synth.tcl", MODEL, liberty, *cells]:
         if not path.is_file():
             raise LogicError(f"{path} is missing")
 
@@ -38,11 +38,8 @@ def main():
     # gate netlist
     gates = work / "pb_ctrl_gates.v"
     gates.unlink(missing_ok=True)
-    script = (f"read_verilog -sv {RTL}; synth -top pb_ctrl -flatten; "
-              f"dfflibmap -liberty {liberty}; abc -liberty {liberty}; "
-              "hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; "
-              f"opt_clean -purge; stat -liberty {liberty}; write_verilog -noattr -noexpr {gates}")
-    run(["yosys", "-p", script], work / "yosys.log")
+    environment = dict(os.environ, TMPDIR="/tmp", SOURCE=str(RTL), LIBERTY=str(liberty), OUTPUT=str(gates))
+    run(["yosys", "-c", ROOT / "rtl/synth.tcl"], work / "yosys.log", environment)
     if not gates.is_file():
         raise LogicError(f"yosys wrote no {gates}")
 
