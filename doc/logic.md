@@ -31,7 +31,7 @@ CLKG is CLK ANDed with the gate flip-flop. The gate flip-flop changes on the fal
 
 After EN (or BIASOK) rises, ENG rises at the falling edge that follows the second rising edge of CLK, and the first CLKG pulse starts at the third rising edge. After EN or BIASOK falls, the last CLKG pulse starts at the second rising edge, so the pump clock stops within two cycles. RSEL follows RANGE at the second rising edge.
 
-pb_clkgen also takes BIASOK straight from pb_bias into the same AND. BIASOK is asynchronous to CLK, so a BIASOK that falls while CLKG is high cuts that pulse short inside pb_clkgen. pb_ctrl's own ENG already carries BIASOK, synchronised.
+pb_clkgen takes no BIASOK of its own, since an asynchronous BIASOK that fell while CLKG was high would cut that pulse short inside it. ENG carries BIASOK, synchronised.
 
 ## Reset
 
@@ -55,6 +55,25 @@ RSTN low clears reset_sync at once, and reset_sync[1] clears every other flip-fl
 `pb_ctrl_reset` gives no flip-flop an initial value. It asserts RSTN with CLK stopped, runs CLK, releases RSTN and toggles EN, BIASOK and RANGE, and samples CLKG, ENG and RSEL every quarter period, 149 samples in all. Every sample with an x or z counts as one unknown.
 
 The planted fault `tests/faults/clock_gate.patch` clocks the gate flip-flop on the rising edge. CLKG then carries a zero-width pulse in the RTL and a 1 ns pulse in the gate netlist each time the pump stops, its pulses in the gate netlist start 1 ns late, and ENG needs three edges.
+
+## In the whole circuit
+
+In the benches top, light and events, `pb_ctrl` is the subcircuit of `spice/pb_ctrl_cosim.spice`. Yosys maps the RTL onto the typical sky130_fd_sc_hd Liberty with `rtl/synth.tcl`, Icarus compiles that gate netlist with the kit's cell models into `build/pb_ctrl.vvp`, and d_cosim runs it with one input and one output vector (`rtl/pb_ctrl_cosim.sv`). An adc_bridge reads CLK, RSTN, EN, RANGE and BIASOK at VIN/2, and a dac_bridge with 0.2 ns edges drives three kit buffer cells (sky130_fd_sc_hd__buf_2) at transistor level on VIN, whose outputs are CLKG, ENG and RSEL. The two thresholds of the input bridge are equal, because the band between them reads as x, and the kit's flip-flop models take the edges 0 to x and x to 1 as two clock edges. The benches set `xtrtol=7`, since ngspice otherwise lowers trtol to 1 for the whole circuit once an XSPICE device is present. The logic's own supply current is not simulated in this form, and the buffers' is.
+
+`make gates` runs bench top at tt, 3.8 V and 50 uA twice, once co-simulated and once with `build/pb_ctrl_gates.spice`, the same gate netlist typed out at transistor level by `python/pixelboost/gates.py` from the kit's cell netlists, with the same output buffers.
+
+The figures below come from one run of `make gates` (schematic, with the core, the bulk stage and the drivers extracted). The two forms agree on start-up to 3 ns and on efficiency to 0.01 points. The no-load input power of the transistor-level form is 0.5 uW higher, which is the logic's own supply current.
+
+| Figure | Co-simulated | Gate netlist at transistor level |
+|---|---|---|
+| t90_us | 7.891 | 7.889 |
+| vout_err_pct | -0.070 to 0.176 | -0.070 to 0.176 |
+| ripple_mv | 0.173 | 0.172 |
+| eff_pct | 42.591 | 42.595 |
+| pin_noload_mw | 0.2521 | 0.2526 |
+| time points | 87,541 | 82,024 |
+
+An earlier run of the same pair, before ENG moved to the gate flip-flop, took 4.2 CPU minutes co-simulated and about 9.4 with the gate netlist at transistor level.
 
 ## Layout flow
 
