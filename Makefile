@@ -44,6 +44,25 @@ CORNERS := tt,ss_cold,ff_hot
 conditions = $(addprefix --at ,$(shell PYTHONPATH=python python3 -m pixelboost.conditions $(1) || echo INVALID))
 check_conditions = @case "$(2)" in *INVALID*) echo "make $(1): stopped, see the error above" >&2; exit 2;; esac
 
+# the model bench's own pump, loop and regulator runs at one corner, without the whole-circuit reference.
+# signoff sim then finds no figure for row model_agreement and exits 1, so the test is the parameter
+# file, which the bench writes only once every run has passed, in a folder that signoff sim empties first
+CORNER ?= tt
+fit_corner = corner=$$(PYTHONPATH=python python3 -m pixelboost.pumpfit corner "$(CORNER)") || { echo "make $@: stopped, CORNER takes ss, tt or ff" >&2; exit 2; }
+
+.PHONY: fit model
+fit:
+	@$(fit_corner); \
+	$(MAKE) --no-print-directory build && \
+	echo "signoff sim $(CONFIG) model --out build/model/fit_$(CORNER) --corner $$corner --samples 0 --at reference=0" && \
+	{ signoff sim $(CONFIG) model --out build/model/fit_$(CORNER) --corner $$corner --samples 0 --at reference=0; \
+	  PYTHONPATH=python python3 -m pixelboost.pumpfit collect $(CORNER); }
+
+model:
+	@$(fit_corner); \
+	test -f build/model/$(CORNER).params || $(MAKE) --no-print-directory fit CORNER=$(CORNER) || exit 1; \
+	PYTHONPATH=python python3 -m pixelboost.model_records $(CORNER)
+
 .PHONY: typ corners noise test
 typ:
 	$(call check_conditions,typ,$(call conditions,RANGE=$(RANGE) ILOAD=$(ILOAD)))
