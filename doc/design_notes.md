@@ -64,3 +64,18 @@ The loss bench is `benches/loss.sp`, which feeds the clock generator's sections,
 | Ripple of 2.31 mV at ss_cold, 3.8 V, 50 uA was start-up settling | VOUT was still coming down from a start-up overshoot through the window, and removing a straight line left that curve in | ripple is read over whole clock periods with nothing removed, and the drift of VOUT over the window is a figure with a row of its own (settling) |
 | With KLU set for every bench, the loop bench at ss_cold, 3.3 V, 5 uA found an operating point with VOUT at 0.73 V and VPF at 1.23 V, and its inner-loop measure found nothing (CI run) | the circuit has more than one DC solution once the hold and comparator paths exist, and the sparse solver's Newton path ended in another one, which the default solver did not reach at any of the 30 loop runs | KLU is set in the transient benches alone, where it gave the same figures as the default solver sooner |
 | CI took about 41 minutes on 8 cores, over the 30 minute goal | KLU slowed the loop bench from 25 to 61 CPU minutes, and the events runs started last, after the light-load runs | KLU in the transient benches alone, and the mode-change rows placed before the light-load rows so that the events runs start earlier. The next two CI runs took 1826 s and 1695 s, and the light-load runs now finish last |
+
+## Model
+
+Figures in this section come from the model bench, `signoff sim signoff/pixelboost.toml model --corner X --samples 0`, with the pump core, bulk stage and drivers extracted and the other blocks from the schematic, or from `make fit` and `python3 -m pytest tests/test_model.py` where a row says so.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The pump fit read no column clk from its own run | `wrdata` with named vectors writes headers such as `v(clk)`, which the reader does not take as node names | the decks write `wrdata FILE all` after a `.save` list, as the other benches do |
+| The loop run's search for a phase of -135 deg found none up to 100 MHz (tt) | the loop phase falls to -103 deg near 100 kHz and then rises again, since above about 300 kHz the loop gain flattens at about -20 dB through the feed-forward capacitor | the second pole is the one that, with an integrator, gives the measured phase at the measured crossover, and the integrator gain is raised so that the model crosses at the measured frequency |
+| A loop deck run by hand outside signoff stopped on a BSIM4 check of a negative Vsat | signoff sets `ngbehavior=hsa` through its own `.spiceinit`, found through SPICE_USERINIT_DIR, and the kit's models need it | the bench runs ngspice only inside signoff's command, where that variable is set |
+| iverilog refused to pass the bench's file name to the model (`Unable to bind variable`) | Icarus 13 binds a string parameter of an instance only to a literal, not to a parameter of the level above | the bench passes the file name as a macro, `-DPARAMETER_FILE="..."`, which expands to a literal |
+| The model test read Rs 0.3% to 0.6% high at 57.5 uA (known Vo and Rs, `python3 -m pytest tests/test_model.py`) | the half-period mean that sizes each packet was a left sum of a falling ramp, and the bench sampled outputs up to one step stale | the mean is a trapezoid sum, and the bench brings the model up to date before each sample, half a step from any clock edge. The test then read Rs 0.02% from its known value |
+| The pump fit at ss_cold had a residual of 4.7 mV and a drift of 9.9 mV inside its windows | VPUMP settles with a time constant of about 0.7 us at ss_cold, and the first window ended 5 us into start-up and the others 2.5 us after each step | start-up of 7 us and steps of 3 us |
+| Under the planted fault of the stage 2 capacitors the model bench stopped at ss_cold on a pump curve that does not fall with load | VPUMP never passes 2.5 V with the load still off, so the first fit point lies below the second; the regulator runs were fed from the fitted pump and could not start either | the bench fits its line anyway and prints a note, and the loop and regulator runs are fed from 3 VIN behind 5 kohm, which measures the regulator whatever the pump does. `make fit` still stops on such a curve |
+| `make fit` stopped at once with "another run is using build/signoff/pixelboost.sim.model" while a model bench ran | signoff sim keeps one run to each output folder | `make fit` gives signoff sim a folder of its own, `build/model/fit_CORNER` |
