@@ -64,7 +64,7 @@ def pump_deck(header, netlist):
         "rsupply supply vin 1",
         "vclock clock 0 pulse(0 {vdd} 0 1n 1n 49n 100n)",
         "rclock clock clk 50",
-        "xpump clk vin vin vpump vpf vin 0 pb_pump",
+        "xpump clk vin vpump vpf vin 0 pb_pump",
         f"vlevel level 0 pwl({' '.join(points)})",
         "* the load fades out near 0 V, since before the pump runs it would pull VPUMP below ground",
         "bload vpump 0 i = 1e-6 * v(level) * tanh(max(v(vpump), 0) / 0.1)",
@@ -122,10 +122,10 @@ def regulator_circuit(sources):
         "rsupply vsupply vin 1",
         "rreference reference vref 1k",
         "ribias ibias 0 100meg",
-        "renable enable_source en 1k",
+        "renable enable_source eng 1k",
         "vselect select 0 0",
         "rselect select rsel 50",
-        "xbias ibias vref en ib biasok eng vin vpf 0 pb_bias",
+        "xbias ibias vref ib biasok vin vpf 0 pb_bias",
         "xfilter vpump vpf vin 0 pb_filter",
         f"rpump pump_source vpump {BUDGET_RS_OHM:g}",
         "xota vref fb_ota eng pg vout_ota vpf vin ib 0 pb_ota",
@@ -181,7 +181,7 @@ def regulator_deck(header, netlist):
         "bload load 0 i = 1e-6 * v(level) * tanh(max(v(load), 0) / 0.1)",
     ]
     stop = REGULATOR_WINDOWS["dropout"][1]
-    saves = "v(vout) v(vpf) v(vpump) v(en) v(vin) i(vpump) i(vsense)"
+    saves = "v(vout) v(vpf) v(vpump) v(eng) v(vin) i(vpump) i(vsense)"
     return deck_head("regulator start-up, load steps and dropout, 3.3 V range", header, netlist) + \
         [".options klu"] + regulator_circuit(sources) + [f".save {saves}"] + \
         control([f"tran 10n {stop:.6g}", "wrdata regulator.dat all"])
@@ -191,12 +191,17 @@ def reference_deck(header, netlist):
     load = f"{REFERENCE_LOAD_A:.6g}"
     saves = "v(xtop.vpump) v(clk) v(vin) v(vout)"
     return deck_head("whole circuit at 50 uA, the model's reference", header, netlist) + [
+        f".include {ROOT / 'spice' / 'pb_ctrl_cosim.spice'}",
+        f".include {ROOT / 'build' / 'pb_ctrl_cells.spice'}",
+        f'.model pb_ctrl_logic d_cosim(simulation="ivlng" sim_args=["{ROOT / "build" / "pb_ctrl.vvp"}"])',
         ".options klu",
-        "xtop vin 0 clk en range vref ibias vout pb_top",
+        "xtop vin 0 clk rstn en range vref ibias vout pb_top",
         "vvin supply 0 pwl(0 0 2u {vdd})",
         "rvin supply vin 0.5",
         "vclk clock_source 0 pulse(0 {vdd} 0 1n 1n 49n 100n)",
         "rclk clock_source clk 50",
+        "vrstn reset_source 0 pwl(0 0 2.5u 0 2.505u {vdd})",
+        "rrstn reset_source rstn 1k",
         "ven enable_source 0 pwl(0 0 3u 0 3.005u {vdd})",
         "ren enable_source en 1k",
         f"vrange range_source 0 pwl(0 0 2u {{{REFERENCE_RANGE} * vdd}})",
@@ -208,7 +213,8 @@ def reference_deck(header, netlist):
         "cload vout 0 200p",
         f"bload vout 0 i = {load} * tanh(max(v(vout), 0) / 0.1)",
         f".save {saves}",
-    ] + control([f"tran 1n {REFERENCE_END_S:.6g}", "wrdata reference.dat all"])
+    ] + control(["* the logic's XSPICE devices would lower trtol to 1 for the whole circuit",
+                 "set xtrtol=7", f"tran 1n {REFERENCE_END_S:.6g}", "wrdata reference.dat all"])
 
 
 def simulate(folder, name, lines):
