@@ -49,8 +49,10 @@ it. Figures come from the schematic, through ``signoff sim`` on the named bench 
        two cycles of EN or BIASOK falling.
    * - Transistor-level logic makes the whole-circuit runs too slow for CI.
      - serious
-     - No counter, a 60 us run, and the logic co-simulated on its gate netlist once it lands.
-     - Run 7 below.
+     - No counter, a 60 us run, and the logic co-simulated on its gate netlist through d_cosim,
+       with kit buffer cells at transistor level on its outputs.
+     - Run 7 below, and ``make gates``, which runs bench top at tt once co-simulated and once
+       with the gate netlist at transistor level (the logic document gives both).
    * - The loop through the compensation capacitor (VOUT, Cc, mirror diode, first-stage output,
        second stage, PG, pass device) has two integrators and almost no margin, which the main
        loop's margin does not show.
@@ -269,3 +271,22 @@ The first run of ``make crossings`` after the mode changes, with Cc of 11 pF, mi
 at the slow-device crossing in the 3.8 V range (1.20 mV against 1 mV), because VOUT overshot by
 1.7% on leaving dropout at the end of start-up. Cc of 8.2 pF with a smaller input pair fixed it,
 as the design notes record.
+   * - The planted fault on a flying capacitor was too weak. One stage 2 capacitor of one unit
+       instead of twelve lowers VPUMP at 58 uA and ss_cold by only about 0.13 V, still above
+       4.20 V, and row model_agreement cannot see a fault that the fit and its reference share.
+     - The fault sizes both stage 2 capacitors one unit, in the schematic and the layout script
+       alike, and the project's own row model_headroom holds the model's VPUMP at 50 uA to the
+       4.20 V headroom budget.
+     - The fault entry fault_pump_capacitor of ``signoff run``. In a run of the model bench at
+       ss_cold on a patched copy the pump did not pass 2.5 V, the fit gave Vo of 2.79 V and Rs
+       of 45.3 kohm, and the model's VPUMP was 0.867 V.
+   * - The model's agreement was nearly circular, since its output at 50 uA came from a line
+       fitted to the same bench at the neighbouring loads, and its regulator came from no
+       simulation at the corner.
+     - The reference is the whole circuit at 50 uA, which the fit never sees. The regulator's
+       crossover, second pole, slew, quiescent current, bleeder and dropout come from a loop run
+       and a regulator transient at the same corner. A pytest recovers a known Vo and Rs within
+       0.5%, and cs_pf is printed as an effective figure.
+     - Row model_agreement (bench ``model``) at every corner, 0.13% at tt in
+       ``signoff sim signoff/pixelboost.toml model --corner tt --samples 0``, and the pytest of
+       the model, which recovers Vo and Rs within 0.02%.
