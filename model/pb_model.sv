@@ -18,19 +18,19 @@ module pb_model #(parameter string PARAMETER_FILE = "model/typical.params") (
   real reservoir_f, filter_ohm, filter_f, output_f;
   real divider_ohm, ratio_low, ratio_high, reference_v;
   real crossover_hz, crossover_ratio, second_pole_hz, slew_v_per_s;
-  real quiescent_a, bleed_a, bleed_off_a, dropout_ohm, feedthrough_f;
+  real quiescent_a, bleed_a, bleed_off_a, dropout_ohm, feedthrough_f, pass_slew_a_per_s;
 
   // state
   real vpump, vpf, vout, drive;
   real pass_a, bleed_now_a;
   real last_ns, edge_ns, vpump_area;
 
-  localparam int COUNT = 21;
+  localparam int COUNT = 22;
   string names[COUNT] = '{"vin_v", "clock_hz", "vo_v", "rs_ohm", "reservoir_f", "filter_ohm",
                           "filter_f", "output_f", "divider_ohm", "ratio_low", "ratio_high",
                           "reference_v", "crossover_hz", "crossover_ratio", "second_pole_hz",
                           "slew_v_per_s", "quiescent_a", "bleed_a", "bleed_off_a", "dropout_ohm",
-                          "feedthrough_f"};
+                          "feedthrough_f", "pass_slew_a_per_s"};
   bit found[COUNT];
   bit ready;
 
@@ -57,6 +57,7 @@ module pb_model #(parameter string PARAMETER_FILE = "model/typical.params") (
       18: bleed_off_a = value;
       19: dropout_ohm = value;
       20: feedthrough_f = value;
+      21: pass_slew_a_per_s = value;
     endcase
   endfunction
 
@@ -82,7 +83,7 @@ module pb_model #(parameter string PARAMETER_FILE = "model/typical.params") (
       if (!found[i]) $fatal(1, "pb_model: %s has no %s", PARAMETER_FILE, names[i]);
     if (rs_ohm <= 0 || reservoir_f <= 0 || filter_ohm <= 0 || filter_f <= 0 || output_f <= 0
         || divider_ohm <= 0 || crossover_hz <= 0 || second_pole_hz <= 0 || slew_v_per_s <= 0
-        || dropout_ohm <= 0 || bleed_off_a <= 0 || clock_hz <= 0)
+        || dropout_ohm <= 0 || bleed_off_a <= 0 || clock_hz <= 0 || pass_slew_a_per_s <= 0)
       $fatal(1, "pb_model: %s holds a value that must be positive and is not", PARAMETER_FILE);
   endtask
 
@@ -97,6 +98,7 @@ module pb_model #(parameter string PARAMETER_FILE = "model/typical.params") (
   // one explicit step of the filter, the loop and the output
   task automatic integrate(input real seconds);
     real ratio, integrator, gm, filter_a, idle_a, load_now_a, vpf_before, headroom_a, quiescent_now_a;
+    real demand_a;
     ratio = (range_select === 1'b1) ? ratio_high : ratio_low;
     // the crossover scales with the divider ratio, beta gm1 / (2 pi Cc), and the second pole
     // lowers the loop gain at the crossover by the root below
@@ -113,12 +115,14 @@ module pb_model #(parameter string PARAMETER_FILE = "model/typical.params") (
       drive = drive + seconds * limit(integrator * (reference_v - ratio * vout), slew_v_per_s);
       if (drive < vout) drive = vout;
       headroom_a = positive(vpf - vout) / dropout_ohm;
-      pass_a = gm * (drive - vout);
+      demand_a = gm * (drive - vout);
       // in dropout the drive is held where the pass device saturates, so the loop does not wind up
-      if (pass_a > headroom_a) begin
-        pass_a = headroom_a;
+      if (demand_a > headroom_a) begin
+        demand_a = headroom_a;
         drive = vout + headroom_a / gm;
       end
+      // the second stage moves the pass gate with a bounded current, so the pass current slews
+      pass_a = pass_a + limit(demand_a - pass_a, pass_slew_a_per_s * seconds);
       bleed_now_a = bleed_a * positive(1.0 - pass_a / bleed_off_a);
       quiescent_now_a = quiescent_a;
     end else begin

@@ -11,7 +11,7 @@ from .reading import MeasureError
 STEP_S = 100e-6
 LOAD_PATTERN_A = (0.0, 50e-6, 10e-6, 50e-6, 0.0, 25e-6, 50e-6, 5e-6, 50e-6, 0.0)
 ENABLE_S = 5e-6
-RECORD_SAMPLE_S = 500e-9
+RECORD_SAMPLE_S = 50e-9
 
 # ripple at 50 uA in the 3.8 V range, over whole periods once settled
 SPECTRUM_LOAD_A = 50e-6
@@ -36,6 +36,26 @@ def load_step_record(parameter_file, folder):
     columns = ("time_s", "load_a", "range", "vpump_v", "vout_v")
     table = np.column_stack([samples[name] for name in columns])
     return columns, table
+
+
+def excursions(records):
+    # the dip after each step from 0 to 50 uA and the peak after each step from 50 to 0 uA, 3.3 V range
+    columns, table = records
+    time, load, selected, vout = table[:, 0], table[:, 1], table[:, 2], table[:, 4]
+    found = {"dip": [], "peak": []}
+    for index in np.flatnonzero(np.diff(load) != 0) + 1:
+        before, after = load[index - 1], load[index]
+        if selected[index] > 0.5 or {before, after} != {0.0, max(LOAD_PATTERN_A)}:
+            continue
+        level = vout[index - 1]
+        following = vout[(time >= time[index]) & (time < time[index] + STEP_S / 5)]
+        if after > before:
+            found["dip"].append(level - following.min())
+        else:
+            found["peak"].append(following.max() - level)
+    if not found["dip"] or not found["peak"]:
+        raise MeasureError("the load-step record holds no step between 0 and 50 uA in the 3.3 V range")
+    return {name: max(values) for name, values in found.items()}
 
 
 def amplitude_spectrum(values, step_s):
@@ -85,7 +105,7 @@ def plots(records, spectrum, corner, targets, load_step_png, spectrum_png):
     axes[2].plot(time, 1e3 * (table[:, 4] - target), color="tab:blue")
     axes[2].set_ylabel("VOUT error (mV)")
     axes[2].set_xlabel("time (ms)")
-    axes[0].set_title(f"Model, load steps, 3.3 V then 3.8 V, corner {corner} (means over 500 ns)")
+    axes[0].set_title(f"Model, load steps, 3.3 V then 3.8 V, corner {corner} (means over 50 ns)")
     for axis in axes:
         axis.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -122,9 +142,11 @@ def main(arguments=None):
         spectrum = ripple_spectrum(parameter_file, out / "runs")
         write_csv(out / "load_step.csv", *records)
         write_csv(out / "ripple_spectrum.csv", *spectrum)
+        steps = excursions(records)
     except MeasureError as error:
         print(f"pixelboost.model_records: {error}", file=sys.stderr)
         return 1
+    print(f"3.3 V range, 0 to 50 uA: dip {1e3 * steps['dip']:.1f} mV; 50 to 0 uA: peak {1e3 * steps['peak']:.1f} mV")
     print(f"wrote {out / 'load_step.csv'} ({len(records[1])} rows) and "
           f"{out / 'ripple_spectrum.csv'} ({len(spectrum[1])} rows)")
     try:

@@ -26,9 +26,9 @@ Cres dVPUMP/dt = -(VPUMP - VPF)/Rf, Cf dVPF/dt = (VPUMP - VPF)/Rf - Ipass - Iq.
 
 The regulator is its loop. A drive u integrates the error at FB, slew-limited, and the pass device turns it into current through a transconductance that places the second pole at VOUT:
 
-du/dt = clamp(k (VREF - β VOUT), ±SR), k = 2π fc √(1 + (fc/p2)²) / βc, Ipass = gm (u - VOUT), gm = 2π p2 Cout.
+du/dt = clamp(k (VREF - β VOUT), ±SR), k = 2π fc √(1 + (fc/p2)²) / βc, Id = gm (u - VOUT), gm = 2π p2 Cout, |dIpass/dt| ≤ Sp.
 
-β is the divider ratio of the selected range and βc the ratio at which fc was measured, so the crossover scales with β as in the circuit. Ipass is never negative and never above the dropout limit (VPF - VOUT)/Rdo; at that limit u is held where the pass device saturates, so the loop does not wind up. The output node is
+β is the divider ratio of the selected range and βc the ratio at which fc was measured, so the crossover scales with β as in the circuit. The pass current Ipass follows the demand Id no faster than Sp, since the second stage of pb_ota moves the pass gate with a bounded current. Id is never negative and never above the dropout limit (VPF - VOUT)/Rdo; at that limit u is held where the pass device saturates, so the loop does not wind up. The output node is
 
 (Cout + Cft) dVOUT/dt = Ipass - Iload - VOUT/Rdiv - Ibleed + Cft dVPF/dt,
 
@@ -50,6 +50,7 @@ with the bleeder Ibleed = Ib (1 - Ipass/Ioff) while positive, and Cft the coupli
 | quiescent_a | Iq | regulator run at 50 uA, the current from VPUMP less the load and the divider |
 | bleed_a, bleed_off_a | Ib and Ioff | regulator run at 0 and 8 uA, a line through the bleeder currents |
 | dropout_ohm | Rdo | regulator run at 50 uA with its supply lowered to 3.45 V |
+| pass_slew_a_per_s | Sp | regulator run, the released 50 uA over the time from the release to the VOUT peak |
 | vin_v, clock_hz, reference_v, output_f | VIN, f, VREF, Cout | the corner, the bench clock and reference, and the specification's 200 pF |
 
 The pump run drives pb_clkgen, pb_drivers, pb_pump_core, pb_pump_bulk and pb_filter from a 10 MHz clock through 50 ohm, with the three drawn cells extracted (capacitance only). The load at VPUMP steps every 3 us after a start-up of 7 us, and each load is read over the last 10 clock periods before the next step. The loop and regulator runs hold the regulator of the loop bench, pb_filter, pb_bias, pb_ota, pb_pass and pb_divider, fed from 3 VIN behind 5 kohm in place of the pump, so that they measure the regulator whatever the pump does.
@@ -72,7 +73,7 @@ The bench `model` runs the block runs above at each corner, runs the model in Ic
 
 | Corner | Model VPUMP | Whole circuit VPUMP | Model against circuit | Drift of the reference over its last 5 us |
 |---|---|---|---|---|
-| tt | 5.0554 V | 5.0606 V | -0.103% | 2.3 mV |
+| tt | 5.0519 V | 5.0588 V | -0.135% | 2.3 mV |
 | ss_cold | 4.4778 V | 4.4723 V | +0.121% | 4.5 mV |
 
 The tt row comes from `signoff sim signoff/pixelboost.toml model --corner tt --samples 0` and the ss_cold row from the same command at ss_cold, both with the three drawn cells extracted. The reference still drifts by a few millivolts at 25 us, while VOUT settles from its start-up overshoot, which is small against the 3% of row model_agreement.
@@ -81,11 +82,11 @@ With the planted fault (both stage 2 flying capacitors of one unit, in `tests/fa
 
 ## Records
 
-`make model` (CORNER=tt by default, with `make fit` first when the parameter file is missing) writes these files. It takes about 70 s of CPU.
+`make model` (CORNER=tt by default, with `make fit` first when the parameter file is missing) writes these files. It takes about 90 s of CPU.
 
 | File | Content |
 |---|---|
-| build/model/load_step.csv | time_s, load_a, range, vpump_v, vout_v, each row a mean over 500 ns: load steps between 0 and 50 uA every 100 us, 1 ms in each range |
+| build/model/load_step.csv | time_s, load_a, range, vpump_v, vout_v, each row a mean over 50 ns: load steps between 0 and 50 uA every 100 us, 1 ms in each range |
 | build/model/ripple_spectrum.csv | frequency_hz, vpump_v, vout_v, amplitudes of one-sided spectra over 200 clock periods at 50 uA in the 3.8 V range, up to 100 MHz |
 | doc/model_load_step.png | the load-step record |
 | doc/model_ripple_spectrum.png | the ripple spectrum |
@@ -94,4 +95,13 @@ With the planted fault (both stage 2 flying capacitors of one unit, in `tests/fa
 
 ![model ripple spectrum](model_ripple_spectrum.png)
 
-The model's regulator is a linear loop with a slew limit. It has none of the boost, release and windup comparators of pb_ota, so its excursions after a load step (up to about 0.5 V below target at tt when 50 uA is applied) are those of a 44 kHz loop alone, and have not been compared with the transistor circuit.
+## Load steps
+
+`make model` prints the largest dip after a step from 0 to 50 uA and the largest peak after a step from 50 to 0 uA in the 3.3 V range. The circuit's figures come from the bench events at tt, `signoff sim signoff/pixelboost.toml events --corner tt --samples 0`, with the load restored at 105 us and released at 90 us.
+
+| tt, 3.3 V range | Model, `make model` | Events bench |
+|---|---|---|
+| Dip, 0 to 50 uA | 83.0 mV | 122.6 mV |
+| Peak, 50 to 0 uA | 106.1 mV | 114.3 mV |
+
+The model's regulator has no boost, release or windup comparator of pb_ota. Its pass current slews at one rate Sp in both directions, which the release sets. The circuit raises its pass current more slowly than it lowers it, so the model's dip stays 32% short of the circuit's, against the aim of 30%. A second measured figure, a step up from no load in the regulator run, would set the rate of rise on its own.
