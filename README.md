@@ -110,6 +110,8 @@ bash .ci/run
 | `make typ RANGE=3v3 ILOAD=50u` | the whole circuit at typical, printing `vout_v`, `ripple_mv` and `eff_pct` among its figures |
 | `make corners RANGE=3v8` | the benches top, loop and noise at tt, ss_cold and ff_hot |
 | `make noise` | the regulator's .noise estimate at typical |
+| `make fit CORNER=ss` | the pump blocks at six loads and the regulator runs at ss_cold (or tt, ff for tt and ff_hot), the line Vo - Iout Rs with the effective Cs, and the model's parameter file `build/model/CORNER.params` |
+| `make model` | the real-number model in Icarus for a 2 ms load-step record and a ripple spectrum at tt (CORNER as for fit), with their plots |
 | `make test` | pytest, then `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, the drawn cells' runs and the model's records, running only what is missing |
 
@@ -127,7 +129,7 @@ RANGE takes 3v3 or 3v8, and ILOAD a current from 0 to 50u. Anything else stops w
 | Magic | layout scripts, and extraction inside the sign-off |
 | Netgen | LVS inside the sign-off |
 | KLayout | layout pictures |
-| Icarus Verilog 13 | the control logic's bench and reset test, and the real-number model |
+| Icarus Verilog 13 | the control logic's bench and reset test, the real-number model, and the logic's gate netlist inside ngspice through d_cosim |
 | Yosys | synthesis of the control logic onto sky130_fd_sc_hd |
 | OpenROAD flow scripts under FLOW_HOME | place and route of the control logic, platform sky130hd |
 | sky130A under PDK_ROOT | device models and xschem symbols |
@@ -138,4 +140,4 @@ RANGE takes 3v3 or 3v8, and ILOAD a current from 0 to 50u. Anything else stops w
 
 ## Pending
 
-`signoff/pending` lists what is not met or not built yet, and CI prints it. In short, the real-number model with `make fit` and `make model`, the control logic with its bench and flow, and the planted faults of the stage 2 capacitors and the clock gate are not built. The datasheet lacks its ripple spectrum and load-step sections until the model's records exist. One row starting with 'tool:' records that the sign-off's extraction counts the metal overlap under each MIM capacitor twice.
+`signoff/pending` lists what is not met or not built yet, and CI prints it. Every part of the specification is built. One row starting with 'tool:' records that the sign-off's extraction counts the metal overlap under each MIM capacitor twice.
