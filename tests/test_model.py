@@ -70,3 +70,16 @@ def test_a_record_with_other_columns_stops(tmp_path):
     path.write_text("time_s,vpump_v\n0,1\n1e-9,1\n")
     with pytest.raises(MeasureError, match="columns"):
         modelsim.read_samples(path)
+
+
+def test_a_run_without_its_logic_counts_as_failed():
+    from pixelboost.model_bench import run_errors
+
+    log = """Override trtol to 7 for xspice 'A' devices
+Instance: a.xtop.xctrl.alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 5/0.
+/tmp/run/pb_ctrl_logic.vvp: Unable to open input file.
+No. of Data Rows : 30365
+"""
+    assert len(run_errors(log)) == 2
+    assert run_errors("Override trtol to 7 for xspice 'A' devices\nNo. of Data Rows : 30365\n") == []
+    assert run_errors("Error: no such vector vpump\n") == ["Error: no such vector vpump"]

@@ -21,6 +21,7 @@ PUMP_STEP_S = 3e-6
 PUMP_WINDOW_S = 1e-6
 
 REFERENCE_LOAD_A = 50e-6
+LOGIC_LINK = "pb_ctrl_logic.vvp"
 REFERENCE_RANGE = 1
 REFERENCE_END_S = 30e-6
 REFERENCE_WINDOW_S = 5e-6
@@ -196,7 +197,8 @@ def reference_deck(header, netlist):
     return deck_head("whole circuit at 50 uA, the model's reference", header, netlist) + [
         f".include {ROOT / 'spice' / 'pb_ctrl_cosim.spice'}",
         f".include {ROOT / 'build' / 'pb_ctrl_cells.spice'}",
-        f'.model pb_ctrl_logic d_cosim(simulation="ivlng" sim_args=["{ROOT / "build" / "pb_ctrl.vvp"}"])',
+        # ngspice lowercases the model line, so the compiled logic is reached through a link in the run folder
+        f'.model pb_ctrl_logic d_cosim(simulation="ivlng" sim_args=["./{LOGIC_LINK}"])',
         ".options klu",
         "xtop vin 0 clk rstn en range vref ibias vout pb_top",
         "vvin supply 0 pwl(0 0 2u {vdd})",
@@ -220,14 +222,20 @@ def reference_deck(header, netlist):
                  "set xtrtol=7", f"tran 1n {REFERENCE_END_S:.6g}", "wrdata reference.dat all"])
 
 
+def run_errors(text):
+    # a co-simulation that cannot load its logic only warns, and the run goes on without it
+    signs = ("simulation interrupted", "unable to open input file", "mismatched xspice/co-simulator")
+    return [line for line in text.splitlines()
+            if line.lower().startswith(("error", "fatal")) or any(sign in line.lower() for sign in signs)]
+
+
 def simulate(folder, name, lines):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()]
+    errors = run_errors(result.stdout + result.stderr)
     if result.returncode != 0 or errors:
         raise MeasureError(f"ngspice failed on {deck}: " + ("; ".join(errors[:3]) or f"exit {result.returncode}"))
     return result.stdout
@@ -439,6 +447,12 @@ def measure(folder, header, netlist, corner, vdd, reference):
         return lines
 
     # model against the whole circuit at 50 uA
+    logic = ROOT / "build" / "pb_ctrl.vvp"
+    if not logic.is_file():
+        raise MeasureError(f"{logic} is missing, run make build")
+    link = folder / LOGIC_LINK
+    link.unlink(missing_ok=True)
+    link.symlink_to(logic)
     simulate(folder, "reference", reference_deck(header, netlist))
     waves = read_wrdata(folder / "reference.dat")
     end = REFERENCE_END_S

@@ -106,3 +106,4 @@ Figures in this section come from the model bench, `signoff sim signoff/pixelboo
 | Under the planted fault of the stage 2 capacitors the model bench stopped at ss_cold on a pump curve that does not fall with load | VPUMP never passes 2.5 V with the load still off, so the first fit point lies below the second; the regulator runs were fed from the fitted pump and could not start either | the bench fits its line anyway and prints a note, and the loop and regulator runs are fed from 3 VIN behind 5 kohm, which measures the regulator whatever the pump does. `make fit` still stops on such a curve |
 | `make fit` stopped at once with "another run is using build/signoff/pixelboost.sim.model" while a model bench ran | signoff sim keeps one run to each output folder | `make fit` gives signoff sim a folder of its own, `build/model/fit_CORNER` |
 | The model's peak after a release of 50 uA at tt was 90.2 mV against 114.3 mV in the events bench, and its dip after 50 uA was applied 82.2 mV against 122.6 mV (`make model`, means over 500 ns, and `signoff sim signoff/pixelboost.toml events --corner tt --samples 0`). The model document had put the dip at about 0.5 V, which the record of the same command does not show | the model's pass current followed the loop's demand at once, through a conductance at VOUT, while in the circuit the second stage of pb_ota moves the pass gate with a bounded current | the pass current slews at most at Sp, the released load over the time to the VOUT peak in the regulator run (51.9 uA/us at tt). The dip stays short, since the circuit raises its pass current more slowly than it lowers it and the regulator run holds no clean step up from no load |
+| In the first CI run of the model bench, row model_agreement read 308 to 513% at every corner, although the same bench had read 0.13% at tt in the working copy | ngspice lowercases the model line, so the path to the compiled logic in a clone under a folder with capitals did not exist, and d_cosim only warned and ran the whole circuit without its logic | the bench links the compiled logic into its run folder under a lowercase name, and counts a co-simulation that cannot load its logic as a failed run |
