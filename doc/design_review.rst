@@ -277,9 +277,9 @@ as the design notes record.
      - The fault sizes both stage 2 capacitors one unit, in the schematic and the layout script
        alike, and the project's own row model_headroom holds the model's VPUMP at 50 uA to the
        4.20 V headroom budget.
-     - The fault entry fault_pump_capacitor of ``signoff run``. In a run of the model bench at
-       ss_cold on a patched copy the pump did not pass 2.5 V, the fit gave Vo of 2.79 V and Rs
-       of 45.3 kohm, and the model's VPUMP was 0.867 V.
+     - The fault entry fault_pump_capacitor of ``signoff run``, which the run that CI makes
+       reports as caught by row model_headroom, with the model's VPUMP at 0.867 V at ss_cold
+       (4.45 V at ff_hot, where the fault leaves headroom).
    * - The model's agreement was nearly circular, since its output at 50 uA came from a line
        fitted to the same bench at the neighbouring loads, and its regulator came from no
        simulation at the corner.
@@ -287,6 +287,6 @@ as the design notes record.
        crossover, second pole, slew, quiescent current, bleeder and dropout come from a loop run
        and a regulator transient at the same corner. A pytest recovers a known Vo and Rs within
        0.5%, and cs_pf is printed as an effective figure.
-     - Row model_agreement (bench ``model``) at every corner, 0.13% at tt in
-       ``signoff sim signoff/pixelboost.toml model --corner tt --samples 0``, and the pytest of
-       the model, which recovers Vo and Rs within 0.02%.
+     - Row model_agreement (bench ``model``) at every corner, at most 0.135% (tt) in the run of
+       ``signoff run signoff/pixelboost.toml`` that CI makes, and the pytest of the model, which
+       recovers Vo and Rs within 0.02%.

@@ -22,22 +22,22 @@ osspixelboost is a regulated boosted rail for the transfer-gate drivers of a CMO
 
 ## Results
 
-The whole circuit runs with pb_pump_core, pb_pump_bulk and pb_drivers extracted from their Magic layouts (capacitance only) and the other blocks from the schematic. The figures below come from one run of `signoff run signoff/pixelboost.toml`, the run that `make test` makes in CI, at tt, ss_cold and ff_hot, with 8 mismatch samples at tt for vout_mismatch. Its last line is SIGNOFF OPEN, since the model, the control logic and the datasheet are not built.
+The whole circuit runs with pb_pump_core, pb_pump_bulk and pb_drivers extracted from their Magic layouts (capacitance only) and the other blocks from the schematic. The figures below come from one run of `signoff run signoff/pixelboost.toml`, the run that `make test` makes in CI, at tt, ss_cold and ff_hot, with 8 mismatch samples at tt for vout_mismatch. The control logic runs co-simulated in every whole-circuit bench. The model rows come from the model in Icarus with its parameters from block runs at the same corner, and the logic rows from Icarus and the stock OpenROAD flow. Its last line is SIGNOFF PASS, and the four planted faults are caught.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Output error at typical, 3.3 V (main_typ) | within 3% | 0.14% | tt, no load after the load step |
 | Output error at 0 and 50 uA, both ranges (vout) | within 3% | 0.29% | ff_hot, 3.8 V, no load |
-| Output error under mismatch, 8 samples (vout_mismatch) | within 3% | 0.50% | tt, 3.8 V, sample 4 |
+| Output error under mismatch, 8 samples (vout_mismatch) | within 3% | 0.83% | tt, 3.8 V, sample 1 |
 | Output error at 5, 10 and 15 uA (vout_light) | within 3% | 0.09% | ff_hot, 3.8 V |
-| Ripple at 50 uA over whole clock periods (ripple) | at most 5 mV | 0.36 mV | ff_hot, 3.8 V |
-| Drift of VOUT over the ripple window (settling) | at most 1 mV | 0.34 mV | ff_hot, 3.8 V |
+| Ripple at 50 uA over whole clock periods (ripple) | at most 5 mV | 0.40 mV | ff_hot, 3.8 V |
+| Drift of VOUT over the ripple window (settling) | at most 1 mV | 0.37 mV | ff_hot, 3.8 V |
 | Ripple at 5, 10 and 15 uA (ripple_light) | at most 5 mV | 0.45 mV | ff_hot, 3.8 V |
 | Drift at 5, 10 and 15 uA (settling_light) | at most 1 mV | 0.44 mV | ff_hot, 3.8 V |
-| Efficiency at 50 uA, 3.3 V (efficiency) | at least 30% | 30.48% | ff_hot |
-| Time to 90% at 50 uA (startup) | at most 40 us | 10.1 us | ss_cold, 3.8 V |
+| Efficiency at 50 uA, 3.3 V (efficiency) | at least 30% | 30.80% | ff_hot |
+| Time to 90% at 50 uA (startup) | at most 40 us | 10.4 us | ss_cold, 3.8 V |
 | No-load input power (noload_power) | at most 0.5 mW at tt | 0.253 mW | tt, 3.3 V |
-| Largest gate voltage (gate_stress, events_gate_stress) | at most 5.5 V | 4.42 V | ff_hot, events |
+| Largest gate voltage (gate_stress, events_gate_stress) | at most 5.5 V | 4.45 V | ff_hot, events |
 | Largest MIM voltage (mim_voltage, events_mim_voltage) | at most 5.0 V | 3.85 V | ff_hot, events |
 | Peak above target after a mode change (events_peak) | at most 5% | 3.74% | ff_hot, load release |
 | Return within 3% after a mode change (events_recovery) | at most 10 us | 7.60 us | ss_cold, held clock |
@@ -45,9 +45,15 @@ The whole circuit runs with pb_pump_core, pb_pump_bulk and pb_drivers extracted 
 | Phase margin at 0 and 50 uA (phase_margin) | at least 45 deg | 80.9 deg | ff_hot, 3.3 V, 50 uA |
 | Phase margin at 5, 10 and 15 uA (phase_margin_light) | at least 45 deg | 88.3 deg | ff_hot, 3.3 V, 5 uA |
 | Phase margin of the loop through Cc (inner_margin) | at least 45 deg | 67.5 deg | ss_cold, 3.3 V, 15 uA |
-| Stretch: ripple | at most 1 mV | 0.36 mV, met | ff_hot, 3.8 V |
+| Stretch: ripple | at most 1 mV | 0.40 mV, met | ff_hot, 3.8 V |
 | Stretch: noise | at most 150 uV | 211 uV, missed | ff_hot, 3.8 V, no load |
-| Model agreement, control logic bench, reset, route and slack | as specified | not built | |
+| Model against the whole circuit, VPUMP at 50 uA (model_agreement) | at most 3% | 0.13% | tt (0.04% at ss_cold, 0.07% at ff_hot) |
+| Model's VPUMP at 50 uA, headroom budget (model_headroom, the project's own) | at least 4.20 V | 4.474 V | ss_cold |
+| Failed checks of the logic bench (ctrl_bench) | 0 | 0 | RTL and gate netlist |
+| Unknown outputs after reset (ctrl_reset) | 0 | 0 | RTL and gate netlist |
+| Routing violations of the stock flow (ctrl_route) | 0 | 0 | sky130hd |
+| Setup slack, slow and fast Liberty, 5% derate (ctrl_setup) | at least 0 ns | 27.56 ns | slow, ENG output |
+| Hold slack, slow and fast Liberty, 5% derate (ctrl_hold) | at least 0 ns | 0.094 ns | fast, EN synchroniser |
 
 The three drawn cells each have a configuration of kind analog with DRC, LVS, extraction and one row on the block alone, all on the extracted layout. The figures come from `signoff run signoff/CELL.toml`, whose last line is SIGNOFF PASS for each.
 
@@ -75,7 +81,7 @@ The corner crossings, slow devices against fast passives and fast devices agains
 
 ## Design
 
-Each leaf block is one xschem schematic in `cells/`, with the reason for each size written beside the device. The assembly `pb_top` in `spice/pb_top.spice` is hand-written SPICE. The control logic `pb_ctrl` in `rtl/` is SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells. In the whole-circuit benches its gate netlist runs in Icarus through d_cosim, and its three outputs leave through kit buffer cells at transistor level, so the analog blocks see real edges at VIN level. `make gates` runs the top bench at tt with the same gate netlist at transistor level instead. The core, the bulk stage and the drivers are drawn by short Magic scripts in `layout/`, which `make build` runs. The documents in `doc/` describe the pump side, the regulator and the measurement of the whole-circuit transient. The design review keeps the findings of the plan's review with the runs that cover them, and the design notes keep each design failure met.
+Each leaf block is one xschem schematic in `cells/`, with the reason for each size written beside the device. The assembly `pb_top` in `spice/pb_top.spice` is hand-written SPICE. The control logic `pb_ctrl` in `rtl/` is SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells. In the whole-circuit benches its gate netlist runs in Icarus through d_cosim, and its three outputs leave through kit buffer cells at transistor level, so the analog blocks see real edges at VIN level. `make gates` runs the top bench at tt with the same gate netlist at transistor level instead. The core, the bulk stage and the drivers are drawn by short Magic scripts in `layout/`, which `make build` runs. The documents in `doc/` describe the pump side, the regulator, the control logic, the real-number model and the measurement of the whole-circuit transient, and `doc/datasheet.md` is the datasheet that `make datasheet` builds. The design review keeps the findings of the plan's review with the runs that cover them, and the design notes keep each design failure met.
 
 | Block | Function |
 |---|---|
@@ -116,7 +122,7 @@ bash .ci/run
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, the drawn cells' runs and the model's records, running only what is missing |
 
 
-In a clean clone with an empty HOME, `.ci/run` took 1695 s on 8 cores in its last run and 1826 s in the run before it on the same design, so it sits at the 30 minute goal. The whole circuit's sign-off takes most of it, and its last minutes run the light-load runs, which start after the events runs.
+In a clean clone with an empty HOME, `.ci/run` took 2732 s on 8 cores in its last run, over the 30 minute goal. The whole circuit's rows took 2058 s of it, and the three planted faults of the models configuration 710 s after them, since the sign-off runs its faults once the rows are done. The model bench and its fault add six runs of about 3.6 CPU minutes each.
 
 RANGE takes 3v3 or 3v8, and ILOAD a current from 0 to 50u. Anything else stops with an error before a simulation starts.
 

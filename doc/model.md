@@ -71,14 +71,15 @@ At ss_cold the pump's points bend downwards with load, since the switches lose o
 
 The bench `model` runs the block runs above at each corner, runs the model in Icarus with 50 uA at VOUT in the 3.8 V range, and compares its VPUMP, averaged over the last 200 clock periods of 60 us, with the whole circuit. The whole circuit is `pb_top` as bench top instantiates it, at 50 uA in the 3.8 V range, run for 30 us with enable at 3 us, and its VPUMP is averaged over whole clock periods from 25 to 30 us. The fit never sees 50 uA. The bench prints `agree_pct` (row model_agreement), the model's `vpump_v` (row model_headroom, at least 4.20 V), `vo_v`, `rs_ohm` and `cs_pf`. One run takes about 3.6 CPU minutes.
 
-| Corner | Model VPUMP | Whole circuit VPUMP | Model against circuit | Drift of the reference over its last 5 us |
-|---|---|---|---|---|
-| tt | 5.0519 V | 5.0588 V | -0.135% | 2.3 mV |
-| ss_cold | 4.4778 V | 4.4723 V | +0.121% | 4.5 mV |
+| Corner | Model VPUMP | Whole circuit VPUMP | Model against circuit |
+|---|---|---|---|
+| tt | 5.0519 V | 5.0588 V | -0.135% |
+| ss_cold | 4.4744 V | 4.4724 V | +0.044% |
+| ff_hot | 5.6050 V | 5.6010 V | +0.072% |
 
-The tt row comes from `signoff sim signoff/pixelboost.toml model --corner tt --samples 0` and the ss_cold row from the same command at ss_cold, both with the three drawn cells extracted. The reference still drifts by a few millivolts at 25 us, while VOUT settles from its start-up overshoot, which is small against the 3% of row model_agreement.
+These rows come from the model bench in one run of `signoff run signoff/pixelboost.toml` (the run that `make test` makes in CI), with the three drawn cells extracted and the logic co-simulated in the whole circuit. The reference still drifts by 2 to 5 mV over its last 5 us, while VOUT settles from its start-up overshoot, which is small against the 3% of row model_agreement.
 
-With the planted fault (both stage 2 flying capacitors of one unit, in `tests/faults/pump_capacitor.patch`) the same command at ss_cold on a patched copy gave a pump that never passed 2.5 V, Vo = 2.789 V and Rs = 45.3 kohm, a model VPUMP of 0.867 V against 1.216 V in the whole circuit, so row model_headroom fails as the fault entry requires.
+With the planted fault (both stage 2 flying capacitors of one unit, in `tests/faults/pump_capacitor.patch`) the fault entry of the same sign-off run read the model's VPUMP at 0.867 V at ss_cold, 3.19 V at tt and 4.45 V at ff_hot, so row model_headroom fails at two corners and the fault is caught. At ss_cold the pump never passed 2.5 V. Every figure of the bench was printed under the fault.
 
 ## Records
 
