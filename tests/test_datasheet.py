@@ -441,6 +441,15 @@ def test_load_steps_of_the_model_record():
     assert [step.excursion_v for step in steps] == pytest.approx([-0.020, 0.016])
 
 
+def test_a_range_change_ends_the_window_of_a_load_step():
+    time = np.arange(8) * 1e-6
+    record = {"time_s": time, "load_a": np.array([0, 0, 5e-5, 5e-5, 0, 0, 0, 0.0]),
+              "range": np.array([0, 0, 0, 0, 0, 0, 1, 1.0]),
+              "vout_v": np.array([3.3, 3.3, 3.25, 3.29, 3.31, 3.30, 3.8, 3.8])}
+    steps = plots.load_steps(record)
+    assert [step.excursion_v for step in steps] == pytest.approx([-0.05, 0.02])
+
+
 def test_largest_tone_leaves_out_zero_hertz():
     record = plots.read_records(MODEL / "ripple_spectrum.csv", plots.SPECTRUM_COLUMNS)
     assert plots.largest_tone(record) == pytest.approx((2e7, 5e-5))

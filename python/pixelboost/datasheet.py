@@ -345,7 +345,9 @@ def model_sections(sheet, model, doc):
         path = doc / "datasheet_load_step.png"
         plots.plot_load_step(record, path)
         sheet.add(*figure_line(
-            path, "Load-step response", f"Load steps from the model's record {model / 'load_step.csv'} (`make model`, model)."))
+            path, "Load-step response", f"Load steps from the model's record {model / 'load_step.csv'} (`make model`, model). "
+            "The model's regulator is a linear loop, and the real-number model document compares its "
+            "excursions with the transistor circuit's."))
         sheet.table(("Step at (us)", "Load after (uA)", "Largest VOUT excursion (mV)"),
                     [(number(1e6 * step.time), number(1e6 * step.load_a), number(1e3 * step.excursion_v))
                      for step in steps])

@@ -89,9 +89,14 @@ def load_steps(record, settle_fraction=1e-3):
     changes = np.flatnonzero(np.abs(np.diff(load)) > settle_fraction * scale) + 1
     starts = [index for position, index in enumerate(changes)
               if position == 0 or index - changes[position - 1] > 1]
+    # a RANGE change ends a step's window, since VOUT then moves to the other target
+    range_changes = np.flatnonzero(np.diff(record["range"]) != 0) + 1
     steps = []
     for position, start in enumerate(starts):
         end = starts[position + 1] if position + 1 < len(starts) else len(time)
+        later = range_changes[range_changes > start]
+        if later.size:
+            end = min(end, int(later[0]))
         before = vout[start - 1]
         swing = vout[start:end] - before
         steps.append(Step(float(time[start]), float(load[start]), float(swing[np.argmax(np.abs(swing))])))

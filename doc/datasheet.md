@@ -11,6 +11,7 @@ osspixelboost is a regulated boosted rail for the transfer-gate drivers of a CMO
 | VIN | supply | 1.62 to 1.98 V input, the only supply |
 | VSS | supply | ground |
 | CLK | input | 10 MHz pump clock at VIN level |
+| RSTN | input | clears the control logic while low, released on the second CLK edge |
 | EN | input | enables the pump while high |
 | RANGE | input | low selects 3.3 V, high selects 3.8 V |
 | VREF | input | 1.2 V reference |
@@ -29,40 +30,41 @@ osspixelboost is a regulated boosted rail for the transfer-gate drivers of a CMO
 
 ## Specification
 
-From `signoff run signoff/pixelboost.toml`, the sign-off run that `make test` makes, whose verdict was OPEN. The whole-circuit benches run pb_pump_core, pb_pump_bulk and pb_drivers extracted from their layouts (capacitance only) and the other blocks from the schematic. The loop and noise benches freeze the pump, so their figures are the schematic regulator's. Worst is the value nearest its limit over every corner, condition and mismatch sample. A stretch row gates nothing.
+From `signoff run signoff/pixelboost.toml`, the sign-off run that `make test` makes, whose verdict was PASS. The whole-circuit benches run pb_pump_core, pb_pump_bulk and pb_drivers extracted from their layouts (capacitance only) and the other blocks from the schematic. The loop and noise benches freeze the pump, so their figures are the schematic regulator's. Worst is the value nearest its limit over every corner, condition and mismatch sample. A stretch row gates nothing.
 
 | Row | Description | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|---|
-| main_typ | Main function at typical, 3.3 V range (transistors) | within ±3 % | 0.1423 % | tt, 3.3 V range, no-load window 55 to 60 us | extracted core | met |
-| vout | Output error from 3.3 V and 3.8 V at 0 and 50 uA, every corner (transistors) | within ±3 % | 0.2859 % | ff_hot, 3.8 V range, no-load window 55 to 60 us | extracted core | met |
-| vout_mismatch | Output error at 0 and 50 uA under mismatch, untrimmed (transistors) | within ±3 % | 0.5049 % | tt, 3.8 V range, mismatch sample 4, no-load window 55 to 60 us | extracted core | met |
-| ripple | Output ripple peak-to-peak in steady state at 50 uA (extracted core) | at most 5 mV | 0.362 mV | ff_hot, 3.8 V range | extracted core | met |
-| ripple_stretch (stretch) | Output ripple peak-to-peak at 50 uA, stretch goal | at most 1 mV | 0.362 mV | ff_hot, 3.8 V range | extracted core | met |
-| efficiency | Efficiency at 50 uA in the 3.3 V range, all input power counted (extracted core) | at least 30 % | 30.48 % | ff_hot, 3.3 V range | extracted core | met |
-| startup | Time from enable to 90% of 3.8 V at 50 uA (transistors) | at most 40 us | 10.05 us | ss_cold, 3.8 V range | extracted core | met |
-| noload_power | Input power with no load (transistors) | at most 0.5 mW | 0.2525 mW | tt, 3.3 V range | extracted core | met |
-| gate_stress | Largest gate-to-terminal voltage of any device, start-up included (transistors) | at most 5.5 V | 4.322 V | ff_hot, 3.8 V range | extracted core | met |
+| main_typ | Main function at typical, 3.3 V range (transistors) | within ±3 % | 0.1418 % | tt, 3.3 V range, no-load window 55 to 60 us | extracted core | met |
+| vout | Output error from 3.3 V and 3.8 V at 0 and 50 uA, every corner (transistors) | within ±3 % | 0.2867 % | ff_hot, 3.8 V range, no-load window 55 to 60 us | extracted core | met |
+| vout_mismatch | Output error at 0 and 50 uA under mismatch, untrimmed (transistors) | within ±3 % | 0.8334 % | tt, 3.8 V range, mismatch sample 1, no-load window 55 to 60 us | extracted core | met |
+| ripple | Output ripple peak-to-peak in steady state at 50 uA (extracted core) | at most 5 mV | 0.3956 mV | ff_hot, 3.8 V range | extracted core | met |
+| ripple_stretch (stretch) | Output ripple peak-to-peak at 50 uA, stretch goal | at most 1 mV | 0.3956 mV | ff_hot, 3.8 V range | extracted core | met |
+| efficiency | Efficiency at 50 uA in the 3.3 V range, all input power counted (extracted core) | at least 30 % | 30.8 % | ff_hot, 3.3 V range | extracted core | met |
+| startup | Time from enable to 90% of 3.8 V at 50 uA (transistors) | at most 40 us | 10.36 us | ss_cold, 3.8 V range | extracted core | met |
+| noload_power | Input power with no load (transistors) | at most 0.5 mW | 0.2531 mW | tt, 3.3 V range | extracted core | met |
+| gate_stress | Largest gate-to-terminal voltage of any device, start-up included (transistors) | at most 5.5 V | 4.326 V | ff_hot, 3.8 V range | extracted core | met |
 | noise | Integrated output noise, 10 Hz to 1 MHz (schematic, .noise estimate) | at most 300 uV | 211.1 uV | ff_hot, 3.8 V range, 0 uA | schematic | met |
 | noise_stretch (stretch) | Integrated output noise, 10 Hz to 1 MHz, stretch goal (schematic, .noise estimate) | at most 150 uV | 211.1 uV | ff_hot, 3.8 V range, 0 uA | schematic | missed |
 | phase_margin | Regulator phase margin at 0 and 50 uA in both ranges (schematic) | at least 45 deg | 80.94 deg | ff_hot, 3.3 V range, 50 uA | schematic | met |
-| model_agreement | Model against transistors on the unregulated pump output at 50 uA | at most 3 % |  |  | model | not measured, pending |
-| ctrl_bench | Self-checking bench of the control logic around the model, failed checks | at most 0 |  |  | RTL in Icarus | not measured, pending |
-| ctrl_reset | Outputs unknown after reset in the Icarus reset test | at most 0 |  |  | RTL in Icarus | not measured, pending |
-| ctrl_route | Routing violations after the stock OpenROAD flow | at most 0 |  |  | routed gate netlist | not measured, pending |
-| ctrl_setup | Worst setup slack over the slow and fast Liberty corners, 5% derate | at least 0 ns |  |  | routed gate netlist | not measured, pending |
-| ctrl_hold | Worst hold slack over the slow and fast Liberty corners, 5% derate | at least 0 ns |  |  | routed gate netlist | not measured, pending |
+| model_agreement | Model against transistors on the unregulated pump output at 50 uA | at most 3 % | 0.1346 % | tt | model | met |
+| ctrl_bench | Self-checking bench of the control logic around the model, failed checks | at most 0 | 0 | tt | RTL in Icarus | met |
+| ctrl_reset | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 | tt | RTL in Icarus | met |
+| ctrl_route | Routing violations after the stock OpenROAD flow | at most 0 | 0 | tt | routed gate netlist | met |
+| ctrl_setup | Worst setup slack over the slow and fast Liberty corners, 5% derate | at least 0 ns | 27.56 ns | tt | routed gate netlist | met |
+| ctrl_hold | Worst hold slack over the slow and fast Liberty corners, 5% derate | at least 0 ns | 0.09353 ns | tt | routed gate netlist | met |
 | core_area (stretch) | Area of the drawn pump core, reported and not bound | none | 62837 um2 | the bounding box of pb_pump_core | layout | measured |
-| events_peak | Largest excursion of VOUT above target after EN off and on, a held clock, a load release and restore, and RANGE steps (transistors) | at most 5 % | 3.738 % | ff_hot, release at 90.05 us | extracted core | met |
-| events_recovery | Time for VOUT to return within 3% of target after each of those events (transistors) | at most 10 us | 7.599 us | ss_cold, clock at 55.05 us | extracted core | met |
-| events_gate_stress | Largest gate-to-terminal voltage of any device through the mode changes (transistors) | at most 5.5 V | 4.424 V | ff_hot, range_up at 120.00 us | extracted core | met |
-| events_mim_voltage | Largest voltage across any MIM capacitor through the mode changes (the kit's model range) | at most 5 V | 3.849 V | ff_hot, range_up at 120.00 us | extracted core | met |
-| mim_voltage | Largest voltage across any MIM capacitor, start-up included (the kit's model range) | at most 5 V | 3.839 V | ff_hot, 3.3 V range | extracted core | met |
+| events_peak | Largest excursion of VOUT above target after EN off and on, a held clock, a load release and restore, and RANGE steps (transistors) | at most 5 % | 3.739 % | ff_hot, release at 90.05 us | extracted core | met |
+| events_recovery | Time for VOUT to return within 3% of target after each of those events (transistors) | at most 10 us | 7.598 us | ss_cold, clock at 55.05 us | extracted core | met |
+| events_gate_stress | Largest gate-to-terminal voltage of any device through the mode changes (transistors) | at most 5.5 V | 4.452 V | ff_hot, range_up at 120.01 us | extracted core | met |
+| events_mim_voltage | Largest voltage across any MIM capacitor through the mode changes (the kit's model range) | at most 5 V | 3.85 V | ff_hot, range_up at 120.01 us | extracted core | met |
+| mim_voltage | Largest voltage across any MIM capacitor, start-up included (the kit's model range) | at most 5 V | 3.84 V | ff_hot, 3.3 V range | extracted core | met |
+| model_headroom | Model's VPUMP at 50 uA against the headroom budget (model, from block runs at the corner) | at least 4.2 V | 4.474 V | ss_cold | model | met |
 | inner_margin | Phase margin of the loop through the compensation capacitor, with the main loop closed (schematic) | at least 45 deg | 67.55 deg | ss_cold, 3.3 V range, 15 uA | schematic | met |
 | phase_margin_light | Regulator phase margin at 5, 10 and 15 uA, where the bleeder turns off (schematic) | at least 45 deg | 88.28 deg | ff_hot, 3.3 V range, 5 uA | schematic | met |
-| settling | Drift of VOUT over the ripple window at 50 uA, so that ripple is read in steady state (transistors) | at most 1 mV | 0.3423 mV | ff_hot, 3.8 V range | extracted core | met |
-| vout_light | Output error at 5, 10 and 15 uA, where the bleeder turns off, load steps in one run (transistors) | within ±3 % | -0.09024 % | ff_hot, 3.8 V range, load window 80 to 85 us | extracted core | met |
-| ripple_light | Output ripple at 5, 10 and 15 uA, where the bleeder turns off (transistors) | at most 5 mV | 0.4494 mV | ff_hot, 3.8 V range, load window 60 to 65 us | extracted core | met |
-| settling_light | Drift of VOUT over each light-load window, so that ripple is read in steady state (transistors) | at most 1 mV | 0.4372 mV | ff_hot, 3.8 V range, load window 60 to 65 us | extracted core | met |
+| settling | Drift of VOUT over the ripple window at 50 uA, so that ripple is read in steady state (transistors) | at most 1 mV | 0.3747 mV | ff_hot, 3.8 V range | extracted core | met |
+| vout_light | Output error at 5, 10 and 15 uA, where the bleeder turns off, load steps in one run (transistors) | within ±3 % | -0.09017 % | ff_hot, 3.8 V range, load window 80 to 85 us | extracted core | met |
+| ripple_light | Output ripple at 5, 10 and 15 uA, where the bleeder turns off (transistors) | at most 5 mV | 0.4481 mV | ff_hot, 3.8 V range, load window 60 to 65 us | extracted core | met |
+| settling_light | Drift of VOUT over each light-load window, so that ripple is read in steady state (transistors) | at most 1 mV | 0.4362 mV | ff_hot, 3.8 V range, load window 60 to 65 us | extracted core | met |
 
 ## Drawn cells
 
@@ -114,18 +116,7 @@ These items of `signoff/pending` stood open when this file was generated.
 
 | Item | Reason |
 |---|---|
-| ctrl | the control logic pb_ctrl (synchronisers, glitch-free clock gate, reset), its d_cosim run inside pb_top, the typical run with its whole gate netlist at transistor level and its stock OpenROAD flow are not built yet; pb_bias makes ENG from EN and BIASOK and RANGE reaches pb_divider directly |
-| datasheet | make datasheet writes doc/datasheet.md, but its ripple spectrum and load-step sections need build/model/ripple_spectrum.csv and build/model/load_step.csv from make model, which is not built yet, so it ends with an error |
-| fault_clock_gate | the planted fault of the clock-gate flip-flop clocked on the rising edge is not built yet, since the logic is not built |
-| fault_pump_capacitor | the planted fault of both stage 2 flying capacitors built from one unit instead of twelve is not built yet; it must move the model's Rs and fail row model_headroom |
 | mim_overlap_extraction | tool: the sign-off's Magic extraction counts the met4 over met3 overlap under each MIM top plate as wire capacitance (about 82 fF a unit, about 1.0 pF across each 22 pF flying capacitor), although the kit's MIM model already holds it; the whole circuit is judged with that capacitance in, and a rerun of pump_core without it read 4.483 V at ss_cold against 4.501 V |
-| model | the real-number SystemVerilog model, make fit CORNER=ss and make model are not built yet |
-| pixelboost:spec:ctrl_bench | the control logic pb_ctrl and its self-checking Icarus bench are not built yet |
-| pixelboost:spec:ctrl_hold | the control logic pb_ctrl and its OpenROAD flow script are not built yet |
-| pixelboost:spec:ctrl_reset | the control logic pb_ctrl and its reset test are not built yet |
-| pixelboost:spec:ctrl_route | the control logic pb_ctrl and its OpenROAD flow script are not built yet |
-| pixelboost:spec:ctrl_setup | the control logic pb_ctrl and its OpenROAD flow script are not built yet |
-| pixelboost:spec:model_agreement | the real-number model and its command bench are not built yet, so no figure model.agree_pct exists |
 
 ## Curves
 
@@ -133,7 +124,7 @@ These items of `signoff/pending` stood open when this file was generated.
 
 ![Start-up](datasheet_startup.png)
 
-Start-up at 50 uA at tt, from the top bench of the sign-off run (extracted core). EN rises at 5.003 us, and the runs print a time to 90% of target of 6.585 us in the 3.3 V range and 7.609 us in the 3.8 V range.
+Start-up at 50 uA at tt, from the top bench of the sign-off run (extracted core). EN rises at 5.002 us, and the runs print a time to 90% of target of 6.868 us in the 3.3 V range and 7.891 us in the 3.8 V range.
 
 ### Efficiency against load
 
@@ -143,11 +134,36 @@ Efficiency against load at every corner, computed with `figures.efficiency_pct` 
 
 ### Output ripple spectrum
 
-Not generated: build/model/ripple_spectrum.csv is missing (`make model` writes it).
+![Output ripple spectrum](datasheet_ripple.png)
+
+Ripple spectrum of VPUMP and VOUT from the model's record build/model/ripple_spectrum.csv (`make model`, model). The largest tone of VOUT is 16.47 uV at 20 MHz.
 
 ### Load-step response
 
-Not generated: build/model/load_step.csv is missing (`make model` writes it).
+![Load-step response](datasheet_load_step.png)
+
+Load steps from the model's record build/model/load_step.csv (`make model`, model). The model's regulator is a linear loop, and the real-number model document compares its excursions with the transistor circuit's.
+
+| Step at (us) | Load after (uA) | Largest VOUT excursion (mV) |
+|---|---|---|
+| 105 | 50 | -82.96 |
+| 205 | 10 | 82.69 |
+| 305 | 50 | -75.56 |
+| 405 | 0 | 106.1 |
+| 505 | 25 | -25.24 |
+| 605 | 50 | -57.93 |
+| 705 | 5 | 89.65 |
+| 805 | 50 | -79.22 |
+| 905 | 0 | 106.1 |
+| 1105 | 50 | -85.15 |
+| 1205 | 10 | 84.42 |
+| 1305 | 50 | -77.62 |
+| 1405 | 0 | 106.5 |
+| 1505 | 25 | -26.26 |
+| 1605 | 50 | -59.05 |
+| 1705 | 5 | 90.71 |
+| 1805 | 50 | -81.35 |
+| 1905 | 0 | 106.5 |
 
 ### Loop gain
 
@@ -188,10 +204,3 @@ Layout of pb_pump_bulk from its Magic script (`make layout`, picture by `make pi
 ![Layout of pb_drivers](pb_drivers.png)
 
 Layout of pb_drivers from its Magic script (`make layout`, picture by `make pictures`). Its bounding box is 1503 um2 (`signoff run signoff/pb_drivers.toml`).
-
-## Missing inputs
-
-This datasheet is incomplete, since these inputs were missing:
-
-- build/model/load_step.csv
-- build/model/ripple_spectrum.csv
