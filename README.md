@@ -122,7 +122,7 @@ bash .ci/run
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, the drawn cells' runs and the model's records, running only what is missing |
 
 
-In a clean clone with an empty HOME, `.ci/run` took 2732 s on 8 cores in its last run, over the 30 minute goal. The whole circuit's rows took 2058 s of it, and the three planted faults of the models configuration 710 s after them, since the sign-off runs its faults once the rows are done. The model bench and its fault add six runs of about 3.6 CPU minutes each.
+In a clean clone with an empty HOME, `.ci/run` took 2803 s on 8 cores in its last run, over the 30 minute goal. The whole circuit's rows took 2047 s of it, and the three planted faults of the models configuration 690 s after them, since the sign-off runs its faults once the rows are done. The model bench and its fault add six runs of about 3.6 CPU minutes each.
 
 RANGE takes 3v3 or 3v8, and ILOAD a current from 0 to 50u. Anything else stops with an error before a simulation starts.
 
