@@ -61,8 +61,8 @@ conditions = $(addprefix --at ,$(shell PYTHONPATH=python python3 -m pixelboost.c
 check_conditions = @case "$(2)" in *INVALID*) echo "make $(1): stopped, see the error above" >&2; exit 2;; esac
 
 # the model bench's own pump, loop and regulator runs at one corner, without the whole-circuit reference.
-# signoff sim then finds no figure for row model_agreement and exits 1, so the test is the parameter
-# file, which the bench writes only once every run has passed, in a folder that signoff sim empties first
+# signoff sim then finds no figure for rows model_agreement and model_step and exits 1, so the test is the
+# parameter file, which the bench writes only once every run has passed, in a folder that signoff sim empties first
 CORNER ?= tt
 fit_corner = corner=$$(PYTHONPATH=python python3 -m pixelboost.pumpfit corner "$(CORNER)") || { echo "make $@: stopped, CORNER takes ss, tt or ff" >&2; exit 2; }
 

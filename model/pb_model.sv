@@ -18,19 +18,20 @@ module pb_model #(parameter string PARAMETER_FILE = "model/typical.params") (
   real reservoir_f, filter_ohm, filter_f, output_f;
   real divider_ohm, ratio_low, ratio_high, reference_v;
   real crossover_hz, crossover_ratio, second_pole_hz, slew_v_per_s;
-  real quiescent_a, bleed_a, bleed_off_a, dropout_ohm, feedthrough_f, pass_slew_a_per_s;
+  real quiescent_a, bleed_a, bleed_off_a, dropout_ohm, feedthrough_f;
+  real pass_rise_a_per_s, pass_fall_a_per_s;
 
   // state
   real vpump, vpf, vout, drive;
   real pass_a, bleed_now_a;
   real last_ns, edge_ns, vpump_area;
 
-  localparam int COUNT = 22;
+  localparam int COUNT = 23;
   string names[COUNT] = '{"vin_v", "clock_hz", "vo_v", "rs_ohm", "reservoir_f", "filter_ohm",
                           "filter_f", "output_f", "divider_ohm", "ratio_low", "ratio_high",
                           "reference_v", "crossover_hz", "crossover_ratio", "second_pole_hz",
                           "slew_v_per_s", "quiescent_a", "bleed_a", "bleed_off_a", "dropout_ohm",
-                          "feedthrough_f", "pass_slew_a_per_s"};
+                          "feedthrough_f", "pass_rise_a_per_s", "pass_fall_a_per_s"};
   bit found[COUNT];
   bit ready;
 
@@ -57,7 +58,8 @@ module pb_model #(parameter string PARAMETER_FILE = "model/typical.params") (
       18: bleed_off_a = value;
       19: dropout_ohm = value;
       20: feedthrough_f = value;
-      21: pass_slew_a_per_s = value;
+      21: pass_rise_a_per_s = value;
+      22: pass_fall_a_per_s = value;
     endcase
   endfunction
 
@@ -83,7 +85,8 @@ module pb_model #(parameter string PARAMETER_FILE = "model/typical.params") (
       if (!found[i]) $fatal(1, "pb_model: %s has no %s", PARAMETER_FILE, names[i]);
     if (rs_ohm <= 0 || reservoir_f <= 0 || filter_ohm <= 0 || filter_f <= 0 || output_f <= 0
         || divider_ohm <= 0 || crossover_hz <= 0 || second_pole_hz <= 0 || slew_v_per_s <= 0
-        || dropout_ohm <= 0 || bleed_off_a <= 0 || clock_hz <= 0 || pass_slew_a_per_s <= 0)
+        || dropout_ohm <= 0 || bleed_off_a <= 0 || clock_hz <= 0
+        || pass_rise_a_per_s <= 0 || pass_fall_a_per_s <= 0)
       $fatal(1, "pb_model: %s holds a value that must be positive and is not", PARAMETER_FILE);
   endtask
 
@@ -93,6 +96,10 @@ module pb_model #(parameter string PARAMETER_FILE = "model/typical.params") (
 
   function automatic real limit(input real value, input real bound);
     return value > bound ? bound : (value < -bound ? -bound : value);
+  endfunction
+
+  function automatic real between(input real value, input real low, input real high);
+    return value > high ? high : (value < low ? low : value);
   endfunction
 
   // one explicit step of the filter, the loop and the output
@@ -121,8 +128,9 @@ module pb_model #(parameter string PARAMETER_FILE = "model/typical.params") (
         demand_a = headroom_a;
         drive = vout + headroom_a / gm;
       end
-      // the second stage moves the pass gate with a bounded current, so the pass current slews
-      pass_a = pass_a + limit(demand_a - pass_a, pass_slew_a_per_s * seconds);
+      // the second stage moves the pass gate with a bounded current, so the pass current slews,
+      // and at its own rate in each direction
+      pass_a = pass_a + between(demand_a - pass_a, -pass_fall_a_per_s * seconds, pass_rise_a_per_s * seconds);
       bleed_now_a = bleed_a * positive(1.0 - pass_a / bleed_off_a);
       quiescent_now_a = quiescent_a;
     end else begin

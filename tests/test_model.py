@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pixelboost import modelsim, params, pumpfit
+from pixelboost import load_steps, modelsim, params, pumpfit
 from pixelboost.reading import MeasureError
 
 CASES = Path(__file__).parent / "cases" / "model"
@@ -83,3 +83,40 @@ No. of Data Rows : 30365
     assert len(run_errors(log)) == 2
     assert run_errors("Override trtol to 7 for xspice 'A' devices\nNo. of Data Rows : 30365\n") == []
     assert run_errors("Error: no such vector vpump\n") == ["Error: no such vector vpump"]
+
+
+def slewed_steps(tmp_path, rise, fall):
+    # a step from no load to 50 uA at 40 us and its release at 60 us, 3.3 V range
+    path = tmp_path / f"slews_{rise:g}_{fall:g}.params"
+    lines = [line for line in KNOWN.read_text().splitlines() if not line.startswith(("pass_rise", "pass_fall"))]
+    path.write_text("\n".join(lines + [f"pass_rise_a_per_s {rise:g}", f"pass_fall_a_per_s {fall:g}"]) + "\n")
+    steps = [modelsim.Step(0.0, 0.0, 0, 0), modelsim.Step(1e-6, 0.0, 0, 1)]
+    steps += modelsim.ramp(40e-6, 100e-9, 0.0, 50e-6, 0) + modelsim.ramp(60e-6, 100e-9, 50e-6, 0.0, 0)
+    samples = modelsim.run(path, steps, 66e-6, 1e-9, tmp_path / path.stem)
+    time, vout = samples["time_s"], samples["vout_v"]
+    dip = load_steps.dip_below(time, vout, 40e-6, (39e-6, 40e-6), 45e-6)
+    # the peak after the release is the dip of the inverted record
+    peak = load_steps.dip_below(time, -vout, 60e-6, (59e-6, 60e-6), 65e-6)
+    return dip.depth_v, peak.depth_v
+
+
+def test_each_slew_acts_on_its_own_direction(tmp_path):
+    slow_rise = slewed_steps(tmp_path, 15, 60)
+    slow_fall = slewed_steps(tmp_path, 60, 15)
+    # a slower rise deepens the dip after the step up, and a slower fall raises the peak after the release
+    assert slow_rise[0] > 2 * slow_fall[0]
+    assert slow_fall[1] > 2 * slow_rise[1]
+
+
+@pytest.mark.parametrize("start_a, end_a", [(0.0, 40e-6), (40e-6, 0.0)])
+def test_a_load_edge_steps_every_nanosecond(start_a, end_a):
+    steps = modelsim.ramp(1e-6, 4e-9, start_a, end_a, 1)
+    assert [step.time_s for step in steps] == pytest.approx([1.001e-6, 1.002e-6, 1.003e-6, 1.004e-6], abs=1e-15)
+    expected = [start_a + (end_a - start_a) * index / 4 for index in range(1, 5)]
+    assert [step.load_a for step in steps] == pytest.approx(expected, abs=1e-15)
+    assert {(step.range_select, step.enable) for step in steps} == {(1, 1)}
+
+
+def test_a_load_edge_of_part_of_a_nanosecond_stops():
+    with pytest.raises(MeasureError, match="whole number"):
+        modelsim.ramp(1e-6, 2.5e-9, 0.0, 50e-6, 0)

@@ -5,9 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from . import figures, modelsim, params, pumpfit
+from . import figures, load_steps, modelsim, params, pumpfit
 from .cellvalues import flying_units
 from .reading import MeasureError, read_wrdata
 
@@ -23,24 +21,35 @@ PUMP_WINDOW_S = 1e-6
 REFERENCE_LOAD_A = 50e-6
 LOGIC_LINK = "pb_ctrl_logic.vvp"
 REFERENCE_RANGE = 1
-REFERENCE_END_S = 30e-6
+REFERENCE_ENABLE_S = 3e-6
+# the whole circuit starts up with no load, takes 50 uA at the step, and settles at 50 uA by its end
+REFERENCE_STEP_S = 25e-6
+REFERENCE_END_S = 40e-6
 REFERENCE_WINDOW_S = 5e-6
+# VOUT's settled level is its mean over the last microsecond before the step, and the dip is sought after it
+LEVEL_WINDOW_S = 1e-6
+DIP_SEARCH_S = 5e-6
 
 MODEL_ENABLE_S = 1e-6
 MODEL_STOP_S = 60e-6
+MODEL_STEP_S = 50e-6
 MODEL_PERIODS = 200
 
 OUTPUT_F = 200e-12
 REFERENCE_V = 1.2
 TARGETS_V = (3.3, 3.8)
 REGULATOR_LOAD_A = 50e-6
-# the regulator transient: start-up at 50 uA, no load, a light load, then dropout at 50 uA
+# the regulator transient: start-up at 50 uA, the release to no load, the step back up to 50 uA,
+# a light load, then dropout at 50 uA, each change with an edge of 100 ns
 REGULATOR_LIGHT_A = 8e-6
-REGULATOR_WINDOWS = {"full": (20e-6, 25e-6), "none": (40e-6, 45e-6),
-                     "light": (60e-6, 65e-6), "dropout": (75e-6, 80e-6)}
-REGULATOR_DROPOUT_V = 3.45
-# the load of the regulator transient falls from 50 uA to none here
 REGULATOR_RELEASE_S = 25e-6
+REGULATOR_STEP_S = 45e-6
+REGULATOR_LIGHT_S = 60e-6
+REGULATOR_DROPOUT_S = 85e-6
+REGULATOR_WINDOWS = {"full": (20e-6, 25e-6), "none": (40e-6, 45e-6),
+                     "light": (80e-6, 85e-6), "dropout": (95e-6, 100e-6)}
+REGULATOR_DROPOUT_V = 3.45
+EDGE_S = 100e-9
 BUDGET_RS_OHM = 5000
 FEEDTHROUGH_HZ = 20e6
 
@@ -132,7 +141,8 @@ def regulator_circuit(sources):
         "xfilter vpump vpf vin 0 pb_filter",
         f"rpump pump_source vpump {BUDGET_RS_OHM:g}",
         "xota vref fb_ota eng pg vout_ota vpf vin ib 0 pb_ota",
-        "xpass pg vpf vout pb_pass",
+        "xpass pg vpf pass_out pb_pass",
+        "vpass pass_out vout 0",
         "xdivider vout fb rsel 0 pb_divider",
         "vinject fb_ota fb dc 0 ac 0",
         "vinner vout_ota vout dc 0 ac 0",
@@ -170,22 +180,33 @@ def loop_deck(header, netlist):
         ])
 
 
+def steps_pwl(first, changes):
+    # each change (time_s, value) ramps from the value before it over EDGE_S
+    points = [f"0 {first:g}"]
+    value = first
+    for time, level in changes:
+        points += [f"{1e6 * time:.6g}u {value:g}", f"{1e6 * (time + EDGE_S):.6g}u {level:g}"]
+        value = level
+    return f"pwl({' '.join(points)})"
+
+
 def regulator_deck(header, netlist):
     full, light = 1e6 * REGULATOR_LOAD_A, 1e6 * REGULATOR_LIGHT_A
-    release = 1e6 * REGULATOR_RELEASE_S
-    level = (f"pwl(0 {full:g} {release:g}u {full:g} {release + 0.1:g}u 0 45u 0 45.1u {light:g} 65u {light:g} "
-             f"65.1u {full:g})")
+    level = steps_pwl(full, [(REGULATOR_RELEASE_S, 0), (REGULATOR_STEP_S, full), (REGULATOR_LIGHT_S, light),
+                             (REGULATOR_DROPOUT_S, full)])
+    lowered = REGULATOR_DROPOUT_S + 2e-6
     sources = [
         "vsupply vsupply 0 pwl(0 0 2u {vdd})",
         "vreference reference 0 pwl(0 0 2u 1.2)",
         "ibias 0 ibias pwl(0 0 2u 1u)",
         "venable enable_source 0 pwl(0 0 3u 0 3.005u {vdd})",
-        f"vpump pump_source 0 pwl(0 0 2u {{3 * vdd}} 65u {{3 * vdd}} 67u {REGULATOR_DROPOUT_V:g})",
+        f"vpump pump_source 0 pwl(0 0 2u {{3 * vdd}} {1e6 * REGULATOR_DROPOUT_S:g}u {{3 * vdd}} "
+        f"{1e6 * lowered:g}u {REGULATOR_DROPOUT_V:g})",
         f"vlevel level 0 {level}",
         "bload load 0 i = 1e-6 * v(level) * tanh(max(v(load), 0) / 0.1)",
     ]
     stop = REGULATOR_WINDOWS["dropout"][1]
-    saves = "v(vout) v(vpf) v(vpump) v(eng) v(vin) i(vpump) i(vsense)"
+    saves = "v(vout) v(vpf) v(vpump) v(eng) v(vin) i(vpump) i(vsense) i(vpass)"
     return deck_head("regulator start-up, load steps and dropout, 3.3 V range", header, netlist) + \
         [".options klu"] + regulator_circuit(sources) + [f".save {saves}"] + \
         control([f"tran 10n {stop:.6g}", "wrdata regulator.dat all"])
@@ -194,7 +215,8 @@ def regulator_deck(header, netlist):
 def reference_deck(header, netlist):
     load = f"{REFERENCE_LOAD_A:.6g}"
     saves = "v(xtop.vpump) v(clk) v(vin) v(vout)"
-    return deck_head("whole circuit at 50 uA, the model's reference", header, netlist) + [
+    enable = 1e6 * REFERENCE_ENABLE_S
+    return deck_head("whole circuit, a step from no load to 50 uA, the model's reference", header, netlist) + [
         f".include {ROOT / 'spice' / 'pb_ctrl_cosim.spice'}",
         f".include {ROOT / 'build' / 'pb_ctrl_cells.spice'}",
         # ngspice lowercases the model line, so the compiled logic is reached through a link in the run folder
@@ -207,7 +229,7 @@ def reference_deck(header, netlist):
         "rclk clock_source clk 50",
         "vrstn reset_source 0 pwl(0 0 2.5u 0 2.505u {vdd})",
         "rrstn reset_source rstn 1k",
-        "ven enable_source 0 pwl(0 0 3u 0 3.005u {vdd})",
+        f"ven enable_source 0 pwl(0 0 {enable:g}u 0 {enable + 0.005:g}u {{vdd}})",
         "ren enable_source en 1k",
         f"vrange range_source 0 pwl(0 0 2u {{{REFERENCE_RANGE} * vdd}})",
         "rrange range_source range 1k",
@@ -216,7 +238,8 @@ def reference_deck(header, netlist):
         "iibias 0 ibias pwl(0 0 2u 1u)",
         "ribias ibias 0 100meg",
         "cload vout 0 200p",
-        f"bload vout 0 i = {load} * tanh(max(v(vout), 0) / 0.1)",
+        f"vlevel level 0 {steps_pwl(0, [(REFERENCE_STEP_S, 1)])}",
+        f"bload vout 0 i = {load} * v(level) * tanh(max(v(vout), 0) / 0.1)",
         f".save {saves}",
     ] + control(["* the logic's XSPICE devices would lower trtol to 1 for the whole circuit",
                  "set xtrtol=7", f"tran 1n {REFERENCE_END_S:.6g}", "wrdata reference.dat all"])
@@ -294,21 +317,9 @@ def slew_v_per_s(waves, target):
     return 0.4 * target / (high - low)
 
 
-def release_peak_s(waves):
-    # time from the release of the load to the top of VOUT, before the "none" window
-    time, vout = waves.time, waves.column("vout")
-    inside = (time >= REGULATOR_RELEASE_S) & (time < REGULATOR_WINDOWS["none"][0])
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError("the regulator run holds no samples after the release of its load")
-    top = int(np.argmax(vout[inside]))
-    if top == 0 or top == np.count_nonzero(inside) - 1:
-        raise MeasureError("VOUT shows no peak after the release of the load in the regulator run")
-    return float(time[inside][top] - REGULATOR_RELEASE_S)
-
-
 def regulator_figures(waves, divider_ohm):
     means = {name: {column: window_mean(waves, column, span)
-                    for column in ("vout", "vpf", "vpump#branch", "vsense#branch")}
+                    for column in ("vout", "vpf", "vpump#branch", "vsense#branch", "vpass#branch")}
              for name, span in REGULATOR_WINDOWS.items()}
 
     def drawn(name):
@@ -332,11 +343,16 @@ def regulator_figures(waves, divider_ohm):
     bleed_a = bleed["none"] + falling * passes["none"]
     dropout = means["dropout"]
     pass_dropout = load("dropout") + divider("dropout")
-    # the pass current falls by the released load before VOUT turns, so its slew is that load over the time
-    release_s = release_peak_s(waves)
+    # the pass current's slew each way, between its settled levels at 50 uA and at no load
+    passing = {name: means[name]["vpass#branch"] for name in ("full", "none")}
+    current = waves.column("vpass#branch")
+    fall = load_steps.equivalent_slew(waves.time, current, (REGULATOR_RELEASE_S, REGULATOR_WINDOWS["none"][0]),
+                                      passing["full"], passing["none"], "the pass current after the release")
+    rise = load_steps.equivalent_slew(waves.time, current, (REGULATOR_STEP_S, REGULATOR_LIGHT_S),
+                                      passing["none"], passing["full"], "the pass current after the step up")
     return {
-        "release_peak_s": release_s,
-        "pass_slew_a_per_s": (load("full") - load("none")) / release_s,
+        "pass_fall": fall,
+        "pass_rise": rise,
         "quiescent_a": quiescent,
         "bleed_a": bleed_a,
         "bleed_off_a": bleed_a / falling,
@@ -353,6 +369,21 @@ def run_model(folder, parameter_file):
     samples = modelsim.run(parameter_file, steps, MODEL_STOP_S, 1e-9, folder / "icarus")
     start = MODEL_STOP_S - MODEL_PERIODS * modelsim.CLOCK_PERIOD_S
     return modelsim.period_mean(samples, "vpump_v", start, MODEL_PERIODS)
+
+
+def step_dip(time, vout, step_s):
+    settled = (step_s - LEVEL_WINDOW_S, step_s)
+    return load_steps.dip_below(time, vout, step_s, settled, step_s + DIP_SEARCH_S)
+
+
+def run_model_step(folder, parameter_file):
+    # the reference's step from no load, once the model has settled, which takes it longer than the circuit
+    steps = [modelsim.Step(0.0, 0.0, REFERENCE_RANGE, 0), modelsim.Step(MODEL_ENABLE_S, 0.0, REFERENCE_RANGE, 1)]
+    steps += modelsim.ramp(MODEL_STEP_S, EDGE_S, 0.0, REFERENCE_LOAD_A, REFERENCE_RANGE)
+    # the record runs a clock period past the search, since each row stands at the middle of its interval
+    stop = MODEL_STEP_S + DIP_SEARCH_S + modelsim.CLOCK_PERIOD_S
+    samples = modelsim.run(parameter_file, steps, stop, 1e-9, folder / "icarus_step")
+    return step_dip(samples["time_s"], samples["vout_v"], MODEL_STEP_S)
 
 
 def measure(folder, header, netlist, corner, vdd, reference):
@@ -415,8 +446,12 @@ def measure(folder, header, netlist, corner, vdd, reference):
         ("dropout_ohm", regulator["dropout_ohm"], "pass device from VPF to VOUT in dropout at 50 uA, regulator run"),
         ("feedthrough_f", OUTPUT_F * feedthrough / (1 - feedthrough),
          "VPF to VOUT coupling that gives the loop run's attenuation at 20 MHz"),
-        ("pass_slew_a_per_s", regulator["pass_slew_a_per_s"],
-         "released load over the time to the VOUT peak after the release at 50 uA, regulator run"),
+        ("pass_rise_a_per_s", regulator["pass_rise"].rate_a_per_s,
+         "pass current's rise after a step from no load to 50 uA, as the ramp that leaves the same charge "
+         "undelivered, regulator run"),
+        ("pass_fall_a_per_s", regulator["pass_fall"].rate_a_per_s,
+         "pass current's fall after the release of 50 uA, as the ramp that delivers the same excess charge, "
+         "regulator run"),
     ]
     first = (f"generated by python3 -m pixelboost.model_bench, the model bench of signoff/pixelboost.toml, "
              f"at corner {corner}")
@@ -438,8 +473,10 @@ def measure(folder, header, netlist, corner, vdd, reference):
         f"bleed_ua = {1e6 * regulator['bleed_a']:.4g}",
         f"bleed_off_ua = {1e6 * regulator['bleed_off_a']:.4g}",
         f"dropout_v = {regulator['dropout_v']:.4g}",
-        f"release_peak_us = {1e6 * regulator['release_peak_s']:.4g}",
-        f"pass_slew_ua_per_us = {regulator['pass_slew_a_per_s']:.4g}",
+        f"pass_rise_ua_per_us = {regulator['pass_rise'].rate_a_per_s:.4g}",
+        f"pass_rise_us = {1e6 * regulator['pass_rise'].reach_s:.4g}",
+        f"pass_fall_ua_per_us = {regulator['pass_fall'].rate_a_per_s:.4g}",
+        f"pass_fall_us = {1e6 * regulator['pass_fall'].reach_s:.4g}",
     ]
     vpump_model = run_model(folder, folder / "model.params")
     lines.append(f"vpump_v = {vpump_model:.6g}")
@@ -459,11 +496,25 @@ def measure(folder, header, netlist, corner, vdd, reference):
     vpump_reference, _ = period_mean(waves, "xtop.vpump", (end - REFERENCE_WINDOW_S, end))
     earlier, _ = period_mean(waves, "xtop.vpump", (end - 2 * REFERENCE_WINDOW_S, end - REFERENCE_WINDOW_S))
     error_pct = 100 * (vpump_model - vpump_reference) / vpump_reference
+    circuit = step_dip(waves.time, waves.column("vout"), REFERENCE_STEP_S)
+    before = REFERENCE_STEP_S - LEVEL_WINDOW_S
+    level_drift = circuit.level_v - window_mean(waves, "vout", (before - LEVEL_WINDOW_S, before))
+    model = run_model_step(folder, folder / "model.params")
+    step_pct = 100 * (model.depth_v - circuit.depth_v) / circuit.depth_v
     return lines + [
         f"reference_vpump_v = {vpump_reference:.6g}",
         f"reference_drift_mv = {1e3 * abs(vpump_reference - earlier):.4g}",
         f"agree_pct = {abs(error_pct):.4g}",
         f"agree_note: the model reads {error_pct:+.3f}% against the whole circuit's VPUMP at 50 uA",
+        f"reference_level_v = {circuit.level_v:.6g}",
+        f"reference_level_drift_mv = {1e3 * abs(level_drift):.4g}",
+        f"reference_dip_mv = {1e3 * circuit.depth_v:.4g}",
+        f"reference_dip_us = {1e6 * circuit.at_s:.4g}",
+        f"model_level_v = {model.level_v:.6g}",
+        f"model_dip_mv = {1e3 * model.depth_v:.4g}",
+        f"model_dip_us = {1e6 * model.at_s:.4g}",
+        f"step_pct = {abs(step_pct):.4g}",
+        f"step_note: the model's dip after 0 to 50 uA reads {step_pct:+.2f}% against the whole circuit's",
     ]
 
 
@@ -478,7 +529,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m pixelboost.model_bench",
         description="Fit the pump, measure the regulator, write the model's parameters, "
-                    "and compare the model with the whole circuit at 50 uA.")
+                    "and compare the model with the whole circuit's step from no load to 50 uA.")
     parser.parse_args(arguments)
     try:
         folder = Path(environment("SIGNOFF_DIR"))
@@ -486,7 +537,7 @@ def main(arguments=None):
         netlist = Path(environment("SIGNOFF_NETLIST"))
         corner = environment("SIGNOFF_CORNER")
         vdd = float(environment("SIGNOFF_VDD"))
-        # make fit sets reference=0 and stops once the parameter file is written
+        # make fit and row model_headroom set reference=0, which stops once the model has run
         reference = float(os.environ.get("SIGNOFF_REFERENCE", "1")) != 0
         lines = measure(folder, header, netlist, corner, vdd, reference)
     except (MeasureError, ValueError) as error:

@@ -21,6 +21,15 @@ class Step:
     enable: int
 
 
+def ramp(time_s, edge_s, start_a, end_a, range_select, enable=1):
+    # a load edge as a step in each nanosecond, the model's own step
+    count = int(round(edge_s / 1e-9))
+    if count < 1 or abs(count * 1e-9 - edge_s) > 1e-12:
+        raise MeasureError("a load edge must last a whole number of nanoseconds")
+    return [Step(time_s + index * 1e-9, start_a + (end_a - start_a) * index / count, range_select, enable)
+            for index in range(1, count + 1)]
+
+
 def write_schedule(path, steps):
     times = [step.time_s for step in steps]
     if not steps or any(later < earlier for earlier, later in zip(times, times[1:])):

@@ -55,6 +55,8 @@ The whole circuit runs with pb_pump_core, pb_pump_bulk and pb_drivers extracted 
 | Setup slack, slow and fast Liberty, 5% derate (ctrl_setup) | at least 0 ns | 27.56 ns | slow, ENG output |
 | Hold slack, slow and fast Liberty, 5% derate (ctrl_hold) | at least 0 ns | 0.094 ns | fast, EN synchroniser |
 
+Row model_step, the project's own, holds the model's dip after a step from no load to 50 uA within 15% of the whole circuit's at every corner. The run above predates that row, whose figures from the model bench at each corner are in the model document.
+
 The three drawn cells each have a configuration of kind analog with DRC, LVS, extraction and one row on the block alone, all on the extracted layout. The figures come from `signoff run signoff/CELL.toml`, whose last line is SIGNOFF PASS for each.
 
 | Row | Limit | Worst | Where |
@@ -122,7 +124,7 @@ bash .ci/run
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, the drawn cells' runs and the model's records, running only what is missing |
 
 
-In a clean clone with an empty HOME, `.ci/run` took 2803 s on 8 cores in its last run, over the 30 minute goal. The whole circuit's rows took 2047 s of it, and the three planted faults of the models configuration 690 s after them, since the sign-off runs its faults once the rows are done. The model bench and its fault add six runs of about 3.6 CPU minutes each.
+In a clean clone with an empty HOME, `.ci/run` took 2803 s on 8 cores in its last run, over the 30 minute goal. The whole circuit's rows took 2047 s of it, and the three planted faults of the models configuration 690 s after them, since the sign-off runs its faults once the rows are done. The model bench now runs at each corner with and without its whole-circuit reference, and its fault reruns only the run without it, which takes under half as long (the model document gives the times).
 
 RANGE takes 3v3 or 3v8, and ILOAD a current from 0 to 50u. Anything else stops with an error before a simulation starts.
 

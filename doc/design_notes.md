@@ -107,3 +107,10 @@ Figures in this section come from the model bench, `signoff sim signoff/pixelboo
 | `make fit` stopped at once with "another run is using build/signoff/pixelboost.sim.model" while a model bench ran | signoff sim keeps one run to each output folder | `make fit` gives signoff sim a folder of its own, `build/model/fit_CORNER` |
 | The model's peak after a release of 50 uA at tt was 90.2 mV against 114.3 mV in the events bench, and its dip after 50 uA was applied 82.2 mV against 122.6 mV (`make model`, means over 500 ns, and `signoff sim signoff/pixelboost.toml events --corner tt --samples 0`). The model document had put the dip at about 0.5 V, which the record of the same command does not show | the model's pass current followed the loop's demand at once, through a conductance at VOUT, while in the circuit the second stage of pb_ota moves the pass gate with a bounded current | the pass current slews at most at Sp, the released load over the time to the VOUT peak in the regulator run (51.9 uA/us at tt). The dip stays short, since the circuit raises its pass current more slowly than it lowers it and the regulator run holds no clean step up from no load |
 | In the first CI run of the model bench, row model_agreement read 308 to 513% at every corner, although the same bench had read 0.13% at tt in the working copy | ngspice lowercases the model line, so the path to the compiled logic in a clone under a folder with capitals did not exist, and d_cosim only warned and ran the whole circuit without its logic | the bench links the compiled logic into its run folder under a lowercase name, and counts a co-simulation that cannot load its logic as a failed run |
+| The model's dip after a step from 0 to 50 uA was 83.0 mV at tt against 122.6 mV in the events bench (`make model`) | one slew, read from the release, served both directions, while the circuit's pass current rises at about 23 uA/us until the boost comparator of pb_ota takes effect, and falls faster | the regulator run steps from no load to 50 uA, and the model has a slew in each direction, each read as the ramp that leaves the same charge undelivered as the pass current (26.3 uA/us up and 44.7 uA/us down at tt). Row model_step holds the model's dip within 15% of the whole circuit's, and the model reads 4.1 to 9.7% shallow at the three corners |
+| Read as the mean slope of the pass current to its new level, the rise was 33.4 uA/us at tt, and the model dips 91 to 101 mV with rises of 32 to 35 uA/us, against 121.5 mV in the regulator run (the model in Icarus on the bench's tt parameters, both ranges) | the circuit's rise is slow and then fast, and a linear ramp with the same end delivers more charge early | the slew is the ramp of equal undelivered charge, S = ΔI²/(2Q) |
+| With the step at 20 us, the whole circuit's VOUT was still falling by 3.5 mV/us in the microsecond before it, about 11 mV above its target (the reference deck run by hand with the bench's header and netlists, tt) | VOUT overshoots to 3.90 V when the circuit starts up with no load, and returns at the loop's rate | the step is at 25 us, where VOUT falls by 0.45 to 1.27 mV/us at the three corners, and the bench prints that drift |
+| The model's VOUT stood 18 mV above its target at 25 us, falling by about 5 mV/us, when the model took the step at the circuit's time (tt) | the model has no release comparator, so its start-up overshoot, above 4.1 V, decays at the rate of its loop | the model takes the same step at 50 us, where it stands within 0.1 mV of its target |
+| The first model bench run with the step stopped with "the record does not cover 24 to 30 us" | each row of the model's record stands at the middle of its interval, so the record ended half a nanosecond short of the end of the search | the model runs a clock period past the search |
+| The test of the model with known parameters read Rs 0.57% high in the 3.8 V range with a rise slew of 25 uA/us in its file (`python3 -m pytest tests/test_model.py`) | with the slower rise the model's start-up overshoot decays later, and VPUMP still moved in the test's first window | the test's file keeps 50 uA/us up and 40 uA/us down, and a test of its own checks that each slew acts on its own direction |
+| The bleeder's figures moved by 0.7% at tt (Ib 51.37 to 51.71 uA) when the light load of the regulator run followed 50 uA instead of no load | its window, 15 to 20 us after the step, approached the level from the other side and had not quite settled | the light window is 20 to 25 us after its step (Ib 51.50 uA at tt) |

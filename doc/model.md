@@ -26,9 +26,9 @@ Cres dVPUMP/dt = -(VPUMP - VPF)/Rf, Cf dVPF/dt = (VPUMP - VPF)/Rf - Ipass - Iq.
 
 The regulator is its loop. A drive u integrates the error at FB, slew-limited, and the pass device turns it into current through a transconductance that places the second pole at VOUT:
 
-du/dt = clamp(k (VREF - β VOUT), ±SR), k = 2π fc √(1 + (fc/p2)²) / βc, Id = gm (u - VOUT), gm = 2π p2 Cout, |dIpass/dt| ≤ Sp.
+du/dt = clamp(k (VREF - β VOUT), ±SR), k = 2π fc √(1 + (fc/p2)²) / βc, Id = gm (u - VOUT), gm = 2π p2 Cout, -Sf ≤ dIpass/dt ≤ Sr.
 
-β is the divider ratio of the selected range and βc the ratio at which fc was measured, so the crossover scales with β as in the circuit. The pass current Ipass follows the demand Id no faster than Sp, since the second stage of pb_ota moves the pass gate with a bounded current. Id is never negative and never above the dropout limit (VPF - VOUT)/Rdo; at that limit u is held where the pass device saturates, so the loop does not wind up. The output node is
+β is the divider ratio of the selected range and βc the ratio at which fc was measured, so the crossover scales with β as in the circuit. The pass current Ipass follows the demand Id no faster than Sr on the way up and Sf on the way down, since the second stage of pb_ota moves the pass gate with a bounded current, and the boost and release comparators widen that bound on either side. Id is never negative and never above the dropout limit (VPF - VOUT)/Rdo; at that limit u is held where the pass device saturates, so the loop does not wind up. The output node is
 
 (Cout + Cft) dVOUT/dt = Ipass - Iload - VOUT/Rdiv - Ibleed + Cft dVPF/dt,
 
@@ -50,10 +50,23 @@ with the bleeder Ibleed = Ib (1 - Ipass/Ioff) while positive, and Cft the coupli
 | quiescent_a | Iq | regulator run at 50 uA, the current from VPUMP less the load and the divider |
 | bleed_a, bleed_off_a | Ib and Ioff | regulator run at 0 and 8 uA, a line through the bleeder currents |
 | dropout_ohm | Rdo | regulator run at 50 uA with its supply lowered to 3.45 V |
-| pass_slew_a_per_s | Sp | regulator run, the released 50 uA over the time from the release to the VOUT peak |
+| pass_rise_a_per_s | Sr | regulator run, the step from no load to 50 uA, as the ramp that leaves the same charge undelivered as the pass current |
+| pass_fall_a_per_s | Sf | regulator run, the release of 50 uA, as the ramp that delivers the same excess charge as the pass current |
 | vin_v, clock_hz, reference_v, output_f | VIN, f, VREF, Cout | the corner, the bench clock and reference, and the specification's 200 pF |
 
-The pump run drives pb_clkgen, pb_drivers, pb_pump_core, pb_pump_bulk and pb_filter from a 10 MHz clock through 50 ohm, with the three drawn cells extracted (capacitance only). The load at VPUMP steps every 3 us after a start-up of 7 us, and each load is read over the last 10 clock periods before the next step. The loop and regulator runs hold the regulator of the loop bench, pb_filter, pb_bias, pb_ota, pb_pass and pb_divider, fed from 3 VIN behind 5 kohm in place of the pump, so that they measure the regulator whatever the pump does.
+The pump run drives pb_clkgen, pb_drivers, pb_pump_core, pb_pump_bulk and pb_filter from a 10 MHz clock through 50 ohm, with the three drawn cells extracted (capacitance only). The load at VPUMP steps every 3 us after a start-up of 7 us, and each load is read over the last 10 clock periods before the next step. The loop and regulator runs hold the regulator of the loop bench, pb_filter, pb_bias, pb_ota, pb_pass and pb_divider, fed from 3 VIN behind 5 kohm in place of the pump, so that they measure the regulator whatever the pump does. A 0 V source in series with pb_pass gives the pass current.
+
+The regulator run is in the 3.3 V range. It starts up at 50 uA, releases the load at 25 us, takes it from no load back to 50 uA at 45 us, goes to 8 uA at 60 us, and at 85 us returns to 50 uA while its supply falls to 3.45 V. Each change of load has an edge of 100 ns. The windows are 20 to 25 us at 50 uA, 40 to 45 us at no load, 80 to 85 us at 8 uA and 95 to 100 us in dropout.
+
+## Pass current slews
+
+The pass current does not move at one rate. In the regulator run at tt it rises after the step from its no-load level of 17.8 uA at about 23 uA/us, until the boost comparator of pb_ota takes effect about 0.85 us after the step, and then at about 90 uA/us to its level of 52.3 uA at 50 uA. A ramp at the mean slope to that level, 33.4 uA/us, delivers the load too early and gives too small a dip. Each slew is therefore the rate of the ramp that leaves the same charge undelivered,
+
+S = ΔI² / (2Q), Q = ∫ |I1 - Ipass| dt,
+
+where ΔI = I1 - I0 is the change between the pass current's means in the settled windows before and after the step, and the integral runs from the start of the load's edge until Ipass first reaches I1. The rise is read at the step up (I0 at no load, I1 at 50 uA) and the fall at the release (the other way round). The dip after a step is close to that charge over Cout, so the model's dip follows the circuit's whatever the shape of the rise, and the model's equations keep one slew in each direction although the circuit's answer has two time scales. The bench prints each slew and the time that the pass current took to reach its new level (`pass_rise_ua_per_us`, `pass_rise_us`, `pass_fall_ua_per_us`, `pass_fall_us`).
+
+This holds while the slew sets the dip. Faster than about 40 uA/us at tt, the demand Id of the model's linear loop rather than its slew limits the pass current, and the model's dip stops at about 85 mV in the 3.8 V range (the model bench's step run through `pixelboost.modelsim` on `model/typical.params` with pass_rise_a_per_s set to 100). A circuit that answers a step faster than that, for example through a fast load path in pb_ota, needs a faster path from VOUT to Id in the model, not a faster slew. Row model_step fails once the circuit dips less than about 74 mV in the 3.8 V range at tt, 15% below that floor.
 
 ## Fit
 
@@ -61,25 +74,41 @@ The pump run drives pb_clkgen, pb_drivers, pb_pump_core, pb_pump_bulk and pb_fil
 
 | Corner | Vo | Rs | Residual | C | Cs, effective | fc | Phase margin | p2 | SR | Iq | Ib, Ioff | Dropout at 50 uA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 4.785 V | 5028 ohm | 3.50 mV | 19.29 pF | 0.59 pF | 52.6 kHz | 81.6 deg | 354 kHz | 0.547 V/us | 8.45 uA | 64.2, 20.6 uA | 53 mV |
-| tt | 5.302 V | 4026 ohm | 0.46 mV | 21.82 pF | 3.02 pF | 44.2 kHz | 80.7 deg | 269 kHz | 0.512 V/us | 8.45 uA | 51.4, 23.3 uA | 63 mV |
-| ff_hot | 5.827 V | 3560 ohm | 0.21 mV | 24.48 pF | 3.61 pF | 39.8 kHz | 81.3 deg | 260 kHz | 0.616 V/us | 9.02 uA | 47.0, 27.1 uA | 71 mV |
+| ss_cold | 4.780 V | 5010 ohm | 3.56 mV | 19.30 pF | 0.66 pF | 52.6 kHz | 81.6 deg | 354 kHz | 0.547 V/us | 8.45 uA | 64.3, 20.6 uA | 53 mV |
+| tt | 5.298 V | 4006 ohm | 0.27 mV | 21.82 pF | 3.15 pF | 44.2 kHz | 80.7 deg | 269 kHz | 0.512 V/us | 8.45 uA | 51.5, 23.3 uA | 63 mV |
+| ff_hot | 5.827 V | 3561 ohm | 0.17 mV | 24.48 pF | 3.60 pF | 39.8 kHz | 81.3 deg | 260 kHz | 0.616 V/us | 9.02 uA | 47.2, 27.0 uA | 71 mV |
 
-At ss_cold the pump's points bend downwards with load, since the switches lose overdrive as VPUMP falls, and the line leaves a residual of 3.5 mV over a span of 0.3 V.
+At ss_cold the pump's points bend downwards with load, since the switches lose overdrive as VPUMP falls, and the line leaves a residual of 3.6 mV over a span of 0.3 V.
 
 ## Agreement
 
-The bench `model` runs the block runs above at each corner, runs the model in Icarus with 50 uA at VOUT in the 3.8 V range, and compares its VPUMP, averaged over the last 200 clock periods of 60 us, with the whole circuit. The whole circuit is `pb_top` as bench top instantiates it, at 50 uA in the 3.8 V range, run for 30 us with enable at 3 us, and its VPUMP is averaged over whole clock periods from 25 to 30 us. The fit never sees 50 uA. The bench prints `agree_pct` (row model_agreement), the model's `vpump_v` (row model_headroom, at least 4.20 V), `vo_v`, `rs_ohm` and `cs_pf`. One run takes about 3.6 CPU minutes.
+The bench `model` runs the block runs above at each corner, runs the model in Icarus with 50 uA at VOUT in the 3.8 V range, and compares its VPUMP, averaged over the last 200 clock periods of 60 us, with the whole circuit. The whole circuit is `pb_top` as bench top instantiates it, in the 3.8 V range with enable at 3 us. It starts up with no load, takes 50 uA at 25 us over an edge of 100 ns, and runs to 40 us, and its VPUMP is averaged over whole clock periods from 35 to 40 us. The fit never sees 50 uA. The bench prints `agree_pct` (row model_agreement), the model's `vpump_v` (row model_headroom, at least 4.20 V), `vo_v`, `rs_ohm` and `cs_pf`, and the figures of the step below.
 
-| Corner | Model VPUMP | Whole circuit VPUMP | Model against circuit |
-|---|---|---|---|
-| tt | 5.0519 V | 5.0588 V | -0.135% |
-| ss_cold | 4.4744 V | 4.4724 V | +0.044% |
-| ff_hot | 5.6050 V | 5.6010 V | +0.072% |
+| Corner | Model VPUMP | Whole circuit VPUMP | Model against circuit | Drift of the reference |
+|---|---|---|---|---|
+| tt | 5.0520 V | 5.0564 V | -0.088% | 4.5 mV |
+| ss_cold | 4.4744 V | 4.4692 V | +0.116% | 5.7 mV |
+| ff_hot | 5.6053 V | 5.5978 V | +0.134% | 4.3 mV |
 
-These rows come from the model bench in one run of `signoff run signoff/pixelboost.toml` (the run that `make test` makes in CI), with the three drawn cells extracted and the logic co-simulated in the whole circuit. The reference still drifts by 2 to 5 mV over its last 5 us, while VOUT settles from its start-up overshoot, which is small against the 3% of row model_agreement.
+These figures come from `signoff sim signoff/pixelboost.toml model --corner CORNER --samples 0` at each corner, with the three drawn cells extracted, the regulator's cells from the schematic and the logic co-simulated in the whole circuit. The drift is the change of the reference's VPUMP from the 5 us before its window, while the circuit settles after the step, and is small against the 3% of row model_agreement.
 
-With the planted fault (both stage 2 flying capacitors of one unit, in `tests/faults/pump_capacitor.patch`) the fault entry of the same sign-off run read the model's VPUMP at 0.867 V at ss_cold, 3.19 V at tt and 4.45 V at ff_hot, so row model_headroom fails at two corners and the fault is caught. At ss_cold the pump never passed 2.5 V. Every figure of the bench was printed under the fault.
+With the planted fault (both stage 2 flying capacitors of one unit, in `tests/faults/pump_capacitor.patch`) the fault entry of the last whole sign-off run, before the step was added, read the model's VPUMP at 0.867 V at ss_cold, 3.19 V at tt and 4.45 V at ff_hot, so row model_headroom fails at two corners and the fault is caught. At ss_cold the pump never passed 2.5 V. The model's run at 50 uA that gives `vpump_v` is unchanged since.
+
+## Step
+
+The bench reads the dip of VOUT after the whole circuit's step from no load to 50 uA: its settled level is the mean over the microsecond before the step, and the dip is the lowest VOUT in the 5 us after it. The model takes the same step, from no load to 50 uA over 100 ns in the 3.8 V range, at 50 us, since its own start-up overshoot takes longer to settle than the circuit's. The bench prints the circuit's `reference_dip_mv`, the model's `model_dip_mv`, and `step_pct`, the size of their difference relative to the circuit's dip, which row model_step (the project's own) holds within 15% at every corner. It also prints `reference_level_drift_mv`, the change of the circuit's level from the microsecond before, since the circuit is still settling from its start-up overshoot at 25 us.
+
+| Corner | Sr | Sf | Whole circuit dip | Model dip | Model against circuit | Drift of the level |
+|---|---|---|---|---|---|---|
+| tt | 26.3 uA/us | 44.7 uA/us | 130.6 mV | 123.0 mV | -5.8% | 0.94 mV |
+| ss_cold | 29.5 uA/us | 54.2 uA/us | 113.3 mV | 108.6 mV | -4.1% | 0.45 mV |
+| ff_hot | 25.6 uA/us | 40.0 uA/us | 136.1 mV | 122.9 mV | -9.7% | 1.27 mV |
+
+The figures come from the same runs as the agreement above. The model reads shallow at every corner, since the circuit dips deeper in the 3.8 V range than in the 3.3 V range of the regulator run that gives the slews. At tt the regulator run dips 121.5 mV in the 3.3 V range and the model 121.5 mV for the same step in that range (the model bench's step run through `pixelboost.modelsim` on `model/typical.params`), while the whole circuit dips 130.6 mV in the 3.8 V range. The boost comparator turns on at a fixed error at FB, which is a larger error at VOUT in the 3.8 V range, and is the likely cause.
+
+## Run time
+
+Row model_headroom is judged on the bench's run with `reference=0`, which stops once the model has run, and rows model_agreement and model_step on the run with the reference. The bench runs twice at each corner, and the planted fault of row model_headroom reruns only the short run. In the runs above the short run took 87 to 98 s, and the run with the reference 274 to 310 s, of which the whole circuit took 174 to 216 s, on a machine shared with other runs. The short run takes about half as long as the whole circuit alone, so the model bench costs about 1430 CPU s in a whole sign-off, nine runs in all, against about 1720 s had the fault rerun the run with the reference, and each of the fault's reruns takes about 100 s instead of about 300 s. The reference's length is set by its windows: its level needs the circuit settled at no load by 25 us, and its VPUMP window needs 10 us at 50 uA after the step.
 
 ## Records
 
@@ -98,11 +127,11 @@ With the planted fault (both stage 2 flying capacitors of one unit, in `tests/fa
 
 ## Load steps
 
-`make model` prints the largest dip after a step from 0 to 50 uA and the largest peak after a step from 50 to 0 uA in the 3.3 V range. The circuit's figures come from the bench events at tt, `signoff sim signoff/pixelboost.toml events --corner tt --samples 0`, with the load restored at 105 us and released at 90 us.
+`make model` prints the largest dip after a step from 0 to 50 uA and the largest peak after a step from 50 to 0 uA in the 3.3 V range. The circuit's figures come from the bench events at tt, `signoff sim signoff/pixelboost.toml events --corner tt --samples 0`, with the load restored at 105 us and released at 90 us, each over an edge of 100 ns.
 
 | tt, 3.3 V range | Model, `make model` | Events bench |
 |---|---|---|
-| Dip, 0 to 50 uA | 83.0 mV | 122.6 mV |
-| Peak, 50 to 0 uA | 106.1 mV | 114.3 mV |
+| Dip, 0 to 50 uA | 129.7 mV | 122.6 mV |
+| Peak, 50 to 0 uA | 122.7 mV | 114.3 mV |
 
-The model's regulator has no boost, release or windup comparator of pb_ota. Its pass current slews at one rate Sp in both directions, which the release sets. The circuit raises its pass current more slowly than it lowers it, so the model's dip is 32% smaller than the circuit's, and the datasheet's load-step plot reads optimistic by that much on a rising load. A second measured figure, a step up from no load in the regulator run, would set the rate of rise on its own.
+The model's record steps its load at once, without the edge of the events bench, so its dip and peak read 6 to 7% deeper than the circuit's. With the edge, as in the model bench's step, the model dips 121.5 mV at tt in the 3.3 V range.
