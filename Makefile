@@ -28,9 +28,6 @@ build/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@" >&2; rm -f $@; exit 1; }
 
-cells/pb_divider.sch: cells/pb_divider.py
-	python3 cells/pb_divider.py
-
 # control logic, synthesised for d_cosim and typed out at transistor level
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 build/pb_ctrl_gates.v: rtl/pb_ctrl.sv rtl/synth.tcl
