@@ -77,15 +77,21 @@ model:
 	PYTHONPATH=python python3 -m pixelboost.model_records $(CORNER)
 
 .PHONY: typ corners noise test
+# signoff sim exits 1 for a row missed at the chosen condition as for a failed run, so these targets
+# end in an error only when a row got no figure; signoff run in make test judges the rows
+measured = PYTHONPATH=python python3 -m pixelboost.measured --status $$? $(1)
+
 typ:
 	$(call check_conditions,typ,$(call conditions,RANGE=$(RANGE) ILOAD=$(ILOAD)))
 	$(MAKE) --no-print-directory build
-	signoff sim $(CONFIG) top --corner tt --samples 0 $(call conditions,RANGE=$(RANGE) ILOAD=$(ILOAD))
+	signoff sim --out build/typ $(CONFIG) top --corner tt --samples 0 $(call conditions,RANGE=$(RANGE) ILOAD=$(ILOAD)); \
+	$(call measured,build/typ)
 
 corners:
 	$(call check_conditions,corners,$(call conditions,RANGE=$(RANGE)))
 	$(MAKE) --no-print-directory build
-	signoff sim $(CONFIG) top loop noise --corner $(CORNERS) --samples 0 $(call conditions,RANGE=$(RANGE))
+	signoff sim --out build/corners $(CONFIG) top loop noise --corner $(CORNERS) --samples 0 $(call conditions,RANGE=$(RANGE)); \
+	$(call measured,build/corners)
 
 noise: build
 	signoff sim $(CONFIG) noise --corner tt

@@ -105,21 +105,21 @@ bash .ci/setup && make typ RANGE=3v3 ILOAD=50u
 bash .ci/run
 ```
 
-| Target | What it does |
-|---|---|
-| `make build` | netlists every leaf with xschem into `build/` and draws the layouts |
-| `make layout` | runs the Magic scripts of `layout/` into `build/layout/CELL.mag` and GDS |
-| `make pictures` | writes the layout pictures `doc/CELL.png` with KLayout |
-| `make ctrl` | the control logic's Icarus bench and reset test, then its stock OpenROAD flow |
-| `make crossings` | the benches top, loop and noise at the two crossings of devices against passives |
-| `make gates` | the top bench at tt, 3.8 V and 50 uA, once with the logic co-simulated and once with its gate netlist at transistor level |
-| `make typ RANGE=3v3 ILOAD=50u` | the whole circuit at typical, printing `vout_v`, `ripple_mv` and `eff_pct` among its figures |
-| `make corners RANGE=3v8` | the benches top, loop and noise at tt, ss_cold and ff_hot |
-| `make noise` | the regulator's .noise estimate at typical |
-| `make fit CORNER=ss` | the pump blocks at six loads and the regulator runs at ss_cold (or tt, ff for tt and ff_hot), the line Vo - Iout Rs with the effective Cs, and the model's parameter file `build/model/CORNER.params` |
-| `make model` | the real-number model in Icarus for a 2 ms load-step record and a ripple spectrum at tt (CORNER as for fit), with their plots |
-| `make test` | pytest, then `signoff run` on each configuration in `signoff/`, then the pending list |
-| `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, the drawn cells' runs and the model's records, running only what is missing |
+| Target | What it does | Exit status |
+|---|---|---|
+| `make build` | netlists every leaf with xschem into `build/` and draws the layouts | non-zero when a tool fails or writes no subcircuit, module, save list or GDS |
+| `make layout` | runs the Magic scripts of `layout/` into `build/layout/CELL.mag` and GDS | non-zero when Magic fails or writes no GDS |
+| `make pictures` | writes the layout pictures `doc/CELL.png` with KLayout | that of KLayout |
+| `make ctrl` | the control logic's Icarus bench and reset test, then its stock OpenROAD flow | non-zero when a tool stops or a report can't be read; failures, violations and slack are printed as figures |
+| `make crossings` | the benches top, loop and noise at the two crossings of devices against passives | that of `signoff sim`, 1 when a row is missed or gets no figure at a crossing |
+| `make gates` | the top bench at tt, 3.8 V and 50 uA, once with the logic co-simulated and once with its gate netlist at transistor level | that of `signoff sim`, 1 when a row of bench top is missed or gets no figure there |
+| `make typ RANGE=3v3 ILOAD=50u` | the whole circuit at typical into `build/typ`, printing `vout_v`, `ripple_mv` and `eff_pct` among its figures | 0 once every row of bench top has its figures at that condition, met or missed; non-zero when a simulation fails, a figure is missing or the condition is outside the specification |
+| `make corners RANGE=3v8` | the benches top, loop and noise at tt, ss_cold and ff_hot into `build/corners` | as for `make typ`, over the three benches and corners |
+| `make noise` | the regulator's .noise estimate at typical | that of `signoff sim`, 1 when the noise row is missed or gets no figure |
+| `make fit CORNER=ss` | the pump blocks at six loads and the regulator runs at ss_cold (or tt, ff for tt and ff_hot), the line Vo - Iout Rs with the effective Cs, and the model's parameter file `build/model/CORNER.params` | 0 once the parameter file is written |
+| `make model` | the real-number model in Icarus for a 2 ms load-step record and a ripple spectrum at tt (CORNER as for fit), with their plots | non-zero when the fit, a record or a plot fails |
+| `make test` | pytest, then `signoff run` on each configuration in `signoff/`, then the pending list | 0 when pytest passes and every configuration ends in SIGNOFF PASS or SIGNOFF OPEN |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, the drawn cells' runs and the model's records, running only what is missing | non-zero when an input is missing or the datasheet can't be written; a sign-off that did not pass shows in its rows, not in the status |
 
 
 In a clean clone with an empty HOME, `.ci/run` took 2803 s on 8 cores in its last run, over the 30 minute goal. The whole circuit's rows took 2047 s of it, and the three planted faults of the models configuration 690 s after them, since the sign-off runs its faults once the rows are done. The model bench and its fault add six runs of about 3.6 CPU minutes each.
