@@ -96,6 +96,18 @@ corners:
 noise: build
 	signoff sim $(CONFIG) noise --corner tt
 
+# each device group's share of the integrated output noise, from a configuration that CI does not run
+build/noise_split.sp: benches/noise.sp python/pixelboost/noise_split.py
+	PYTHONPATH=python python3 -m pixelboost.noise_split deck $< > $@.partial
+	mv $@.partial $@
+
+SPLIT := build/noise_split
+.PHONY: noise-split
+noise-split: build build/noise_split.sp
+	signoff sim -j 2 --out $(SPLIT)/ff_hot benches/noise_split.toml noise_split --corner ff_hot --samples 0 --at vsel=1 --at iload=0,5e-5
+	signoff sim -j 2 --out $(SPLIT)/others benches/noise_split.toml noise_split --corner tt,ss_cold --samples 0 --at vsel=1 --at iload=0
+	PYTHONPATH=python python3 -m pixelboost.noise_split table $(SPLIT)/ff_hot $(SPLIT)/others
+
 # only a last line of SIGNOFF PASS is signed off; OPEN means every failure is in signoff/pending
 # the configurations run side by side, since the whole circuit's runs outlast the drawn cells' by far
 test: build

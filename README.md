@@ -116,6 +116,7 @@ bash .ci/run
 | `make typ RANGE=3v3 ILOAD=50u` | the whole circuit at typical into `build/typ`, printing `vout_v`, `ripple_mv` and `eff_pct` among its figures | 0 once every row of bench top has its figures at that condition, met or missed; non-zero when a simulation fails, a figure is missing or the condition is outside the specification |
 | `make corners RANGE=3v8` | the benches top, loop and noise at tt, ss_cold and ff_hot into `build/corners` | as for `make typ`, over the three benches and corners |
 | `make noise` | the regulator's .noise estimate at typical | that of `signoff sim`, 1 when the noise row is missed or gets no figure |
+| `make noise-split` | the output noise of bench noise split by device group, at ff_hot in the 3.8 V range at 0 and 50 uA and at tt and ss_cold at no load, as a table | non-zero when a run fails or its split can't be read |
 | `make fit CORNER=ss` | the pump blocks at six loads and the regulator runs at ss_cold (or tt, ff for tt and ff_hot), the line Vo - Iout Rs with the effective Cs, and the model's parameter file `build/model/CORNER.params` | 0 once the parameter file is written |
 | `make model` | the real-number model in Icarus for a 2 ms load-step record and a ripple spectrum at tt (CORNER as for fit), with their plots | non-zero when the fit, a record or a plot fails |
 | `make test` | pytest, then `signoff run` on each configuration in `signoff/`, then the pending list | 0 when pytest passes and every configuration ends in SIGNOFF PASS or SIGNOFF OPEN |

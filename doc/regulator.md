@@ -80,6 +80,51 @@ Output noise in uV rms from 10 Hz to 1 MHz, an estimate from .noise:
 
 The first-stage input pair works in moderate inversion at 1 uA a side, which keeps its gm high for its current. Cc of about 8.2 pF keeps the crossover within 34.8 to 58.8 kHz and lets the first stage slew Cc quickly when the pass device leaves dropout at the end of start-up (design notes). The noise row holds with its largest figure, 211 uV, at ff_hot in the 3.8 V range with no load. The phase margin is at least 80.9 deg and the margin of the loop through Cc at least 67.5 deg.
 
+## Noise by source
+
+`make noise-split` runs bench noise with ngspice's summary of each device (schematic, .noise estimate) at ff_hot in the 3.8 V range at 0 and 50 uA, and at tt and ss_cold in the 3.8 V range at no load. It is not part of CI. `python3 -m pixelboost.noise_split` adds each device's power from 10 Hz to 1 MHz into its group, and the powers of all devices add up to the bench's total within 0.1%. The totals equal the noise table above. Each cell gives the group's noise in uV rms and its share of the total power.
+
+| Source | ff_hot, 3.8 V, 0 uA | tt, 3.8 V, 0 uA | ss_cold, 3.8 V, 0 uA | ff_hot, 3.8 V, 50 uA |
+|---|---|---|---|---|
+| input pair | 48.0 (5.2%) | 46.6 (5.3%) | 43.7 (5.5%) | 46.7 (8.1%) |
+| first-stage mirror | 107.6 (26.0%) | 109.8 (29.6%) | 109.7 (34.8%) | 103.9 (40.3%) |
+| tail | 9.9 (0.2%) | 9.5 (0.2%) | 9.0 (0.2%) | 7.5 (0.2%) |
+| damping resistor | 33.0 (2.4%) | 32.5 (2.6%) | 31.6 (2.9%) | 25.0 (2.3%) |
+| second stage | 94.1 (19.9%) | 83.5 (17.1%) | 70.6 (14.4%) | 59.2 (13.1%) |
+| PG diode and pass device | 72.1 (11.7%) | 64.6 (10.2%) | 53.4 (8.2%) | 59.4 (13.2%) |
+| bleeder | 110.2 (27.3%) | 104.6 (26.9%) | 92.0 (24.5%) | 0.1 (0.0%) |
+| comparators | 5.4 (0.1%) | 1.2 (0.0%) | 1.7 (0.0%) | 5.3 (0.1%) |
+| hold switches | 1.6 (0.0%) | 1.2 (0.0%) | 1.0 (0.0%) | 0.9 (0.0%) |
+| divider resistors | 49.1 (5.4%) | 50.4 (6.2%) | 51.7 (7.7%) | 47.8 (8.5%) |
+| range switch | 0.6 (0.0%) | 0.6 (0.0%) | 0.7 (0.0%) | 0.6 (0.0%) |
+| bias | 29.4 (1.9%) | 26.5 (1.7%) | 23.7 (1.6%) | 61.5 (14.1%) |
+| filter resistor | 0.1 (0.0%) | 0.0 (0.0%) | 0.0 (0.0%) | 0.1 (0.0%) |
+| pump | 0.8 (0.0%) | 0.1 (0.0%) | 0.0 (0.0%) | 0.7 (0.0%) |
+| rest | 0.0 (0.0%) | 0.0 (0.0%) | 0.0 (0.0%) | 0.0 (0.0%) |
+| total | 211.1 | 201.8 | 185.9 | 163.6 |
+
+| Group | Devices |
+|---|---|
+| input pair | pb_ota M5, M6 |
+| first-stage mirror | pb_ota M7, M8 |
+| tail | pb_ota M2 |
+| damping resistor | pb_ota R1 |
+| second stage | pb_ota M9, its cascode M10 and its limit M27 |
+| PG diode and pass device | pb_ota M11, pb_pass M1 |
+| bleeder | pb_ota M12 to M17 and M55 to M58, the sense copy, its cascode, the subtraction and the bleeder |
+| comparators | pb_ota M18 to M26 and M28 to M44 |
+| hold switches | pb_ota M45 to M54 |
+| divider resistors | the 143 units of pb_divider |
+| range switch | pb_divider M1 |
+| bias | pb_bias, and pb_ota M1, M3 and M4 |
+| filter resistor | pb_filter R1 |
+| pump | the rest of the frozen pump |
+| rest | the bench's source resistors |
+
+At no load the first-stage mirror, the bleeder and the second stage make 73 to 74% of the power, and the input pair about 5%. The largest single devices at ff_hot with no load are the second-stage device M9 (17.5%), the mirror M8 and M7 (13.7% and 12.2%), the PG diode M11 (11.6%) and the bleeder diode M16 (8.2%). The bleeder is off at 50 uA, which accounts for most of the drop from 211 to 164 uV. There the 1 uA mirror of pb_bias, M1 and M2, gives 6.1% and 6.2%, next after the first-stage mirror, the PG diode and M9. The stretch row of 150 uV needs about half of the power at ff_hot with no load removed, which the input pair and the divider alone cannot give.
+
+The res_high_po units make thermal noise, and the kit's model gives them no flicker term. A unit below FB gives 4.68 times the power of a unit above it, against (91/42)^2 = 4.69 for their gains to VOUT, and the ten units that the switch shorts in the 3.8 V range add less than 0.1 uV together. No resistor reads zero noise, and no device reads a negative power at these four conditions. The range switch, a fully-on nfet_g5v0d10v5, adds 0.6 to 0.7 uV of positive power, so these figures show no sign of the kit's negative thermal noise for such switches.
+
 ## Mode changes
 
 Bench `events` runs the whole circuit at 50 uA through every mode change once per corner, in the same run as the figures above. Each event is timed from its end. The peak is the largest excursion above target, and after a RANGE step it is taken against the new target once VOUT has first crossed it.
@@ -122,4 +167,4 @@ The bleeder falls linearly with load and is off at 50 uA. The loop bench solves 
 ## Open problems
 
 - The quiescent current from VPF in the loop bench includes the frozen pump's leakage, which reaches about 84 uA at ff_hot with no load. The running circuit's no-load input power is a row of bench top.
-- Noise meets 300 uV but not the 150 uV stretch.
+- Noise meets 300 uV but not the 150 uV stretch. The first-stage mirror, the bleeder and the second stage make most of it (noise by source).
