@@ -82,7 +82,8 @@ def test_check_counts_figures_of_every_condition(tmp_path):
     assert measured.check(run_folder(tmp_path, values=values), 1) == (3, 4)
 
 
-# table.md and values.csv as signoff sim left them, from small decks that run, crash or print too little
+# table.md and values.csv as signoff sim left them: small decks that run, crash or print too little,
+# the loop and noise benches at tt, and bench top with an ngspice that stops at once with an error
 FIXTURES = Path(__file__).parent / "fixtures" / "measured"
 
 
