@@ -28,9 +28,6 @@ build/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@" >&2; rm -f $@; exit 1; }
 
-cells/pb_divider.sch: cells/pb_divider.py
-	python3 cells/pb_divider.py
-
 # control logic, synthesised for d_cosim and typed out at transistor level
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 build/pb_ctrl_gates.v: rtl/pb_ctrl.sv rtl/synth.tcl
@@ -80,18 +77,36 @@ model:
 	PYTHONPATH=python python3 -m pixelboost.model_records $(CORNER)
 
 .PHONY: typ corners noise test
+# signoff sim exits 1 for a row missed at the chosen condition as for a failed run, so these targets
+# end in an error only when a row got no figure; signoff run in make test judges the rows
+measured = PYTHONPATH=python python3 -m pixelboost.measured --status $$? $(1)
+
 typ:
 	$(call check_conditions,typ,$(call conditions,RANGE=$(RANGE) ILOAD=$(ILOAD)))
 	$(MAKE) --no-print-directory build
-	signoff sim $(CONFIG) top --corner tt --samples 0 $(call conditions,RANGE=$(RANGE) ILOAD=$(ILOAD))
+	signoff sim --out build/typ $(CONFIG) top --corner tt --samples 0 $(call conditions,RANGE=$(RANGE) ILOAD=$(ILOAD)); \
+	$(call measured,build/typ)
 
 corners:
 	$(call check_conditions,corners,$(call conditions,RANGE=$(RANGE)))
 	$(MAKE) --no-print-directory build
-	signoff sim $(CONFIG) top loop noise --corner $(CORNERS) --samples 0 $(call conditions,RANGE=$(RANGE))
+	signoff sim --out build/corners $(CONFIG) top loop noise --corner $(CORNERS) --samples 0 $(call conditions,RANGE=$(RANGE)); \
+	$(call measured,build/corners)
 
 noise: build
 	signoff sim $(CONFIG) noise --corner tt
+
+# each device group's share of the integrated output noise, from a configuration that CI does not run
+build/noise_split.sp: benches/noise.sp python/pixelboost/noise_split.py
+	PYTHONPATH=python python3 -m pixelboost.noise_split deck $< > $@.partial
+	mv $@.partial $@
+
+SPLIT := build/noise_split
+.PHONY: noise-split
+noise-split: build build/noise_split.sp
+	signoff sim -j 2 --out $(SPLIT)/ff_hot benches/noise_split.toml noise_split --corner ff_hot --samples 0 --at vsel=1 --at iload=0,5e-5
+	signoff sim -j 2 --out $(SPLIT)/others benches/noise_split.toml noise_split --corner tt,ss_cold --samples 0 --at vsel=1 --at iload=0
+	PYTHONPATH=python python3 -m pixelboost.noise_split table $(SPLIT)/ff_hot $(SPLIT)/others
 
 # only a last line of SIGNOFF PASS is signed off; OPEN means every failure is in signoff/pending
 # the configurations run side by side, since the whole circuit's runs outlast the drawn cells' by far
