@@ -97,9 +97,5 @@ let fc_inner_khz = fci/1e3
 echo "pm_inner_deg = $&pm_inner_deg"
 echo "fc_inner_khz = $&fc_inner_khz"
 
-* reference level at which BIASOK rises
-dc vreference 0 1.2 0.005
-let biasok_level = v(biasok)/v(vin)
-meas dc vref_biasok_v when biasok_level=0.5 rise=1
 .endc
 .end

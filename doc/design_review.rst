@@ -41,7 +41,8 @@ it. Figures come from the schematic, through ``signoff sim`` on the named bench 
      - serious
      - pb_bias raises BIASOK only when IBIAS flows and VREF is above about 0.9 V, and the pump
        clock runs only while EN and BIASOK are both high.
-     - Run 5 below. Row gate_stress.
+     - Run 5 below. Row gate_stress, and row biasok_level, which reports the VREF level at
+       which BIASOK rises (bench ``biasok``).
    * - A timer-only READY output would claim regulation that it cannot see.
      - serious
      - There is no READY output. A power-good output needs a comparator and a clock-loss detector.

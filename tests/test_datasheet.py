@@ -15,6 +15,7 @@ TOP_ABOUT = "Output error at 0 and 50 uA (transistors)"
 NOISE_ABOUT = "Integrated output noise (schematic, .noise estimate)"
 RIPPLE_ABOUT = "Ripple, stretch goal"
 MODEL_ABOUT = "Model against transistors"
+BIASOK_ABOUT = "VREF level at which BIASOK rises, reported and not bound"
 
 CONFIG = f"""
 kind = "models"
@@ -49,6 +50,10 @@ deck = "benches/light.sp"
 name = "noise"
 deck = "benches/noise.sp"
 
+[[bench]]
+name = "biasok"
+deck = "benches/biasok.sp"
+
 [[spec]]
 name = "vout"
 figure = "top.vout_err_pct"
@@ -73,6 +78,13 @@ max = 1.0
 unit = "mV"
 stretch = true
 about = "{RIPPLE_ABOUT}"
+
+[[spec]]
+name = "biasok_level"
+figure = "biasok.vref_biasok_v"
+stretch = true
+unit = "V"
+about = "{BIASOK_ABOUT}"
 
 [[spec]]
 name = "model_agreement"
@@ -124,9 +136,11 @@ VALUES = [
     ("vout", "tt vsel=1", -0.9), ("vout", "tt vsel=1", 0.3),
     ("noise", "tt iload=0.0 vsel=0", 190.0), ("noise", "tt iload=5e-05 vsel=1", 150.0),
     ("ripple_stretch", "tt vsel=0", 1.5), ("ripple_stretch", "tt vsel=1", 0.4),
+    ("biasok_level", "tt", 0.92), ("biasok_level", "ss_cold", 0.99),
 ]
 STATUS = {TOP_ABOUT: "met on the schematic", NOISE_ABOUT: "met on the schematic",
-          RIPPLE_ABOUT: "missed on the schematic (stretch)", MODEL_ABOUT: "not measured"}
+          RIPPLE_ABOUT: "missed on the schematic (stretch)", MODEL_ABOUT: "not measured",
+          BIASOK_ABOUT: "met on the schematic (stretch)"}
 
 
 def write_run(run, values=VALUES, figures=None):
@@ -271,6 +285,11 @@ def test_drawn_cell_rows_and_checks(built):
 def test_noise_row_is_schematic(built):
     line = table_line(built, "noise")
     assert "| 190 uV | tt, 3.3 V range, 0 uA | schematic | met |" in line
+
+
+def test_biasok_row_is_schematic_and_reads_its_largest_level(built):
+    line = table_line(built, "biasok_level (stretch)")
+    assert "| none | 0.99 V | ss_cold | schematic | met |" in line
 
 
 def test_stretch_and_pending_rows_are_marked(built):

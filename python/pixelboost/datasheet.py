@@ -15,8 +15,8 @@ CURVES_FOLDER = "build/datasheet/curves"
 CURVES_COMMAND = (f"signoff sim -j 2 --out {CURVES_FOLDER} signoff/pixelboost.toml loop noise "
                   "--corner tt --samples 0 --at vsel=0,1 --at iload=0,5e-5")
 MODEL_RECORDS = {"load_step": plots.LOAD_STEP_COLUMNS, "ripple_spectrum": plots.SPECTRUM_COLUMNS}
-# loop and noise freeze the pump, so their figures come from the regulator's schematic
-FROZEN_PUMP = ("loop", "noise")
+# loop and noise freeze the pump and biasok holds pb_bias alone, so their figures come from the schematic
+SCHEMATIC_BENCHES = ("loop", "noise", "biasok")
 COMMAND_VIEWS = {"model": "model", "ctrl_sim": "RTL in Icarus", "ctrl_flow": "routed gate netlist"}
 # pixelboost.post top prints vout_err_pct for the load window first and for the no-load window second
 PRINT_ORDER = {("top", "vout_err_pct"): (f"load window {figures.microseconds(figures.LOAD_WINDOW)}",
@@ -104,7 +104,7 @@ def view(config, spec):
         raise MeasureError(f"row {spec['name']} reads bench {bench}, which the configuration does not have")
     if "command" in benches[bench]:
         raise MeasureError(f"command bench {bench} has no view in COMMAND_VIEWS")
-    if bench in FROZEN_PUMP:
+    if bench in SCHEMATIC_BENCHES:
         return "schematic"
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     return "extracted core" if drawn else "schematic"
@@ -399,7 +399,8 @@ def build(root, run, curves, model, doc):
               f"From `signoff run {MAIN_CONFIG}`, the sign-off run that `make test` makes, whose verdict was "
               f"{report['verdict']}. The whole-circuit benches run pb_pump_core, pb_pump_bulk and pb_drivers "
               "extracted from their layouts (capacitance only) and the other blocks from the schematic. "
-              "The loop and noise benches freeze the pump, so their figures are the schematic regulator's. "
+              "The loop and noise benches freeze the pump, so their figures are the schematic regulator's, "
+              "and the biasok bench runs pb_bias alone from its schematic. "
               "Worst is the value nearest its limit over every corner, condition and mismatch sample. "
               "A stretch row gates nothing.", "")
     row_table(sheet, config, run, report, ranges, pending)

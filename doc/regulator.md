@@ -80,6 +80,16 @@ Output noise in uV rms from 10 Hz to 1 MHz, an estimate from .noise:
 
 The first-stage input pair works in moderate inversion at 1 uA a side, which keeps its gm high for its current. Cc of about 8.2 pF keeps the crossover within 34.8 to 58.8 kHz and lets the first stage slew Cc quickly when the pass device leaves dropout at the end of start-up (design notes). The noise row holds with its largest figure, 211 uV, at ff_hot in the 3.8 V range with no load. The phase margin is at least 80.9 deg and the margin of the loop through Cc at least 67.5 deg.
 
+## BIASOK level
+
+Bench `biasok` sweeps VREF from 0 to 1.2 V in steps of 5 mV and prints `vref_biasok_v`, the level at which BIASOK crosses half of VIN. It holds pb_bias alone, fed through the source impedances of the loop bench, with its IB drawn by a copy of the bias diode of pb_ota. The level depends on neither load nor range, so the bench runs once per corner. The figures come from `signoff sim signoff/pixelboost.toml biasok --corner tt,ss_cold,ff_hot --samples 0` on the schematic.
+
+| Corner | vref_biasok_v |
+|---|---|
+| tt | 0.923 V |
+| ss_cold | 0.993 V |
+| ff_hot | 0.857 V |
+
 ## Mode changes
 
 Bench `events` runs the whole circuit at 50 uA through every mode change once per corner, in the same run as the figures above. Each event is timed from its end. The peak is the largest excursion above target, and after a RANGE step it is taken against the new target once VOUT has first crossed it.
