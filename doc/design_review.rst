@@ -199,8 +199,8 @@ which is not built yet.
      - The row holds the return within 3% to 10 us, and the 1% time is printed with no bound.
      - Row events_recovery. The 1% times reach 11.50 us, after the held clock at ss_cold.
    * - CI could not hold 30 minutes with the new runs, since ``top`` ran 40 times.
-     - ``events`` runs once per corner and visits both ranges, and the light loads are load steps
-       in one run per range and corner (bench ``light``).
+     - ``events`` runs in two parts per corner, each of which visits both ranges, and the light
+       loads are load steps in one run per range and corner (bench ``light``).
      - The CI time, recorded in the README.
 
 Corner crossings

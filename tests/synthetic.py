@@ -94,34 +94,53 @@ def top_run(folder, end=60.0, drop=(), change=None):
     return folder
 
 
-EVENTS_END = 140.0
-EVENTS = {
-    "vin": [(0, 0.0), (2, 1.8), (140, 1.8)],
-    "en": [(0, 0.0), (5, 0.0), (5.1, 1.8), (25, 1.8), (25.1, 0.0), (30, 0.0), (30.1, 1.8), (140, 1.8)],
-    "target": [(0, 3.8), (70, 3.8), (70.001, 3.3), (120, 3.3), (120.001, 3.8), (140, 3.8)],
-    "vsense#branch": [(0, 0.0), (6, 50e-6), (90, 50e-6), (90.1, 0.0), (105, 0.0), (105.1, 50e-6),
-                      (140, 50e-6)],
-    "vvin#branch": [(0, 0.0), (2, -300e-6), (140, -300e-6)],
-    "xtop.vpump": [(0, 0.0), (2, 1.8), (5, 1.8), (15, 5.0), (140, 5.0)],
-    "xtop.xreg.pg": [(0, 0.0), (5, 0.0), (6, 4.0), (140, 4.0)],
-    # start-up, EN off and on, clock hold, RANGE down, load release and restore, RANGE up
+# part 0: start-up, EN off and on, clock hold, RANGE down
+MODES_END = 85.0
+MODES = {
+    "vin": [(0, 0.0), (2, 1.8), (85, 1.8)],
+    "en": [(0, 0.0), (5, 0.0), (5.1, 1.8), (25, 1.8), (25.1, 0.0), (30, 0.0), (30.1, 1.8), (85, 1.8)],
+    "target": [(0, 3.8), (70, 3.8), (70.001, 3.3), (85, 3.3)],
+    "vsense#branch": [(0, 0.0), (6, 50e-6), (85, 50e-6)],
+    "vvin#branch": [(0, 0.0), (2, -300e-6), (85, -300e-6)],
+    "xtop.vpump": [(0, 0.0), (2, 1.8), (5, 1.8), (15, 5.0), (85, 5.0)],
+    "xtop.xreg.pg": [(0, 0.0), (5, 0.0), (6, 4.0), (85, 4.0)],
+    "part": [(0, 0.0), (85, 0.0)],
     "vout": [(0, 0.0), (5, 0.0), (15, 3.8), (25, 3.8), (30, 2.6), (32, 4.0), (36, 3.8), (45, 3.8),
-             (55, 1.7), (60, 3.8), (70, 3.8), (72, 3.2), (74, 3.35), (78, 3.3), (90, 3.3),
-             (92, 3.45), (100, 3.3), (105, 3.3), (106, 3.2), (110, 3.3), (120.01, 3.3), (124, 3.9),
-             (130, 3.8), (140, 3.8)],
+             (55, 1.7), (60, 3.8), (70, 3.8), (72, 3.2), (74, 3.35), (78, 3.3), (85, 3.3)],
 }
-EVENTS_HOLD = (45.0, 55.0)
+MODES_HOLD = (45.0, 55.0)
+
+# part 1: start-up at 3.3 V, load released and restored, RANGE up, load released and restored at 3.8 V
+LOADS_END = 100.0
+LOADS = {
+    "vin": [(0, 0.0), (2, 1.8), (100, 1.8)],
+    "en": [(0, 0.0), (5, 0.0), (5.1, 1.8), (100, 1.8)],
+    "target": [(0, 3.3), (55, 3.3), (55.001, 3.8), (100, 3.8)],
+    "vsense#branch": [(0, 0.0), (6, 50e-6), (25, 50e-6), (25.1, 0.0), (40, 0.0), (40.1, 50e-6), (70, 50e-6),
+                      (70.1, 0.0), (85, 0.0), (85.1, 50e-6), (100, 50e-6)],
+    "vvin#branch": [(0, 0.0), (2, -300e-6), (100, -300e-6)],
+    "xtop.vpump": [(0, 0.0), (2, 1.8), (5, 1.8), (15, 5.0), (100, 5.0)],
+    "xtop.xreg.pg": [(0, 0.0), (5, 0.0), (6, 4.0), (100, 4.0)],
+    "part": [(0, 1.0), (100, 1.0)],
+    # release at 3.3 V: peak 3.42 V, dip 3.28 V; restore at 3.3 V: dip 3.19 V, peak 3.31 V;
+    # release at 3.8 V: peak 3.95 V and no dip; restore at 3.8 V: dip 3.66 V and no peak
+    "vout": [(0, 0.0), (5, 0.0), (15, 3.3), (25.1, 3.3), (26, 3.42), (30, 3.28), (34, 3.3), (40.1, 3.3),
+             (41, 3.19), (44, 3.31), (46, 3.3), (55, 3.3), (58, 3.85), (62, 3.8), (70.1, 3.8), (71, 3.95),
+             (76, 3.8), (85.1, 3.8), (86, 3.66), (90, 3.8), (100, 3.8)],
+}
+PARTS = {0: (MODES, MODES_END, MODES_HOLD), 1: (LOADS, LOADS_END, None)}
 
 
-def events_run(folder, change=None):
+def events_run(folder, part=0, change=None):
     folder = Path(folder)
     for name in ("run.sp", "cells.spice"):
         shutil.copy(CASES / "top" / name, folder / name)
-    points = dict(EVENTS)
+    base, end, hold = PARTS[part]
+    points = dict(base)
     if change:
         change(points)
-    clock = clock_points(EVENTS_END, hold=EVENTS_HOLD)
-    time = grid(*points.values(), clock, end=EVENTS_END, dense=(70.0, 72.0))
+    clock = clock_points(end, hold=hold)
+    time = grid(*points.values(), clock, end=end, dense=(70.0, 72.0))
     columns = {name: pwl(time, values) for name, values in points.items()}
     columns["clk"] = pwl(time, clock)
     columns["supply"] = columns["vin"]

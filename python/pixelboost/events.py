@@ -5,7 +5,9 @@ import numpy as np
 from .figures import crossings, enable_edges, window
 from .reading import MeasureError
 
-KINDS = ("enable", "clock", "range_down", "range_up", "release", "restore")
+# bench events runs its mode changes and its load steps as two parts, selected by its parameter part
+PARTS = {0: ("enable", "clock", "range_down"), 1: ("release", "restore", "range_up")}
+LOAD_KINDS = ("release", "restore")
 BANDS = (3.0, 1.0)
 # a clock that does not cross half of VIN for this long is held
 HOLD = 1e-6
@@ -28,6 +30,16 @@ class Recovery:
     peak_time: float
     times_us: list
     reached: list
+
+
+@dataclass
+class Excursion:
+    dip_pct: float
+    peak_pct: float
+
+    @property
+    def largest_pct(self):
+        return max(self.dip_pct, self.peak_pct)
 
 
 def target_steps(time, target):
@@ -76,14 +88,30 @@ def settled(time, en, vin, vout, target):
     return float(reached[0])
 
 
-def find_events(time, en, clock, vin, load_current, target, vout):
+def part_kinds(part):
+    if part not in PARTS:
+        raise MeasureError(f"part {part} is none of the bench's parts {', '.join(str(key) for key in PARTS)}")
+    return PARTS[part]
+
+
+def range_count(events, kind, time, target):
+    levels = {round(float(np.interp(event.time, time, target)), 1) for event in events if event.kind == kind}
+    return len(levels)
+
+
+def find_events(time, en, clock, vin, load_current, target, vout, part):
+    kinds = part_kinds(part)
     start = settled(time, en, vin, vout, target)
     events = (enable_events(time, en, vin) + clock_events(time, clock, vin)
               + target_steps(time, target) + load_events(time, load_current, start))
     events = sorted((event for event in events if event.start > start), key=lambda event: event.time)
-    missing = [kind for kind in KINDS if kind not in {event.kind for event in events}]
+    missing = [kind for kind in kinds if kind not in {event.kind for event in events}]
     if missing:
-        raise MeasureError(f"the run shows no {', no '.join(missing)} event after start-up")
+        raise MeasureError(f"part {part} shows no {', no '.join(missing)} event after start-up")
+    # the load steps are taken in both ranges
+    for kind in (kind for kind in LOAD_KINDS if kind in kinds):
+        if range_count(events, kind, time, target) < 2:
+            raise MeasureError(f"part {part} shows {kind} events in one range only, not in both")
     return events
 
 
@@ -130,6 +158,13 @@ def recovery(time, vout, target, event, end):
             times_us.append(1e6 * (back - event.time))
             reached.append(True)
     return Recovery(peak_pct, peak_time, times_us, reached)
+
+
+def excursion(time, vout, target, event, end):
+    _, (volts, targets) = window(time, (event.time, end), vout, target)
+    level = float(np.median(targets))
+    error = 100 * (volts - level) / level
+    return Excursion(max(0.0, float(-error.min())), max(0.0, float(error.max())))
 
 
 def event_windows(events, run_end):

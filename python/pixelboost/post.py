@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import events, figures
 from .reading import MeasureError, flatten, read_netlist, read_wrdata
 
@@ -117,15 +119,31 @@ def event_lines(found, run_end, waves):
         if not result.reached[0]:
             lines.append(f"recover_note: vout was not back within 3% of target before the {event.kind} "
                          "window ended, so recover_us is the length of that window")
+        if event.kind in events.LOAD_KINDS:
+            swing = events.excursion(time, vout, target, event, end)
+            lines += [f"{event.kind} at {event.time * 1e6:.2f} us: dip {swing.dip_pct:.2f}% below target, "
+                      f"peak {swing.peak_pct:.2f}% above",
+                      figure("load_dip_pct", swing.dip_pct),
+                      figure("load_peak_pct", swing.peak_pct),
+                      figure("load_excursion_pct", swing.largest_pct)]
     return lines
+
+
+def bench_part(waves):
+    values = waves.column("part")
+    part = float(values[0])
+    if np.ptp(values) > 1e-6 or abs(part - round(part)) > 1e-6:
+        raise MeasureError("node part is not one whole number through the run")
+    return round(part)
 
 
 def mode_changes(folder):
     flat, waves = read_run(folder, "events.dat")
     time = waves.time
+    part = bench_part(waves)
     found = events.find_events(time, waves.column("en"), waves.column("clk"), waves.column("vin"),
-                               waves.column("vsense#branch"), waves.column("target"), waves.column("vout"))
-    return flat.notes + event_lines(found, float(time[-1]), waves) + stress_lines(waves, flat)
+                               waves.column("vsense#branch"), waves.column("target"), waves.column("vout"), part)
+    return flat.notes + [f"part {part}"] + event_lines(found, float(time[-1]), waves) + stress_lines(waves, flat)
 
 
 BENCHES = {"top": top, "light": light, "events": mode_changes}

@@ -34,6 +34,7 @@ The deck saves the vectors below and every node of a MOS or MIM capacitor, from 
 | `en` | EN pin, at VIN level |
 | `clk` | CLK pin, at VIN level |
 | `target` | Node at the target output, constant except at the RANGE steps of bench `events` |
+| `part` | Node at the parameter `part` of bench `events`, which selects its part |
 
 ## Figures
 
@@ -65,7 +66,14 @@ When VOUT never reaches 0.9 target, `t90_us` is the time from the EN crossing to
 
 ## Mode changes
 
-Bench `events` runs the whole circuit through six events. `events.py` finds them in the waveforms once VOUT has first reached 90% of target after enable, and times each from its end.
+Bench `events` runs the whole circuit in two parts, chosen by its parameter `part`, so that neither run is much longer than the others of the sign-off. Each part starts up at 50 uA and holds its first event 20 us after EN rises.
+
+| Part | Events |
+|---|---|
+| 0 | EN low for 5 us, CLK held for 10 us, RANGE down to 3.3 V, at 50 uA |
+| 1 | load released from 50 uA to 0 and restored 15 us later in the 3.3 V range, RANGE up to 3.8 V, the same load steps in the 3.8 V range, all load edges 100 ns |
+
+The rows of the events bench run both parts at every corner, so each row sees every event. `events.py` finds the events in the waveforms once VOUT has first reached 90% of target after enable, and times each from its end.
 
 | Event | Found as | Timed from | Starts at |
 |---|---|---|---|
@@ -74,7 +82,7 @@ Bench `events` runs the whole circuit through six events. `events.py` finds them
 | range_down, range_up | a crossing of target through the middle of its span | that crossing | the same time |
 | release, restore | a crossing of the load current through half of its largest value | that crossing | the same time |
 
-A run that lacks one of the six kinds is an error. Each event's window runs from its time to the start of the next event, or to the end of the run. The target in a window is the median of the target node over it. For each event the post prints a line that names it, and then three figures.
+The post reads the part from node `part`, which must hold one whole number, 0 or 1, through the run. A run that lacks a kind of its part, or whose releases or restores do not fall in both ranges, is an error. Each event's window runs from its time to the start of the next event, or to the end of the run. The target in a window is the median of the target node over it. For each event the post prints a line that names it, and then three figures.
 
 | Figure | Definition |
 |---|---|
@@ -82,7 +90,15 @@ A run that lacks one of the six kinds is an error. Each event's window runs from
 | `recover_us` | From the event to the last time that VOUT leaves the 3% band, interpolated, or zero if it never leaves it |
 | `recover_1pct_us` | The same for the 1% band |
 
-When VOUT is still outside the band at the end of the window, the figure is the window's length, which is a lower bound, and for the 3% band a line `recover_note` says so. The bench also prints `vg_max_v` and `vmim_max_v` over the whole run.
+When VOUT is still outside the band at the end of the window, the figure is the window's length, which is a lower bound, and for the 3% band a line `recover_note` says so. After each release and restore the post prints a second line and three more figures over the same window.
+
+| Figure | Definition |
+|---|---|
+| `load_dip_pct` | Largest 100 (target - VOUT) / target, or zero if VOUT stays at or above target |
+| `load_peak_pct` | Largest 100 (VOUT - target) / target, or zero if VOUT stays at or below target |
+| `load_excursion_pct` | The larger of the two, which row events_load_band judges |
+
+The bench also prints `vg_max_v` and `vmim_max_v` over the whole run.
 
 ## Netlist
 

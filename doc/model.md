@@ -98,7 +98,7 @@ With the planted fault (both stage 2 flying capacitors of one unit, in `tests/fa
 
 ## Load steps
 
-`make model` prints the largest dip after a step from 0 to 50 uA and the largest peak after a step from 50 to 0 uA in the 3.3 V range. The circuit's figures come from the bench events at tt, `signoff sim signoff/pixelboost.toml events --corner tt --samples 0`, with the load restored at 105 us and released at 90 us.
+`make model` prints the largest dip after a step from 0 to 50 uA and the largest peak after a step from 50 to 0 uA in the 3.3 V range. The circuit's figures come from the bench events at tt, `signoff sim signoff/pixelboost.toml events --corner tt --samples 0`, with the load released at 90 us and restored at 105 us, as the bench stood before it was split into two parts. Its part 1 now makes the same steps in the 3.3 V range at 25 and 40 us.
 
 | tt, 3.3 V range | Model, `make model` | Events bench |
 |---|---|---|
