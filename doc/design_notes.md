@@ -53,6 +53,40 @@ The loss bench is `benches/loss.sp`, which feeds the clock generator's sections,
 | A clamp on the first-stage output, turned on by the limit node, changed nothing | the limit node rose to only 0.4 V, under the clamp's threshold | not kept |
 | VOUT overshoots to 4.63 V at 41.9 us after a 10 us clock stop (top, tt, 3.8 V, clock held from 25 to 35 us) | the first stage winds up its damping capacitor while the loop is in dropout | a windup detector compares the second stage's limit node with a fixed level and, once the limit is reached, clamps the first-stage output and turns the boost off. Bench events holds the peak after a held clock to 2.28% at every corner (signoff run) |
 
+## Simulator settings
+
+Two ngspice settings were tried for the whole-circuit transients, a largest time step above the 1 ns print step and `.options bypass=1`, on bench top at tt and ff_hot in both ranges. Each trial ran a copy of `benches/top.sp` that differs in that one setting and ends with `rusage all`, as a bench of a configuration that includes `signoff/pixelboost.toml`, through `signoff sim CONFIG BENCH --corner X --samples 0 --at vsel=N -j 1`, with the core, the bulk stage and the drivers extracted. A setting was to be kept only if no figure moved from the present run by more than reading noise (efficiency 0.1 point, vout_err 0.02 points, ripple and drift 10%, t90 2%, gate and MIM voltages 10 mV). Neither was kept, and the benches still run `tran 1n` with ngspice's default bypass.
+
+| Setting | Result |
+|---|---|
+| largest step 4 ns (`tran 1n 60u 0 4n`) | 32% fewer time points, but the efficiency moved by 0.10 to 0.12 point at tt and fell by 0.20 and 0.22 point at ff_hot |
+| largest step 2 ns | 20% fewer time points and the same efficiency as with 4 ns within 0.02 point |
+| `.options bypass=1` | 4 to 17% less analysis time at the same number of time points, but ripple rose from 0.040 to 0.141 mV at tt, 3.3 V, drift moved by 24 to 74%, and the no-load vout_err rose by 0.014 to 0.022 points |
+| largest step 0.5 ns, as a check of the present step | 49 to 61% more time points, efficiency 0.56 point lower at tt, 3.3 V and 0.09 point higher at ff_hot, 3.3 V, ripple 12 to 23% and drift 16 to 54% higher |
+
+The check at 0.5 ns shows that the present 1 ns step leaves the efficiency uncertain by about half a point at tt, more than the reading noise above, although at ff_hot, where row efficiency is nearest its limit, the finer step reads higher. The analysis times were taken while other simulations shared the machine, so the time points are the firmer measure of cost. Efficiency, vout_err and t90 are in percent and microseconds, ripple and drift in mV, the gate and MIM voltages in V and the analysis time in seconds.
+
+| Condition | Largest step | eff_pct | vout_err_pct, load | vout_err_pct, no load | ripple_mv | drift_mv | t90_us | vg_max_v | vmim_max_v | Time points | Analysis time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 3.3 V | 1 ns (present) | 37.30 | -0.034 | 0.142 | 0.040 | 0.019 | 6.87 | 3.693 | 3.500 | 97,805 | 240 |
+| tt, 3.3 V | 4 ns | 37.40 | -0.034 | 0.142 | 0.040 | 0.020 | 6.87 | 3.695 | 3.501 | 66,918 | 167 |
+| tt, 3.3 V | 2 ns | 37.40 | -0.034 | 0.142 | 0.036 | 0.016 | 6.87 | 3.693 | 3.501 | 78,362 | 238 |
+| tt, 3.3 V | 1 ns, bypass=1 | 37.31 | -0.023 | 0.163 | 0.141 | 0.028 | 6.89 | 3.693 | 3.500 | 97,821 | 201 |
+| tt, 3.3 V | 0.5 ns | 36.74 | -0.034 | 0.142 | 0.049 | 0.029 | 6.87 | 3.685 | 3.491 | 157,322 | 448 |
+| tt, 3.8 V | 1 ns (present) | 42.59 | -0.070 | 0.176 | 0.173 | 0.152 | 7.89 | 3.801 | 3.498 | 97,807 | 218 |
+| tt, 3.8 V | 4 ns | 42.71 | -0.070 | 0.176 | 0.171 | 0.150 | 7.89 | 3.801 | 3.500 | 66,928 | 186 |
+| tt, 3.8 V | 2 ns | 42.70 | -0.070 | 0.176 | 0.179 | 0.158 | 7.89 | 3.801 | 3.499 | 78,384 | 274 |
+| tt, 3.8 V | 1 ns, bypass=1 | 42.60 | -0.063 | 0.196 | 0.311 | 0.234 | 7.91 | 3.801 | 3.498 | 97,794 | 199 |
+| ff_hot, 3.3 V | 1 ns (present) | 30.80 | -0.067 | 0.230 | 0.056 | 0.040 | 5.79 | 4.326 | 3.840 | 106,673 | 247 |
+| ff_hot, 3.3 V | 4 ns | 30.60 | -0.067 | 0.230 | 0.059 | 0.042 | 5.78 | 4.324 | 3.843 | 72,848 | 176 |
+| ff_hot, 3.3 V | 2 ns | 30.62 | -0.067 | 0.230 | 0.056 | 0.039 | 5.79 | 4.325 | 3.843 | 84,703 | 273 |
+| ff_hot, 3.3 V | 1 ns, bypass=1 | 30.81 | -0.060 | 0.246 | 0.100 | 0.069 | 5.80 | 4.327 | 3.841 | 106,690 | 217 |
+| ff_hot, 3.3 V | 0.5 ns | 30.89 | -0.067 | 0.230 | 0.063 | 0.046 | 5.79 | 4.327 | 3.841 | 158,789 | 456 |
+| ff_hot, 3.8 V | 1 ns (present) | 35.17 | -0.109 | 0.287 | 0.396 | 0.375 | 6.58 | 4.326 | 3.839 | 106,662 | 230 |
+| ff_hot, 3.8 V | 4 ns | 34.95 | -0.109 | 0.287 | 0.399 | 0.377 | 6.58 | 4.325 | 3.842 | 72,834 | 190 |
+| ff_hot, 3.8 V | 2 ns | 34.97 | -0.109 | 0.287 | 0.395 | 0.373 | 6.58 | 4.325 | 3.842 | 84,694 | 292 |
+| ff_hot, 3.8 V | 1 ns, bypass=1 | 35.18 | -0.101 | 0.300 | 0.331 | 0.287 | 6.60 | 4.328 | 3.840 | 106,667 | 222 |
+
 ## Logic
 
 Figures in this section come from `python3 rtl/bench/run.py` on the RTL and on the unit-delay gate netlist. model/pb_model.sv was not on this branch yet, so these runs used a placeholder of the model kept outside the repository. The pulse, synchroniser and reset checks do not read the model.
