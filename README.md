@@ -124,6 +124,27 @@ bash .ci/run
 
 In a clean clone with an empty HOME, `.ci/run` took 2803 s on 8 cores in its last run, over the 30 minute goal. The whole circuit's rows took 2047 s of it, and the three planted faults of the models configuration 690 s after them, since the sign-off runs its faults once the rows are done. The model bench and its fault add six runs of about 3.6 CPU minutes each.
 
+The table estimates the CPU time of `make test` by bench, as the runs that the sign-off makes times the CPU time of one run. Each run was timed alone with `signoff sim CONFIG BENCH --corner X --samples 0 -j 1` while other simulations shared the machine, at tt for most benches (top at tt and ff_hot in both ranges, events at every corner), so a figure of one corner stands for the others. A single run also holds the extraction that a sign-off makes once. Extraction, DRC and LVS inside the sign-offs and `make build` are not counted, and no `.ci/run` has been made with these benches.
+
+| Bench or step | Runs | CPU minutes a run | CPU minutes |
+|---|---|---|---|
+| top, 6 corner runs and 16 mismatch samples | 22 | 4.05 | 89.1 |
+| light | 6 | 5.43 | 32.6 |
+| events, part 0 (mode changes) | 3 | 5.41 | 16.2 |
+| events, part 1 (load steps) | 3 | 7.27 | 21.8 |
+| model | 3 | 3.18 | 9.5 |
+| loop | 30 | 0.19 | 5.8 |
+| noise | 12 | 0.14 | 1.6 |
+| biasok | 3 | 0.01 | 0.04 |
+| ctrl_sim and ctrl_flow | 2 | 0.50 and 1.03 | 1.5 |
+| pump_core, pump_bulk and drivers of the drawn cells | 9 | 0.41, 0.05 and 0.15 | 1.8 |
+| fault_compensation, 12 loop runs | 1 | 0.71 | 0.7 |
+| fault_clock_gate and fault_pump_capacitor | 4 | 0.50 and 3.18 | 10.0 |
+| pytest | 1 | 0.86 | 0.9 |
+| Total | | | 191.6 |
+
+The total is over the 150 CPU minutes of the CI budget, and on 8 cores it takes at least 24 minutes. A loop run took 1.96 CPU minutes while it still ended with the DC sweep of the reference, so bench biasok took about 53 minutes off the loop rows and 23 off fault_compensation. The events bench costs 38 CPU minutes in its two parts. Its part 1, at 7.3 CPU minutes, is the longest single run, so the number of runs sets the wall time and no single run does.
+
 RANGE takes 3v3 or 3v8, and ILOAD a current from 0 to 50u. Anything else stops with an error before a simulation starts.
 
 ## Tools
