@@ -1,5 +1,5 @@
 reference level at which BIASOK rises
-* signoff supplies vdd; the level depends on neither load nor range, so the bench runs once per corner
+* signoff supplies vdd, and the bench runs once per corner, since the level depends on neither load nor range
 .param vpump={3*vdd - 8u*5k}
 
 * supplies, reference and bias current through the loop bench's source impedances
