@@ -66,7 +66,7 @@ When VOUT never reaches 0.9 target, `t90_us` is the time from the EN crossing to
 
 ## Mode changes
 
-Bench `events` runs the whole circuit in two parts, chosen by its parameter `part`, so that neither run is much longer than the others of the sign-off. Each part starts up at 50 uA and holds its first event 20 us after EN rises.
+Bench `events` runs the whole circuit in two parts, chosen by its parameter `part`, so that no single run sets the wall time of the sign-off. Each part starts up at 50 uA and holds its first event 20 us after EN rises.
 
 | Part | Events |
 |---|---|

@@ -92,55 +92,38 @@ Bench `biasok` sweeps VREF from 0 to 1.2 V in steps of 5 mV and prints `vref_bia
 
 ## Mode changes
 
-Bench `events` runs the whole circuit through every mode change and load step at every corner, in two runs that its parameter `part` selects. Part 0 holds EN off and on, a held clock and RANGE down at 50 uA, and part 1 steps the load from 50 uA to 0 and back with 100 ns edges in the 3.3 V range, then steps RANGE up and steps the load again in the 3.8 V range. Each event is timed from its end. The peak is the largest excursion above target, and after a RANGE step it is taken against the new target once VOUT has first crossed it. The figures come from `signoff sim signoff/pixelboost.toml events --corner X --samples 0 --at part=N -j 1`, one run for each corner and part, with pb_pump_core, pb_pump_bulk and pb_drivers extracted.
+Bench `events` runs the whole circuit through every mode change and load step at every corner, in two runs that its parameter `part` selects. Part 0 holds EN off and on, a held clock and RANGE down at 50 uA, and part 1 steps the load from 50 uA to 0 and back with 100 ns edges in the 3.3 V range, then steps RANGE up and steps the load again in the 3.8 V range. Each event is timed from its end. The peak is the largest excursion above target, and after a RANGE step it is taken against the new target once VOUT has first crossed it. After a load step the dip below target is given too, up to the next event. The figures come from `signoff sim signoff/pixelboost.toml events --corner X --samples 0 --at part=N -j 1`, one run for each corner and part, with pb_pump_core, pb_pump_bulk and pb_drivers extracted.
 
-| Corner | Part | Event | Peak above target | Within 3% after | Within 1% after |
-|---|---|---|---|---|---|
-| tt | 0 | EN high again | 1.52% | 4.67 us | 10.00 us |
-| tt | 0 | first clock edge after the hold | 1.83% | 4.24 us | 9.23 us |
-| tt | 0 | RANGE to 3.3 V | 1.12% | 2.63 us | 6.32 us |
-| tt | 1 | load released, 3.3 V | 3.45% | 1.06 us | 3.53 us |
-| tt | 1 | load restored, 3.3 V | none | 1.30 us | 4.59 us |
-| tt | 1 | RANGE to 3.8 V | 0.55% | 2.33 us | 3.40 us |
-| tt | 1 | load released, 3.8 V | 3.08% | 1.03 us | 3.70 us |
-| tt | 1 | load restored, 3.8 V | none | 1.32 us | 5.17 us |
-| ss_cold | 0 | EN high again | 2.09% | 5.83 us | 9.72 us |
-| ss_cold | 0 | first clock edge after the hold | 2.11% | 7.60 us | 11.50 us |
-| ss_cold | 0 | RANGE to 3.3 V | none | 2.52 us | 3.06 us |
-| ss_cold | 1 | load released, 3.3 V | 3.05% | 0.99 us | 1.23 us |
-| ss_cold | 1 | load restored, 3.3 V | none | 1.14 us | 3.04 us |
-| ss_cold | 1 | RANGE to 3.8 V | 1.13% | 1.98 us | 6.85 us |
-| ss_cold | 1 | load released, 3.8 V | 2.70% | 0.00 us | 1.28 us |
-| ss_cold | 1 | load restored, 3.8 V | none | 0.00 us | 3.44 us |
-| ff_hot | 0 | EN high again | 0.75% | 4.80 us | 5.82 us |
-| ff_hot | 0 | first clock edge after the hold | 2.28% | 2.96 us | 9.21 us |
-| ff_hot | 0 | RANGE to 3.3 V | 1.58% | 1.66 us | 8.88 us |
-| ff_hot | 1 | load released, 3.3 V | 3.76% | 1.15 us | 4.99 us |
-| ff_hot | 1 | load restored, 3.3 V | none | 1.50 us | 6.62 us |
-| ff_hot | 1 | RANGE to 3.8 V | 0.02% | 2.74 us | 4.53 us |
-| ff_hot | 1 | load released, 3.8 V | 3.34% | 1.14 us | 5.28 us |
-| ff_hot | 1 | load restored, 3.8 V | none | 1.53 us | 7.35 us |
+| Corner | Part | Event | Dip below target | Peak above target | Within 3% after | Within 1% after |
+|---|---|---|---|---|---|---|
+| tt | 0 | EN high again |  | 1.52% | 4.67 us | 10.00 us |
+| tt | 0 | first clock edge after the hold |  | 1.83% | 4.24 us | 9.23 us |
+| tt | 0 | RANGE to 3.3 V |  | 1.12% | 2.63 us | 6.32 us |
+| tt | 1 | load released, 3.3 V | 0.06% | 3.45% | 1.06 us | 3.53 us |
+| tt | 1 | load restored, 3.3 V | 3.68% | none | 1.30 us | 4.59 us |
+| tt | 1 | RANGE to 3.8 V |  | 0.55% | 2.33 us | 3.40 us |
+| tt | 1 | load released, 3.8 V | 0.06% | 3.08% | 1.03 us | 3.70 us |
+| tt | 1 | load restored, 3.8 V | 3.40% | none | 1.32 us | 5.17 us |
+| ss_cold | 0 | EN high again |  | 2.09% | 5.83 us | 9.72 us |
+| ss_cold | 0 | first clock edge after the hold |  | 2.11% | 7.60 us | 11.50 us |
+| ss_cold | 0 | RANGE to 3.3 V |  | none | 2.52 us | 3.06 us |
+| ss_cold | 1 | load released, 3.3 V | 0.73% | 3.05% | 0.99 us | 1.23 us |
+| ss_cold | 1 | load restored, 3.3 V | 3.19% | none | 1.14 us | 3.04 us |
+| ss_cold | 1 | RANGE to 3.8 V |  | 1.13% | 1.98 us | 6.85 us |
+| ss_cold | 1 | load released, 3.8 V | 0.11% | 2.70% | 0.00 us | 1.28 us |
+| ss_cold | 1 | load restored, 3.8 V | 3.00% | none | 0.00 us | 3.44 us |
+| ff_hot | 0 | EN high again |  | 0.75% | 4.80 us | 5.82 us |
+| ff_hot | 0 | first clock edge after the hold |  | 2.28% | 2.96 us | 9.21 us |
+| ff_hot | 0 | RANGE to 3.3 V |  | 1.58% | 1.66 us | 8.88 us |
+| ff_hot | 1 | load released, 3.3 V | 0.06% | 3.76% | 1.15 us | 4.99 us |
+| ff_hot | 1 | load restored, 3.3 V | 3.84% | none | 1.50 us | 6.62 us |
+| ff_hot | 1 | RANGE to 3.8 V |  | 0.02% | 2.74 us | 4.53 us |
+| ff_hot | 1 | load released, 3.8 V | 0.05% | 3.34% | 1.14 us | 5.28 us |
+| ff_hot | 1 | load restored, 3.8 V | 3.53% | none | 1.53 us | 7.35 us |
 
 The largest peak is 3.76% after the load release at ff_hot in the 3.3 V range, and the longest return within 3% is 7.60 us after the held clock at ss_cold. The 1% times reach 11.50 us, which a loop crossing near 40 kHz does not beat.
 
-After each load step the run also gives the largest dip below target and the largest peak above it, up to the next event.
-
-| Corner | Range | Step | Largest dip below target | Largest peak above target |
-|---|---|---|---|---|
-| tt | 3.3 V | load released | 0.06% | 3.45% |
-| tt | 3.3 V | load restored | 3.68% | 0.00% |
-| tt | 3.8 V | load released | 0.06% | 3.08% |
-| tt | 3.8 V | load restored | 3.40% | 0.00% |
-| ss_cold | 3.3 V | load released | 0.73% | 3.05% |
-| ss_cold | 3.3 V | load restored | 3.19% | 0.00% |
-| ss_cold | 3.8 V | load released | 0.11% | 2.70% |
-| ss_cold | 3.8 V | load restored | 3.00% | 0.00% |
-| ff_hot | 3.3 V | load released | 0.06% | 3.76% |
-| ff_hot | 3.3 V | load restored | 3.84% | 0.00% |
-| ff_hot | 3.8 V | load released | 0.05% | 3.34% |
-| ff_hot | 3.8 V | load restored | 3.53% | 0.00% |
-
-The restores dip VOUT by 3.00 to 3.84% and the releases lift it by 2.70 to 3.76%, so 10 of the 12 steps leave the 3% band and row events_load_band misses its limit at every corner. The regulator answers a step of 50 uA in about 1 us, too slowly to hold 200 pF within 3%.
+The restores dip VOUT by 2.997 to 3.84% and the releases lift it by 2.70 to 3.76%, so 10 of the 12 load steps leave the 3% band and row events_load_band misses its limit at every corner. The regulator answers a step of 50 uA in about 1 us, too slowly to hold 200 pF within 3%.
 
 ## Cases
 
