@@ -139,4 +139,4 @@ The bleeder falls linearly with load and is off at 50 uA. The loop bench solves 
 
 - The quiescent current from VPF in the loop bench includes the frozen pump's leakage, which reaches about 84 uA at ff_hot with no load. The running circuit's no-load input power is a row of bench top.
 - Noise meets 300 uV but not the 150 uV stretch.
-- A load step of 50 uA moves VOUT by up to 3.84% (ff_hot, 3.3 V, load restored), over the 3% of row events_load_band. A faster path from FB to PG in pb_ota is needed.
+- A load step of 50 uA takes VOUT outside the 3% of row events_load_band at every corner (section Mode changes). A fast load path in pb_ota is needed.
