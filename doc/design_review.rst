@@ -41,7 +41,8 @@ it. Figures come from the schematic, through ``signoff sim`` on the named bench 
      - serious
      - pb_bias raises BIASOK only when IBIAS flows and VREF is above about 0.9 V, and the pump
        clock runs only while EN and BIASOK are both high.
-     - Run 5 below. Row gate_stress.
+     - Run 5 below. Row gate_stress, and row biasok_level, which reports the VREF level at
+       which BIASOK rises (bench ``biasok``).
    * - A timer-only READY output would claim regulation that it cannot see.
      - serious
      - There is no READY output. A power-good output needs a comparator and a clock-loss detector.
@@ -198,8 +199,8 @@ which is not built yet.
      - The row holds the return within 3% to 10 us, and the 1% time is printed with no bound.
      - Row events_recovery. The 1% times reach 11.50 us, after the held clock at ss_cold.
    * - CI could not hold 30 minutes with the new runs, since ``top`` ran 40 times.
-     - ``events`` runs once per corner and visits both ranges, and the light loads are load steps
-       in one run per range and corner (bench ``light``).
+     - ``events`` runs in two parts per corner, each of which visits both ranges, and the light
+       loads are load steps in one run per range and corner (bench ``light``).
      - The CI time, recorded in the README.
 
 Corner crossings

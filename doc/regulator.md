@@ -125,34 +125,50 @@ At no load the first-stage mirror, the bleeder and the second stage make 73 to 7
 
 The res_high_po units make thermal noise, and the kit's model gives them no flicker term. A unit below FB gives 4.68 times the power of a unit above it, against (91/42)^2 = 4.69 for their gains to VOUT, and the ten units that the switch shorts in the 3.8 V range add less than 0.1 uV together. No resistor reads zero noise, and no device reads a negative power at these four conditions. The range switch, a fully-on nfet_g5v0d10v5, adds 0.6 to 0.7 uV of positive power, so these figures show no sign of the kit's negative thermal noise for such switches.
 
+## BIASOK level
+
+Bench `biasok` sweeps VREF from 0 to 1.2 V in steps of 5 mV and prints `vref_biasok_v`, the level at which BIASOK crosses half of VIN. It holds pb_bias alone, fed through the source impedances of the loop bench, with its IB drawn by a copy of the bias diode of pb_ota. The level depends on neither load nor range, so the bench runs once per corner. The figures come from `signoff sim signoff/pixelboost.toml biasok --corner tt,ss_cold,ff_hot --samples 0` on the schematic.
+
+| Corner | vref_biasok_v |
+|---|---|
+| tt | 0.923 V |
+| ss_cold | 0.993 V |
+| ff_hot | 0.857 V |
+
 ## Mode changes
 
-Bench `events` runs the whole circuit at 50 uA through every mode change once per corner, in the same run as the figures above. Each event is timed from its end. The peak is the largest excursion above target, and after a RANGE step it is taken against the new target once VOUT has first crossed it.
+Bench `events` runs the whole circuit through every mode change and load step at every corner, in two runs that its parameter `part` selects. Part 0 holds EN off and on, a held clock and RANGE down at 50 uA, and part 1 steps the load from 50 uA to 0 and back with 100 ns edges in the 3.3 V range, then steps RANGE up and steps the load again in the 3.8 V range. Each event is timed from its end. The peak is the largest excursion above target, and after a RANGE step it is taken against the new target once VOUT has first crossed it. After a load step the dip below target is given too, up to the next event. The figures come from `signoff sim signoff/pixelboost.toml events --corner X --samples 0 --at part=N -j 1`, one run for each corner and part, with pb_pump_core, pb_pump_bulk and pb_drivers extracted.
 
-| Corner | Event | Peak above target | Within 3% after | Within 1% after |
-|---|---|---|---|---|
-| tt | EN high again | 1.52% | 4.42 us | 9.75 us |
-| tt | first clock edge after the hold | 1.83% | 4.24 us | 9.23 us |
-| tt | RANGE to 3.3 V | 1.12% | 2.43 us | 6.13 us |
-| tt | load released | 3.43% | 1.07 us | 3.52 us |
-| tt | load restored | none | 1.30 us | 4.59 us |
-| tt | RANGE to 3.8 V | 0.55% | 2.13 us | 3.21 us |
-| ss_cold | EN high again | 2.09% | 5.57 us | 9.47 us |
-| ss_cold | first clock edge after the hold | 2.11% | 7.60 us | 11.50 us |
-| ss_cold | RANGE to 3.3 V | 0.06% | 2.31 us | 2.86 us |
-| ss_cold | load released | 3.03% | 1.00 us | 1.25 us |
-| ss_cold | load restored | none | 1.14 us | 3.04 us |
-| ss_cold | RANGE to 3.8 V | 1.13% | 1.79 us | 6.65 us |
-| ff_hot | EN high again | 0.74% | 4.55 us | 5.57 us |
-| ff_hot | first clock edge after the hold | 2.28% | 2.96 us | 9.20 us |
-| ff_hot | RANGE to 3.3 V | 1.59% | 1.46 us | 8.68 us |
-| ff_hot | load released | 3.74% | 1.16 us | 4.97 us |
-| ff_hot | load restored | none | 1.51 us | 6.61 us |
-| ff_hot | RANGE to 3.8 V | none | 2.54 us | 4.33 us |
+| Corner | Part | Event | Dip below target | Peak above target | Within 3% after | Within 1% after |
+|---|---|---|---|---|---|---|
+| tt | 0 | EN high again |  | 1.52% | 4.67 us | 10.00 us |
+| tt | 0 | first clock edge after the hold |  | 1.83% | 4.24 us | 9.23 us |
+| tt | 0 | RANGE to 3.3 V |  | 1.12% | 2.63 us | 6.32 us |
+| tt | 1 | load released, 3.3 V | 0.06% | 3.45% | 1.06 us | 3.53 us |
+| tt | 1 | load restored, 3.3 V | 3.68% | none | 1.30 us | 4.59 us |
+| tt | 1 | RANGE to 3.8 V |  | 0.55% | 2.33 us | 3.40 us |
+| tt | 1 | load released, 3.8 V | 0.06% | 3.08% | 1.03 us | 3.70 us |
+| tt | 1 | load restored, 3.8 V | 3.40% | none | 1.32 us | 5.17 us |
+| ss_cold | 0 | EN high again |  | 2.09% | 5.83 us | 9.72 us |
+| ss_cold | 0 | first clock edge after the hold |  | 2.11% | 7.60 us | 11.50 us |
+| ss_cold | 0 | RANGE to 3.3 V |  | none | 2.52 us | 3.06 us |
+| ss_cold | 1 | load released, 3.3 V | 0.73% | 3.05% | 0.99 us | 1.23 us |
+| ss_cold | 1 | load restored, 3.3 V | 3.19% | none | 1.14 us | 3.04 us |
+| ss_cold | 1 | RANGE to 3.8 V |  | 1.13% | 1.98 us | 6.85 us |
+| ss_cold | 1 | load released, 3.8 V | 0.11% | 2.70% | 0.00 us | 1.28 us |
+| ss_cold | 1 | load restored, 3.8 V | 3.00% | none | 0.00 us | 3.44 us |
+| ff_hot | 0 | EN high again |  | 0.75% | 4.80 us | 5.82 us |
+| ff_hot | 0 | first clock edge after the hold |  | 2.28% | 2.96 us | 9.21 us |
+| ff_hot | 0 | RANGE to 3.3 V |  | 1.58% | 1.66 us | 8.88 us |
+| ff_hot | 1 | load released, 3.3 V | 0.06% | 3.76% | 1.15 us | 4.99 us |
+| ff_hot | 1 | load restored, 3.3 V | 3.84% | none | 1.50 us | 6.62 us |
+| ff_hot | 1 | RANGE to 3.8 V |  | 0.02% | 2.74 us | 4.53 us |
+| ff_hot | 1 | load released, 3.8 V | 0.05% | 3.34% | 1.14 us | 5.28 us |
+| ff_hot | 1 | load restored, 3.8 V | 3.53% | none | 1.53 us | 7.35 us |
 
+The largest peak is 3.76% after the load release at ff_hot in the 3.3 V range, and the longest return within 3% is 7.60 us after the held clock at ss_cold. The 1% times reach 11.50 us, which a loop crossing near 40 kHz does not beat.
 
-
-The largest peak is 3.74% after the load release at ff_hot, and the longest return within 3% is 7.60 us after the held clock at ss_cold. The 1% times reach 11.50 us, which a loop crossing near 40 kHz does not beat.
+The restores dip VOUT by 2.997 to 3.84% and the releases lift it by 2.70 to 3.76%, so 10 of the 12 load steps leave the 3% band and row events_load_band misses its limit at every corner. The regulator answers a step of 50 uA in about 1 us, too slowly to hold 200 pF within 3%.
 
 ## Cases
 
@@ -168,3 +184,4 @@ The bleeder falls linearly with load and is off at 50 uA. The loop bench solves 
 
 - The quiescent current from VPF in the loop bench includes the frozen pump's leakage, which reaches about 84 uA at ff_hot with no load. The running circuit's no-load input power is a row of bench top.
 - Noise meets 300 uV but not the 150 uV stretch. The first-stage mirror, the bleeder and the second stage make most of it (noise by source).
+- A load step of 50 uA takes VOUT outside the 3% of row events_load_band at every corner (section Mode changes). A fast load path in pb_ota is needed.
