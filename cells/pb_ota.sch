@@ -18,25 +18,25 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VPF}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VPF}
-T {diode for the 1 uA from pb_bias, long for matching} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=M2 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {diode for the 0.5 uA from pb_bias, long for matching} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=M2 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=VPF}
 C {lab_pin.sym} 320 30 0 0 {name=l6 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=IB}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VPF}
-T {tail 2 uA, twice M1; the hold and the windup clamp keep the first stage out of the rails, so it needs no more} 340 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=M3 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {tail 2 uA, four times M1; the hold and the windup clamp keep the first stage out of the rails, so it needs no more} 340 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=M3 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VPF}
 C {lab_pin.sym} 620 30 0 0 {name=l10 lab=bias_n}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=IB}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VPF}
-T {about 0.4 uA into the NMOS bias diode; the narrow device carries more than a quarter of M1} 640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 0 0 0 {name=M4 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {about 0.12 uA into the NMOS bias diode} 640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 0 0 0 {name=M4 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=bias_n}
 C {lab_pin.sym} 920 30 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 880 0 0 0 {name=l15 lab=bias_n}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {NMOS bias diode, the unit of every NMOS current source of W 1 and L 4} 940 -60 0 0 0.2 0.2 {}
+T {NMOS bias diode, the unit of every NMOS current source of W 1 and L 8} 940 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=M5 L=8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 1220 30 0 0 {name=l18 lab=stage1}
@@ -65,27 +65,27 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C1 model=cap_mim_m3_1 W=64 L
 C {lab_pin.sym} 600 270 0 0 {name=l33 lab=VOUT}
 C {lab_pin.sym} 600 330 0 0 {name=l34 lab=mirror}
 T {Cc about 8.2 pF, sets the crossover beta gm1/(2 pi Cc) inside 30 to 60 kHz} 640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R1 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R1 W=0.69 L=180 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 270 0 0 {name=l35 lab=stage1}
 C {lab_pin.sym} 900 330 0 0 {name=l36 lab=damping}
 C {lab_pin.sym} 880 300 0 0 {name=l37 lab=VSS}
-T {50 kohm, sets the inner loop through Cc to one integrator above 1/(2 pi R1 C2), low enough for 45 deg at ss_cold} 940 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C2 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+T {90 kohm, the second stage's drive from the first stage above the corner of R1 and C2; more gives a faster answer to a load step and less margin in the loop through Cc} 940 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C2 model=cap_mim_m3_1 W=84 L=84 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l38 lab=damping}
 C {lab_pin.sym} 1200 330 0 0 {name=l39 lab=VSS}
-T {20 pF, a short for R1 from 160 kHz} 1240 240 0 0 0.2 0.2 {}
+T {14 pF, a short for R1 from 130 kHz; with 10 pF the first stage left dropout at start-up so slowly that VOUT still drifted 1.2 mV in the ripple window at ff_hot} 1240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 300 0 0 {name=M9 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l40 lab=cascode}
 C {lab_pin.sym} 1520 330 0 0 {name=l41 lab=limit}
 C {lab_pin.sym} 1480 300 0 0 {name=l42 lab=stage1}
 C {lab_pin.sym} 1520 300 0 0 {name=l43 lab=VSS}
-T {second stage, 0.3 to 1 uA, 1/50 of the pass current; 16 um2 for flicker noise} 1540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=M27 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {second stage, about 1 uA from R2 plus 1/50 of the pass current; 16 um2 for flicker noise} 1540 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=M27 L=4 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l44 lab=limit}
 C {lab_pin.sym} 20 630 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} -20 600 0 0 {name=l46 lab=bias_n}
 C {lab_pin.sym} 20 600 0 0 {name=l47 lab=VSS}
-T {3 uA, 8 times M4, bounds the second stage so that the pass device carries no more than about 150 uA} 40 540 0 0 0.2 0.2 {}
+T {about 4.5 uA, 36 times M4, bounds the second stage so that the pass device carries no more than about 150 uA} 40 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 600 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l48 lab=PG}
 C {lab_pin.sym} 320 630 0 0 {name=l49 lab=cascode}
@@ -127,38 +127,38 @@ C {lab_pin.sym} 320 870 0 0 {name=l72 lab=sense_bias}
 C {lab_pin.sym} 320 930 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 280 900 0 0 {name=l74 lab=bias_n}
 C {lab_pin.sym} 320 900 0 0 {name=l75 lab=VSS}
-T {about 0.1 uA through the stack} 340 840 0 0 0.2 0.2 {}
+T {about 0.06 uA through the stack} 340 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 900 0 0 {name=M13 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l76 lab=sense}
 C {lab_pin.sym} 620 930 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 580 900 0 0 {name=l78 lab=sense}
 C {lab_pin.sym} 620 900 0 0 {name=l79 lab=VSS}
 T {sense diode, long for flicker noise} 640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 900 0 0 {name=M14 L=8 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 900 0 0 {name=M14 L=8 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 870 0 0 {name=l80 lab=bleed}
 C {lab_pin.sym} 920 930 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 880 900 0 0 {name=l82 lab=sense}
 C {lab_pin.sym} 920 900 0 0 {name=l83 lab=VSS}
-T {subtracts 1.25 times the sense current, so the bleeder falls by about 3 uA per uA of pass current} 940 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 900 0 0 {name=M15 L=4 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {subtracts 0.8 times the sense current, so the bleeder falls by about 1 uA per uA of pass current} 940 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 900 0 0 {name=M15 L=4 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l84 lab=VPF}
 C {lab_pin.sym} 1220 930 0 0 {name=l85 lab=bleed}
 C {lab_pin.sym} 1180 900 0 0 {name=l86 lab=IB}
 C {lab_pin.sym} 1220 900 0 0 {name=l87 lab=VPF}
-T {0.5 uA, the bleeder's full scale over its gain} 1240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 900 0 0 {name=M16 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {0.5 uA, the bleeder's full scale over its gain; off above about 30 uA of pass current} 1240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 900 0 0 {name=M16 L=1 W=1.28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 0 {name=l88 lab=bleed}
 C {lab_pin.sym} 1520 930 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 1480 900 0 0 {name=l90 lab=bleed}
 C {lab_pin.sym} 1520 900 0 0 {name=l91 lab=VSS}
-T {bleeder diode} 1540 840 0 0 0.2 0.2 {}
+T {bleeder diode, 1/62.5 of M17; a bleeder gain above 1 put a pole of the sense path inside the loop through Cc} 1540 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=M17 L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l92 lab=VOUT}
 C {lab_pin.sym} 20 1230 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} -20 1200 0 0 {name=l94 lab=bleed}
 C {lab_pin.sym} 20 1200 0 0 {name=l95 lab=VSS}
-T {bleeder, 80 times M16, 12 to 15 uA at no load} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1200 0 0 {name=M18 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {bleeder, 62.5 times M16, about 19 uA at no load} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1200 0 0 {name=M18 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 0 {name=l96 lab=VPF}
 C {lab_pin.sym} 320 1230 0 0 {name=l97 lab=detect_ref}
 C {lab_pin.sym} 280 1200 0 0 {name=l98 lab=IB}
@@ -170,12 +170,12 @@ C {lab_pin.sym} 620 1230 0 0 {name=l101 lab=VSS}
 C {lab_pin.sym} 580 1200 0 0 {name=l102 lab=detect_ref}
 C {lab_pin.sym} 620 1200 0 0 {name=l103 lab=VSS}
 T {nine units, so that five units sink 0.56 of a tail at every corner} 640 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1200 0 0 {name=M20 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1200 0 0 {name=M20 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 0 {name=l104 lab=VPF}
 C {lab_pin.sym} 920 1230 0 0 {name=l105 lab=boost_tail}
 C {lab_pin.sym} 880 1200 0 0 {name=l106 lab=IB}
 C {lab_pin.sym} 920 1200 0 0 {name=l107 lab=VPF}
-T {boost tail, 0.55 uA} 940 1140 0 0 0.2 0.2 {}
+T {boost tail, 0.27 uA; a slower start costs less than the current at 50 uA} 940 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1200 0 0 {name=M21 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l108 lab=boost_tail}
 C {lab_pin.sym} 1220 1230 0 0 {name=l109 lab=boost}
@@ -206,12 +206,12 @@ C {lab_pin.sym} 620 1530 0 0 {name=l125 lab=VSS}
 C {lab_pin.sym} 580 1500 0 0 {name=l126 lab=boost}
 C {lab_pin.sym} 620 1500 0 0 {name=l127 lab=VSS}
 T {up to 3 uA from the mirror diode, which M8 then no longer takes from stage1} 640 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1500 0 0 {name=M26 L=0.5 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1500 0 0 {name=M26 L=0.5 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 0 {name=l128 lab=boost_switch}
 C {lab_pin.sym} 920 1530 0 0 {name=l129 lab=VSS}
 C {lab_pin.sym} 880 1500 0 0 {name=l130 lab=boost}
 C {lab_pin.sym} 920 1500 0 0 {name=l131 lab=VSS}
-T {up to 10 uA into the boost diode M29} 940 1440 0 0 0.2 0.2 {}
+T {up to 5 uA into the boost diode M29; half the width of a full mirror so that the boost diode's node moves fast on its 0.27 uA tail} 940 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1500 0 0 {name=M28 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 0 {name=l132 lab=boost_mirror}
 C {lab_pin.sym} 1220 1530 0 0 {name=l133 lab=boost_switch}
@@ -224,24 +224,24 @@ C {lab_pin.sym} 1520 1530 0 0 {name=l137 lab=boost_mirror}
 C {lab_pin.sym} 1480 1500 0 0 {name=l138 lab=boost_mirror}
 C {lab_pin.sym} 1520 1500 0 0 {name=l139 lab=VPF}
 T {boost diode at VPF} 1540 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1800 0 0 {name=M30 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1800 0 0 {name=M30 L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l140 lab=VPF}
 C {lab_pin.sym} 20 1830 0 0 {name=l141 lab=tail}
 C {lab_pin.sym} -20 1800 0 0 {name=l142 lab=boost_mirror}
 C {lab_pin.sym} 20 1800 0 0 {name=l143 lab=VPF}
-T {up to 13 uA of extra tail, which charges C2 at a restart from the held state} 40 1740 0 0 0.2 0.2 {}
+T {up to 13 uA of extra tail, five times M29, which charges C2 at a restart from the held state} 40 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1800 0 0 {name=M31 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 1770 0 0 {name=l144 lab=bleed}
 C {lab_pin.sym} 320 1830 0 0 {name=l145 lab=VSS}
 C {lab_pin.sym} 280 1800 0 0 {name=l146 lab=boost}
 C {lab_pin.sym} 320 1800 0 0 {name=l147 lab=VSS}
 T {turns the bleeder off while the boost runs} 340 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1800 0 0 {name=M32 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1800 0 0 {name=M32 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 0 {name=l148 lab=VPF}
 C {lab_pin.sym} 620 1830 0 0 {name=l149 lab=release_tail}
 C {lab_pin.sym} 580 1800 0 0 {name=l150 lab=IB}
 C {lab_pin.sym} 620 1800 0 0 {name=l151 lab=VPF}
-T {release tail, 0.55 uA} 640 1740 0 0 0.2 0.2 {}
+T {release tail, 0.27 uA} 640 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1800 0 0 {name=M33 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 1770 0 0 {name=l152 lab=release_tail}
 C {lab_pin.sym} 920 1830 0 0 {name=l153 lab=VSS}
@@ -271,13 +271,13 @@ C {lab_pin.sym} 320 2070 0 0 {name=l168 lab=stage1}
 C {lab_pin.sym} 320 2130 0 0 {name=l169 lab=VSS}
 C {lab_pin.sym} 280 2100 0 0 {name=l170 lab=release}
 C {lab_pin.sym} 320 2100 0 0 {name=l171 lab=VSS}
-T {up to 9 uA from stage1, which turns the pass device off and the bleeder fully on} 340 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2100 0 0 {name=M38 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {up to 5 uA from stage1, which turns the pass device off and the bleeder fully on} 340 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2100 0 0 {name=M38 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 2070 0 0 {name=l172 lab=VPF}
 C {lab_pin.sym} 620 2130 0 0 {name=l173 lab=windup_tail}
 C {lab_pin.sym} 580 2100 0 0 {name=l174 lab=IB}
 C {lab_pin.sym} 620 2100 0 0 {name=l175 lab=VPF}
-T {windup tail, 0.55 uA} 640 2040 0 0 0.2 0.2 {}
+T {windup tail, 0.27 uA} 640 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 2100 0 0 {name=M39 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 2070 0 0 {name=l176 lab=windup_tail}
 C {lab_pin.sym} 920 2130 0 0 {name=l177 lab=VSS}
@@ -450,3 +450,8 @@ C {capa.sym} 300 3900 0 0 {name=cw_sense_bias value=5f}
 C {lab_pin.sym} 300 3870 0 0 {name=l276 lab=sense_bias}
 C {lab_pin.sym} 300 3930 0 0 {name=l277 lab=VSS}
 T {route of sense_bias} 340 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 3900 0 0 {name=R2 W=0.69 L=1100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 3870 0 0 {name=l278 lab=VIN}
+C {lab_pin.sym} 600 3930 0 0 {name=l279 lab=cascode}
+C {lab_pin.sym} 580 3900 0 0 {name=l280 lab=VSS}
+T {about 500 kohm from VIN to the second stage, whose drop is the Vgs of M10 whatever VIN; its 1 to 2 uA keep M9 within a factor of 2 of its current over a load step from no load, and its thermal noise is a quarter of a 1 uA transistor source's} 640 3840 0 0 0.2 0.2 {}
