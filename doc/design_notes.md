@@ -87,6 +87,25 @@ The check at 0.5 ns shows that the present 1 ns step leaves the efficiency uncer
 | ff_hot, 3.8 V | 2 ns | 34.97 | -0.109 | 0.287 | 0.395 | 0.373 | 6.58 | 4.325 | 3.842 | 84,694 | 292 |
 | ff_hot, 3.8 V | 1 ns, bypass=1 | 35.18 | -0.101 | 0.300 | 0.331 | 0.287 | 6.60 | 4.328 | 3.840 | 106,667 | 222 |
 
+## Load steps and quiescent current
+
+Figures in this section come from bench step (the regulator alone, VPUMP from 3 VIN behind 5 kohm), bench loop and bench noise through `signoff sim signoff/pixelboost.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`, on the schematic of pb_ota, and from benches top and events with the core, the bulk stage and the drivers extracted. The trials ran the same benches on copies of the pb_ota netlist with one change each, and none of those copies is kept.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A load step of 50 uA with 100 ns edges dipped VOUT by 2.98 to 3.84% and its release lifted VOUT by 2.68 to 3.72% (bench step on the regulator of commit 7f2eab1, worst at ff_hot in the 3.3 V range) | the first stage reached the second stage's gate only by charging the 20 pF damping capacitor from its 2 uA tail, about 1.3 us for the 0.12 V that M9 needed between 0.34 and 1 uA, while 200 pF lost 0.25 V/us | damping of 90 kohm and 14 pF, so that the first stage's and Cc's current move M9 through R1 at once; R2 of about 500 kohm feeds 1 to 2 uA from VIN into the second stage, so that M9 changes its current by less than a factor of 2 over a step; the bleeder's gain is 1 (M14 W 1.6, M16 W 1.28). Bench step then reads 1.39 to 2.20% for the dips and 1.43 to 2.04% for the releases, and bench events 1.40 to 2.15% over every load step in both ranges |
+| A capacitor from VOUT into the second stage's cascode node, whose current the pass mirror multiplies, barely moved the dip: 3.77% without, 3.54% with 2 pF and 3.68% with 4 pF, and 4.0 to 5.1% with 8 to 24 pF, which also slowed start-up (trials at ff_hot, 3.3 V) | at no load the second stage carries 0.34 uA, so the node falls by about 50 mV before M10's current triples, and that fall is taken from VOUT's own dip; a larger capacitor multiplied the output capacitance that the main loop sees | not kept |
+| With the damping capacitor at 5 pF the loop through Cc kept 24 to 36 deg of margin at ss_cold between 5 and 15 uA (trials) | at light load the sense copy and the bleeder, with a gain of 2 from the pass current and poles near 2 to 3 MHz at their sub-microampere currents, lie inside the loop through Cc and raised its crossover to 1 to 1.3 MHz | bleeder gain 1, after which the margin at the same corner was 78 deg with 10 pF and 58 deg with the final 14 pF and 90 kohm |
+| The added second-stage current, taken first from a mirror of the NMOS bias with a gain of 8, raised the noise to 294 uV at ff_hot, 3.8 V, no load (trial) | the mirror gave its 0.12 uA reference's shot noise a gain of 8 straight into PG, which the pass mirror multiplies by 50 | a resistor from VIN to the cascode node, whose drop is the Vgs of M10 whatever VIN, and whose thermal noise is a quarter of a 1 uA transistor source's: 175 uV in the same trial |
+| With the damping capacitor at 10 pF VOUT drifted 1.19 mV over the ripple window at ff_hot in the 3.8 V range (bench top, against the 1 mV settling row) | at the end of start-up the boost comparator stayed partly on for about 10 us while VOUT approached from below at the loop's rate, and its pull on the mirror diode held VOUT low | 14 pF with 90 kohm: 0.375 mV, as before the change |
+| With the comparator tails at 0.18 uA the pass device's gate reached 5.21 V from its drain at ff_hot during start-up (bench top and events) | the boost's extra tail fell with the comparator tail, and the pass device turned on about 0.3 us later while VPF rose | tails of 0.27 uA, the boost mirror M30 five times M29 and M26 at half width: 4.38 V |
+| IB halved through a diode of W 2 gave a 1.8 uA tail at ff_hot instead of 2.3 uA, and 0.37 uA through a diode of L 2 (trials) | the mirror devices of W 8 and L 4 do not match a diode of another width or length | the diode keeps W 4 and L 4 at 0.5 uA and the mirror devices doubled their widths |
+| Half of the sense copy (M12 of W 1) cut 0.5 uA at 50 uA but left the bleeder at 8 to 10 uA with no load and the loop through Cc at 24 deg (trial) | the narrow copy does not scale from the pass device's fingers | not kept |
+
+The quiescent current that pb_ota and pb_bias take from VPF at ff_hot, 50 uA, 3.3 V fell from 9.0 uA to 6.5 uA (bench power): IB from 1.1 to 0.57 uA, the NMOS bias from 0.43 to 0.17 uA, the comparators and their reference from 2.7 to 1.1 uA. The divider's units are 1.5 times as long, 1.97 Mohm in all, which takes 0.95 uA less at ff_hot and raises the noise by 1.5 uV (bench noise, ff_hot, 3.8 V).
+
+Three attempts on the noise stretch row, at its worst case (ff_hot, 3.8 V, 50 uA, 188 uV with the regulator above), in trials of bench noise: pb_bias's IBIAS mirror at 16 times the area read 182 uV; the NMOS bias at four times its current read 223 uV, since it took more of IB's noise; the NMOS bias from a 1.8 Mohm resistor from VIN instead of IB read 162 uV, and 157 uV with the larger IBIAS mirror, but then the second stage's limit moved by a factor of 3 with VIN and corner and at ss_cold fell under the second stage's current at 50 uA, so that a load step dipped VOUT by 27%. None is kept. The stretch row, which gates nothing, stays missed, and the regulator document gives its worst figure and the split by source.
+
 ## Logic
 
 Figures in this section come from `python3 rtl/bench/run.py` on the RTL and on the unit-delay gate netlist. model/pb_model.sv was not on this branch yet, so these runs used a placeholder of the model kept outside the repository. The pulse, synchroniser and reset checks do not read the model.
