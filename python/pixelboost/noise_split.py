@@ -23,7 +23,7 @@ GROUPS = (
     ("first-stage mirror", ("xota.xm7", "xota.xm8")),
     ("tail", ("xota.xm2",)),
     ("damping resistor", ("xota.xr1",)),
-    ("second stage", ("xota.xm9", "xota.xm10", "xota.xm27")),
+    ("second stage", ("xota.xm9", "xota.xm10", "xota.xm27", "xota.xr2")),
     ("PG diode and pass device", ("xota.xm11", "xpass.*")),
     ("bleeder", ("xota.xm12", "xota.xm13", "xota.xm14", "xota.xm15", "xota.xm16", "xota.xm17",
                  "xota.xm55", "xota.xm56", "xota.xm57", "xota.xm58")),

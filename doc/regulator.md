@@ -82,26 +82,26 @@ The first-stage input pair works in moderate inversion at 1 uA a side, which kee
 
 ## Noise by source
 
-`make noise-split` runs bench noise with ngspice's summary of each device (schematic, .noise estimate) at ff_hot in the 3.8 V range at 0 and 50 uA, and at tt and ss_cold in the 3.8 V range at no load. It is not part of CI. `python3 -m pixelboost.noise_split` adds each device's power from 10 Hz to 1 MHz into its group, and the powers of all devices add up to the bench's total within 0.1%. The totals equal the noise table above. Each cell gives the group's noise in uV rms and its share of the total power.
+`make noise-split` runs bench noise with ngspice's summary of each device (schematic, .noise estimate) at ff_hot in the 3.8 V range at 50 and 0 uA, and at tt and ss_cold in the 3.8 V range at no load. It is not part of CI. `python3 -m pixelboost.noise_split` adds each device's power from 10 Hz to 1 MHz into its group, and the powers of all devices add up to the bench's total within 0.1%. Each cell gives the group's noise in uV rms and its share of the total power. The worst case of the twelve conditions of bench noise is ff_hot, 3.8 V, 50 uA.
 
-| Source | ff_hot, 3.8 V, 0 uA | tt, 3.8 V, 0 uA | ss_cold, 3.8 V, 0 uA | ff_hot, 3.8 V, 50 uA |
+| Source | ff_hot, 3.8 V, 50 uA | ff_hot, 3.8 V, 0 uA | tt, 3.8 V, 0 uA | ss_cold, 3.8 V, 0 uA |
 |---|---|---|---|---|
-| input pair | 48.0 (5.2%) | 46.6 (5.3%) | 43.7 (5.5%) | 46.7 (8.1%) |
-| first-stage mirror | 107.6 (26.0%) | 109.8 (29.6%) | 109.7 (34.8%) | 103.9 (40.3%) |
-| tail | 9.9 (0.2%) | 9.5 (0.2%) | 9.0 (0.2%) | 7.5 (0.2%) |
-| damping resistor | 33.0 (2.4%) | 32.5 (2.6%) | 31.6 (2.9%) | 25.0 (2.3%) |
-| second stage | 94.1 (19.9%) | 83.5 (17.1%) | 70.6 (14.4%) | 59.2 (13.1%) |
-| PG diode and pass device | 72.1 (11.7%) | 64.6 (10.2%) | 53.4 (8.2%) | 59.4 (13.2%) |
-| bleeder | 110.2 (27.3%) | 104.6 (26.9%) | 92.0 (24.5%) | 0.1 (0.0%) |
-| comparators | 5.4 (0.1%) | 1.2 (0.0%) | 1.7 (0.0%) | 5.3 (0.1%) |
-| hold switches | 1.6 (0.0%) | 1.2 (0.0%) | 1.0 (0.0%) | 0.9 (0.0%) |
-| divider resistors | 49.1 (5.4%) | 50.4 (6.2%) | 51.7 (7.7%) | 47.8 (8.5%) |
-| range switch | 0.6 (0.0%) | 0.6 (0.0%) | 0.7 (0.0%) | 0.6 (0.0%) |
-| bias | 29.4 (1.9%) | 26.5 (1.7%) | 23.7 (1.6%) | 61.5 (14.1%) |
-| filter resistor | 0.1 (0.0%) | 0.0 (0.0%) | 0.0 (0.0%) | 0.1 (0.0%) |
-| pump | 0.8 (0.0%) | 0.1 (0.0%) | 0.0 (0.0%) | 0.7 (0.0%) |
+| input pair | 47.2 (6.3%) | 48.5 (7.7%) | 46.6 (7.7%) | 43.3 (7.8%) |
+| first-stage mirror | 106.1 (31.8%) | 110.3 (39.6%) | 109.2 (42.5%) | 105.1 (45.8%) |
+| tail | 11.8 (0.4%) | 15.0 (0.7%) | 14.1 (0.7%) | 12.2 (0.6%) |
+| damping resistor | 28.5 (2.3%) | 34.9 (4.0%) | 32.9 (3.9%) | 29.5 (3.6%) |
+| second stage | 47.4 (6.4%) | 57.3 (10.7%) | 46.7 (7.8%) | 36.3 (5.5%) |
+| PG diode and pass device | 31.8 (2.9%) | 26.6 (2.3%) | 20.9 (1.6%) | 15.7 (1.0%) |
+| bleeder | 0.1 (0.0%) | 44.9 (6.6%) | 37.4 (5.0%) | 29.7 (3.7%) |
+| comparators | 6.9 (0.1%) | 7.2 (0.2%) | 2.0 (0.0%) | 2.2 (0.0%) |
+| hold switches | 0.7 (0.0%) | 0.9 (0.0%) | 0.4 (0.0%) | 0.3 (0.0%) |
+| divider resistors | 57.4 (9.3%) | 58.4 (11.1%) | 57.9 (12.0%) | 57.5 (13.7%) |
+| range switch | 0.6 (0.0%) | 0.6 (0.0%) | 0.6 (0.0%) | 0.6 (0.0%) |
+| bias | 119.7 (40.5%) | 72.7 (17.2%) | 72.7 (18.8%) | 66.5 (18.3%) |
+| filter resistor | 0.1 (0.0%) | 0.1 (0.0%) | 0.0 (0.0%) | 0.0 (0.0%) |
+| pump | 0.6 (0.0%) | 0.5 (0.0%) | 0.0 (0.0%) | 0.0 (0.0%) |
 | rest | 0.0 (0.0%) | 0.0 (0.0%) | 0.0 (0.0%) | 0.0 (0.0%) |
-| total | 211.1 | 201.8 | 185.9 | 163.6 |
+| total | 188.1 | 175.2 | 167.4 | 155.3 |
 
 | Group | Devices |
 |---|---|
@@ -109,7 +109,7 @@ The first-stage input pair works in moderate inversion at 1 uA a side, which kee
 | first-stage mirror | pb_ota M7, M8 |
 | tail | pb_ota M2 |
 | damping resistor | pb_ota R1 |
-| second stage | pb_ota M9, its cascode M10 and its limit M27 |
+| second stage | pb_ota M9, its cascode M10, its limit M27 and its feed R2 |
 | PG diode and pass device | pb_ota M11, pb_pass M1 |
 | bleeder | pb_ota M12 to M17 and M55 to M58, the sense copy, its cascode, the subtraction and the bleeder |
 | comparators | pb_ota M18 to M26 and M28 to M44 |
@@ -121,9 +121,9 @@ The first-stage input pair works in moderate inversion at 1 uA a side, which kee
 | pump | the rest of the frozen pump |
 | rest | the bench's source resistors |
 
-At no load the first-stage mirror, the bleeder and the second stage make 73 to 74% of the power, and the input pair about 5%. The largest single devices at ff_hot with no load are the second-stage device M9 (17.5%), the mirror M8 and M7 (13.7% and 12.2%), the PG diode M11 (11.6%) and the bleeder diode M16 (8.2%). The bleeder is off at 50 uA, which accounts for most of the drop from 211 to 164 uV. There the 1 uA mirror of pb_bias, M1 and M2, gives 6.1% and 6.2%, next after the first-stage mirror, the PG diode and M9. The stretch row of 150 uV needs about half of the power at ff_hot with no load removed, which the input pair and the divider alone cannot give.
+The bleeder's gain of 1 took most of its noise away at no load, where it had been 27% of the power, and the worst case moved to 50 uA. There the bias makes 40% of the power: IB's noise reaches the NMOS bias diode M4, whose voltage sets the triode resistance of the limit device M27 in the second stage's source, and so reaches PG through M9. The first-stage mirror makes most of the rest. The stretch row of 150 uV needs about a third of the power at the worst case removed. The three attempts on it (design notes) were a larger IBIAS mirror in pb_bias (182 uV), the NMOS bias at four times its current (223 uV) and the NMOS bias from a resistor from VIN (162 uV, with the limit current then moving by a factor of 3 with VIN and corner), and none is kept.
 
-The res_high_po units make thermal noise, and the kit's model gives them no flicker term. A unit below FB gives 4.68 times the power of a unit above it, against (91/42)^2 = 4.69 for their gains to VOUT, and the ten units that the switch shorts in the 3.8 V range add less than 0.1 uV together. No resistor reads zero noise, and no device reads a negative power at these four conditions. The range switch, a fully-on nfet_g5v0d10v5, adds 0.6 to 0.7 uV of positive power, so these figures show no sign of the kit's negative thermal noise for such switches.
+The res_high_po units make thermal noise, and the kit's model gives them no flicker term. No resistor reads zero noise, and no device reads a negative power at these four conditions. The range switch, a fully-on nfet_g5v0d10v5, adds 0.6 uV of positive power, so these figures show no sign of the kit's negative thermal noise for such switches.
 
 ## BIASOK level
 
