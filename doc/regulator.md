@@ -6,32 +6,49 @@ The regulator is a PMOS low-dropout stage fed from VPF. A two-stage OTA on 5 V d
 
 | cell | ports | content |
 |---|---|---|
-| pb_ota | VREF FB ENG PG VOUT VPF VIN IB VSS | PMOS pair (W 6, L 8) with a 2 uA tail, NMOS mirror (W 16, L 8), Cc of about 8.2 pF, damping of 50 kohm and 20 pF, second stage with cascode at VIN and a 3 uA limit, PG diode, bleeder, boost, release and windup comparators, hold switches |
+| pb_ota | VREF FB ENG PG VOUT VPF VIN IB VSS | PMOS pair (W 6, L 8) with a 2 uA tail, NMOS mirror (W 16, L 8), Cc of about 8.2 pF, damping of 90 kohm and 14 pF, second stage with cascode at VIN, a feed of 1 to 2 uA from VIN and a limit of about 4.5 uA, PG diode, bleeder, boost, release and windup comparators, hold switches |
 | pb_pass | PG VPF VOUT | pfet_g5v0d10v5, 50 fingers of W 2, L 1 |
-| pb_divider | VOUT FB RSEL VSS | 143 res_high_po units of about 9.2 kohm (W 1.41, L 38.5), switch at the bottom, feed-forward capacitor of about 0.8 pF |
+| pb_divider | VOUT FB RSEL VSS | 143 res_high_po units of about 13.8 kohm (W 1.41, L 57.75), switch at the bottom, feed-forward capacitor of about 0.8 pF |
 | pb_bias | IBIAS VREF EN IB BIASOK ENG VIN VPF VSS | NMOS mirror, bias and reference detectors, NOR and NAND at VIN |
 
-pb_bias leaves VPF unconnected in this cut. IB is a current of about 1 uA that pb_bias sinks from a PMOS diode in pb_ota. ENG is the AND of EN and BIASOK at VIN level. It enables the phase generator and the regulator together, and the control logic will deliver it once it lands.
+pb_bias leaves VPF unconnected in this cut. IB is a current of about 0.5 uA, half of IBIAS, that pb_bias sinks from a PMOS diode in pb_ota. ENG is the AND of EN and BIASOK at VIN level. It enables the phase generator and the regulator together, and the control logic will deliver it once it lands.
 
-The bleeder current is set by a current subtraction. A one-finger copy of the pass device feeds a mirror that takes 1.25 times its current away from a 0.5 uA source, and the remainder is mirrored 80 times into the bleeder. The bleeder therefore falls linearly with the pass current until it reaches zero. Nothing in the path feeds back positively, so the turn-off has no hysteresis. The copy has a PMOS cascode whose gate sits about 2 V under VPF, so that its drain stays near VPF while PG is held there.
+The bleeder current is set by a current subtraction. A one-finger copy of the pass device feeds a mirror that takes 0.8 times its current away from a 0.5 uA source, and the remainder is mirrored 62.5 times into the bleeder, so that the bleeder falls by about 1 uA for each microampere of pass current and is off above about 30 uA. The bleeder therefore falls linearly with the pass current until it reaches zero. Nothing in the path feeds back positively, so the turn-off has no hysteresis. The copy has a PMOS cascode whose gate sits about 2 V under VPF, so that its drain stays near VPF while PG is held there.
 
-The second stage carries at most 3 uA, set by a copy of the NMOS bias in its source. In dropout the pass device therefore draws at most about 150 uA, which the pump can deliver at ss_cold while VPUMP still rises.
+The second stage carries at most about 4.5 uA, set by a copy of the NMOS bias in its source, of which 1 to 2 uA come from R2. In dropout the pass device therefore draws at most about 150 uA, which the pump can deliver at ss_cold while VPUMP still rises.
 
 ## Comparators
 
-Each comparator is a PMOS pair with a 0.55 uA tail whose one branch works against a sink of part of that tail (0.56 in the boost and release, 0.44 in the windup detector) and overflows into a diode. The sinks are copies of one reference branch, nine units of which carry a copy of the tails, so the thresholds track over the corners.
+Each comparator is a PMOS pair with a 0.27 uA tail whose one branch works against a sink of part of that tail (0.56 in the boost and release, 0.44 in the windup detector) and overflows into a diode. The sinks are copies of one reference branch, nine units of which carry a copy of the tails, so the thresholds track over the corners.
 
 | Comparator | Inputs | Threshold | Action |
 |---|---|---|---|
-| boost | FB against VREF | FB about 1.5% below VREF | up to 13 uA of extra tail, up to 3 uA taken from the mirror diode, bleeder off |
-| release | VREF against FB | FB about 1.5% above VREF | up to 9 uA taken from the first-stage output, which turns the pass device off and the bleeder fully on |
+| boost | FB against VREF | FB about 1.5% below VREF | up to 13 uA of extra tail, up to 1.7 uA taken from the mirror diode, bleeder off |
+| release | VREF against FB | FB about 1.5% above VREF | up to 5 uA taken from the first-stage output, which turns the pass device off and the bleeder fully on |
 | windup | the limit node against VSS | limit node near 60 mV, where the second stage runs out of current | clamps the first-stage output and turns the boost off |
 
-The release answers a load release within about a microsecond, so VOUT no longer waits for the divider and the bleeder to discharge 200 pF. The windup detector keeps the first stage and its damping capacitor off the rail while the pass device is in dropout, which a held clock or a collapsing VPUMP causes.
+The release ends a RANGE step down and an overshoot, so VOUT does not wait for the divider and the bleeder to discharge 200 pF. The windup detector keeps the first stage and its damping capacitor off the rail while the pass device is in dropout, which a held clock or a collapsing VPUMP causes.
 
 ## Hold
 
 While ENG is low, PG is pulled to VPF through a level-shifted switch, so the pass device is off. The first-stage output and the damping node are held at VSS, the bleeder and the boost are off. When ENG rises the loop starts from the same state as at power-up, and the boost brings FB up. The hold switch at PG has an NMOS cascode at VIN, so that VPF never reaches its logic.
+
+## Load steps
+
+A sensor steps the load between 0 and 50 uA on every row with edges of about 100 ns, and VOUT must stay within 3% of target. The loop crosses near 40 kHz, so the answer within the first microsecond comes from the path through the damping resistor. A falling VOUT pulls current out of the mirror diode through Cc, and the first stage's own current follows FB. Both reach the second stage's gate through R1 at once, as a voltage of up to about 0.1 V, before C2 has moved. M9 then needs to change its current by less than a factor of 2, since R2 feeds it 1 to 2 uA from VIN beside the PG diode's current: with no load the pass device carries about 17 uA, and 1/50 of that alone would have had to triple. R2 connects VIN to the cascode node, whose level is VIN less the Vgs of M10, so its current does not follow VIN. The bleeder, whose gain is 1, lets go of its 15 uA over the same microsecond.
+
+Bench step runs the regulator alone, with VPUMP from 3 VIN behind 5 kohm, through a step from no load to 50 uA, its release and a second step, and bench events runs the whole circuit through the same steps in both ranges (part 1). The figures below come from `signoff sim signoff/pixelboost.toml step --corner tt,ss_cold,ff_hot --samples 0` on the schematic, in percent of target.
+
+| Corner | Range | Dip after the step | Peak after the release |
+|---|---|---|---|
+| tt | 3.3 V | 1.81 | 1.87 |
+| tt | 3.8 V | 1.69 | 1.62 |
+| ss_cold | 3.3 V | 1.44 | 1.62 |
+| ss_cold | 3.8 V | 1.39 | 1.43 |
+| ff_hot | 3.3 V | 2.20 | 2.04 |
+| ff_hot | 3.8 V | 2.02 | 1.73 |
+
+The same bench on the regulator before these changes read dips of 2.98 to 3.84% and peaks of 2.68 to 3.72%. The design notes give the trials on the way, including the capacitor into the second stage that the plan proposed, which helped little.
 
 ## Results
 
