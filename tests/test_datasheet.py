@@ -8,7 +8,7 @@ import pytest
 
 from pixelboost import datasheet, plots, post, results
 from pixelboost.reading import MeasureError
-from synthetic import CASES, light_run, top_run
+from synthetic import CASES, events_run, light_run, top_run
 
 MODEL = CASES / "model"
 TOP_ABOUT = "Output error at 0 and 50 uA (transistors)"
@@ -224,6 +224,9 @@ def project(tmp_path_factory):
                 top = run / "spec" / "top" / f"{corner}_vsel_{vsel}"
                 top.mkdir(parents=True)
                 top_run(top)
+    steps = run / "spec" / "events" / "tt_part_1.0"
+    steps.mkdir(parents=True)
+    events_run(steps, part=1)
     curves = root / "build" / "datasheet" / "curves" / "spec"
     for bench in ("loop", "noise"):
         for iload in ("0.0", "5e-05"):
@@ -517,3 +520,19 @@ def test_efficiency_at_light_loads(tmp_path):
     # 100 uA from 1.8 V, and VOUT of 3.297, 3.29 then 3.333 V with a ramp and ripple that average out
     assert curve.percent[0] == pytest.approx(100 * 3.297 * 5e-6 / 180e-6, rel=2e-3)
     assert curve.percent[2] == pytest.approx(100 * 3.333 * 15e-6 / 180e-6, rel=2e-3)
+
+
+def test_circuit_load_steps_come_from_the_events_run(built, project):
+    assert (project / "doc" / "datasheet_load_step_circuit.png").is_file()
+    assert "spec/events/tt_part_1.0 of bench events at tt" in built
+    # the synthetic run's release at 3.3 V peaks at 3.42 V and dips to 3.28 V
+    assert "| 25.05 | release | 3.3 | 0.6061 | 3.636 |" in built
+    assert "| 3 | restore |" not in built
+
+
+def test_missing_events_run_fails(project, tmp_path):
+    root = copy_project(project, tmp_path)
+    shutil.rmtree(root / "build" / "signoff" / "pixelboost" / "spec" / "events")
+    result = run_datasheet(root)
+    assert result.returncode != 0
+    assert "events" in result.stderr

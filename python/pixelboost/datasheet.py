@@ -4,7 +4,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import figures, plots, results
+import numpy as np
+
+from . import events, figures, plots, results
 from .reading import MeasureError, read_wrdata
 from .results import number
 
@@ -355,6 +357,40 @@ def model_sections(sheet, model, doc):
         sheet.add(f"Not generated: {model / 'load_step.csv'} is missing (`make model` writes it).", "")
 
 
+# each load step of bench events is shown from 1 us before its edge to 9 us after it
+STEP_BEFORE_S = 1e-6
+STEP_AFTER_S = 9e-6
+
+
+def circuit_step_section(sheet, run, corners, doc):
+    sheet.add("### Load steps of the whole circuit", "")
+    folder = find_run(run / "spec" / "events", corners, "tt", part=1.0)
+    waves = read_wrdata(folder / "events.dat", columns=list(plots.EVENTS_COLUMNS))
+    start = events.settled(waves.time, waves.column("en"), waves.column("vin"), waves.column("vout"),
+                           waves.column("target"))
+    found = events.load_events(waves.time, waves.column("vsense#branch"), start)
+    if not found:
+        raise MeasureError(f"{folder / 'events.dat'} shows no load step")
+    found = sorted(found, key=lambda event: event.time)
+    spans = [(event.time - STEP_BEFORE_S, event.time + STEP_AFTER_S) for event in found]
+    path = doc / "datasheet_load_step_circuit.png"
+    plots.plot_circuit_steps(waves, spans, path)
+    sheet.add(*figure_line(
+        path, "Load steps of the whole circuit",
+        f"Load steps of 50 uA with 100 ns edges in the 3.3 V range and then in the 3.8 V range, from the run "
+        f"{folder.relative_to(run)} of bench events at tt (extracted core), beside the model's load steps above. "
+        "Row events_load_band judges these steps at every corner."))
+    rows = []
+    for event, (start, end) in zip(found, spans):
+        clipped, (volts, targets) = figures.window(waves.time, (event.time, end), waves.column("vout"),
+                                                   waves.column("target"))
+        level = float(np.median(targets))
+        rows.append((number(1e6 * event.time), event.kind, number(level),
+                     number(max(0.0, 100 * (level - volts.min()) / level)),
+                     number(max(0.0, 100 * (volts.max() - level) / level))))
+    sheet.table(("Step at (us)", "Step", "Target (V)", "Largest dip in 9 us (%)", "Largest peak in 9 us (%)"), rows)
+
+
 def layout_section(sheet, config, areas, doc):
     sheet.add("### Drawn core", "")
     for cell in [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]:
@@ -416,6 +452,7 @@ def build(root, run, curves, model, doc):
     startup_section(sheet, startup, doc)
     efficiency_section(sheet, run, config, ranges, doc)
     model_sections(sheet, model, doc)
+    circuit_step_section(sheet, run, corners, doc)
     loop_section(sheet, curves, corners, ranges, doc)
     noise_section(sheet, curves, corners, ranges, doc)
     layout_section(sheet, config, areas, doc)

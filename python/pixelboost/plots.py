@@ -14,6 +14,7 @@ DPI = 100
 LOAD_STEP_COLUMNS = ("time_s", "load_a", "range", "vpump_v", "vout_v")
 SPECTRUM_COLUMNS = ("frequency_hz", "vpump_v", "vout_v")
 TOP_COLUMNS = ("vin", "vvin#branch", "vout", "vsense#branch", "en", "target", "xtop.vpump")
+EVENTS_COLUMNS = ("vin", "en", "vout", "vsense#branch", "target")
 CORNER_STYLES = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 
@@ -225,4 +226,25 @@ def plot_load_step(record, path):
     load.set_xlabel("time (ms)")
     for axis in (output, load):
         axis.grid(alpha=0.3)
+    save(drawing, path)
+
+
+def plot_circuit_steps(waves, spans, path):
+    # one column for each load step, each from a little before its edge
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    drawing, axes = pyplot.subplots(2, len(spans), figsize=(2.2 * len(spans), 3.6), dpi=DPI, sharey="row",
+                                    squeeze=False)
+    for column, (start, end) in enumerate(spans):
+        inside = (waves.time >= start) & (waves.time <= end)
+        time = 1e6 * (waves.time[inside] - start)
+        target = waves.column("target")[inside]
+        axes[0][column].plot(time, 100 * (waves.column("vout")[inside] - target) / target, linewidth=0.8)
+        axes[1][column].plot(time, 1e6 * waves.column("vsense#branch")[inside], linewidth=0.8, color="tab:orange")
+        axes[1][column].set_xlabel("time (us)")
+        for axis in (axes[0][column], axes[1][column]):
+            axis.grid(alpha=0.3)
+    axes[0][0].set_ylabel("VOUT from target (%)")
+    axes[1][0].set_ylabel("load (uA)")
     save(drawing, path)
