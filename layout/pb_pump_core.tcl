@@ -58,17 +58,17 @@ proc tap {x nf first y1 y2} {
     }
 }
 
-# met1 bars over the gate contacts above and below the 10 um fingers, with the via stack to
-# a gate trunk at x = 2.0 on the bar at the side given
-proc gate {x nf y side} {
+# met1 bars over the gate contacts above and below fingers of width w, with the via stack to the
+# gate trunk over the innermost finger on the bar at the side given
+proc gate {x nf w y side} {
     set first [lindex [fingers $x $nf] 0]
     set last [lindex [fingers $x $nf] end]
-    foreach offset {5.16 -5.45} {
+    foreach offset [list [expr {$w / 2.0 + 0.16}] [expr {-$w / 2.0 - 0.45}]] {
         both rect m1 [expr {$first - 0.23}] [expr {$y + $offset}] [expr {$last + 0.23}] [expr {$y + $offset + 0.29}]
     }
-    set y [expr {$y + $side * 5.305}]
-    both via via1 -2.13 [expr {$y - 0.13}] -1.87 [expr {$y + 0.13}]
-    both via via2 -2.3 [expr {$y - 0.3}] -1.7 [expr {$y + 0.3}]
+    set y [expr {$y + $side * ($w / 2.0 + 0.305)}]
+    both via via1 [expr {$last - 0.13}] [expr {$y - 0.13}] [expr {$last + 0.13}] [expr {$y + 0.13}]
+    both via via2 [expr {$last - 0.3}] [expr {$y - 0.3}] [expr {$last + 0.3}] [expr {$y + 0.3}]
 }
 
 # a deep n-well around the box, its ring contacted on met1, and its isolated p-well
@@ -123,13 +123,43 @@ foreach bottom [list $stage1_caps $stage2_caps] {
     }
 }
 
+# Switch sizes of cells/pb_pump_core.sch. The stage 1 PMOS are drawn as five fingers and the
+# stage 2 PMOS as three, and each NMOS as one finger, so that extraction finds one device per
+# finger. An odd number of fingers puts a V1 or VPUMP contact innermost, under the riser. Each
+# pair stands 0.14 um (PMOS) or 0.44 um (NMOS) apart about x = 0, which puts the innermost
+# finger of every device at x = 1.61, under its gate trunk.
+set nmos_w 20.0
+set pmos1_w 24.0
+set pmos1_nf 5
+set pmos2_w 20.0
+set pmos2_nf 3
+set nmos_half [expr {$nmos_w / 2.0}]
+set pmos1_half [expr {$pmos1_w / 2.0}]
+set pmos2_half [expr {$pmos2_w / 2.0}]
+set nmos_x 1.61
+set pmos1_x [expr {0.07 + ($pmos1_nf * 0.79 + 2.29) / 2.0}]
+set pmos2_x [expr {0.07 + ($pmos2_nf * 0.79 + 2.29) / 2.0}]
+set trunk 1.61
+
+# The switches stack up the column from y = 26.66, with 5.175 um between a deep n-well and a
+# PMOS well, over the 4.5 um of rule nwell.7.
+set deep_half_width [expr {$nmos_x + 1.39 + 2.05}]
+set deep_half_height [expr {$nmos_half + 1.29 + 2.05}]
+set well1_half [expr {$pmos1_half + 1.485}]
+set well2_half [expr {$pmos2_half + 1.485}]
+set nmos1_y [expr {26.66 + $deep_half_height}]
+set pmos1_y [expr {$nmos1_y + $deep_half_height + 5.175 + $well1_half}]
+set nmos2_y [expr {$pmos1_y + $well1_half + 5.175 + $deep_half_height}]
+set pmos2_y [expr {$nmos2_y + $deep_half_height + 5.175 + $well2_half}]
+set resistor_y [expr {$pmos2_y + $well2_half + 24.51}]
+
 # top plate buses and plate trunks
 both rect m4 23.5 95.8 155.18 98.8
 both via via3 23.5 95.8 25.5 98.8
-both rect m3 23.5 65.0 25.5 98.8
+both rect m3 23.5 [expr {$nmos1_y + 1.0}] 25.5 [expr {max(98.8, $pmos1_y + 4.5)}]
 both rect m4 13.0 99.8 155.18 102.8
 both via via3 13.0 99.8 15.0 102.8
-both rect m3 13.0 99.8 15.0 124.5
+both rect m3 13.0 [expr {min(99.8, $nmos2_y + 1.0)}] 15.0 [expr {$pmos2_y - 0.5}]
 
 # Both deep n-wells are tied to VIN. The stage 1 p-well and its taps sit at VSS and the stage 2
 # p-well and its taps at VIN, and VIN is the supply itself, so a deep n-well is never below its
@@ -137,91 +167,95 @@ both rect m3 13.0 99.8 15.0 124.5
 # junction with the deep n-well. A pumped node such as V1 or VPUMP would lag VIN at power-up.
 
 # stage 1 NMOS in a p-well at VSS
-set nmos1_y 64.0
-place m1 sky130_fd_pr__nfet_g5v0d10v5 -2.005 $nmos1_y 0 w 10 l 0.5 nf 2 guard 1 viagl 100 viagr 100 viagt 60 viagb 60
-place m2 sky130_fd_pr__nfet_g5v0d10v5 2.005 $nmos1_y 0 w 10 l 0.5 nf 2 guard 1 viagl 100 viagr 100 viagt 60 viagb 60
-deep_nwell 5.84 $nmos1_y 8.34
-gate -2.005 2 $nmos1_y 1
-tap -2.005 2 1 [expr {$nmos1_y + 1.0}] [expr {$nmos1_y + 3.0}]
+place m1 sky130_fd_pr__nfet_g5v0d10v5 -$nmos_x $nmos1_y 0 w $nmos_w l 0.5 nf 1 guard 1 viagl 100 viagr 100 viagt 60 viagb 60
+place m2 sky130_fd_pr__nfet_g5v0d10v5 $nmos_x $nmos1_y 0 w $nmos_w l 0.5 nf 1 guard 1 viagl 100 viagr 100 viagt 60 viagb 60
+deep_nwell $deep_half_width $nmos1_y $deep_half_height
+gate -$nmos_x 1 $nmos_w $nmos1_y 1
+tap -$nmos_x 1 0 [expr {$nmos1_y + 1.0}] [expr {$nmos1_y + 3.0}]
 both rect m2 -2.135 [expr {$nmos1_y + 1.0}] -25.5 [expr {$nmos1_y + 3.0}]
 both via via2 -23.5 [expr {$nmos1_y + 1.0}] -25.5 [expr {$nmos1_y + 3.0}]
-tap -2.005 2 0 [expr {$nmos1_y - 3.0}] [expr {$nmos1_y - 1.0}]
-rect m2 -6.0 [expr {$nmos1_y - 3.0}] 6.0 [expr {$nmos1_y - 1.0}]
-both via via1 -6.0 [expr {$nmos1_y - 3.0}] -5.74 [expr {$nmos1_y - 1.0}]
+tap -$nmos_x 1 1 [expr {$nmos1_y - 3.0}] [expr {$nmos1_y - 1.0}]
+set ring_x [expr {$deep_half_width + 0.03}]
+rect m2 [expr {-$ring_x - 0.13}] [expr {$nmos1_y - 3.0}] [expr {$ring_x + 0.13}] [expr {$nmos1_y - 1.0}]
+both via via1 [expr {-$ring_x - 0.13}] [expr {$nmos1_y - 3.0}] [expr {-$ring_x + 0.13}] [expr {$nmos1_y - 1.0}]
 via via2 -4.4 [expr {$nmos1_y - 3.0}] -3.4 [expr {$nmos1_y - 1.0}]
-both via via1 -2.135 [expr {$nmos1_y - 6.095}] -1.875 [expr {$nmos1_y - 5.835}]
-both rect m2 -1.705 0.0 -2.305 [expr {$nmos1_y - 5.785}]
+both via via1 -2.135 [expr {$nmos1_y - $nmos_half - 1.095}] -1.875 [expr {$nmos1_y - $nmos_half - 0.835}]
+both rect m2 -1.705 0.0 -2.305 [expr {$nmos1_y - $nmos_half - 0.785}]
 
 # stage 1 PMOS in WELL1
-set pmos1_y 85.0
-place m3 sky130_fd_pr__pfet_g5v0d10v5 -11.09 $pmos1_y 0 w 10 l 0.5 nf 25 guard 1 viagl 100 viagr 100 viagt 90 viagb 90
-place m4 sky130_fd_pr__pfet_g5v0d10v5 11.09 $pmos1_y 0 w 10 l 0.5 nf 25 guard 1 viagl 100 viagr 100 viagt 90 viagb 90
-rect nwell -1.0 [expr {$pmos1_y - 6.485}] 1.0 [expr {$pmos1_y + 6.485}]
-gate -11.09 25 $pmos1_y -1
-tap -11.09 25 0 [expr {$pmos1_y + 0.5}] [expr {$pmos1_y + 4.5}]
+place m3 sky130_fd_pr__pfet_g5v0d10v5 -$pmos1_x $pmos1_y 0 w $pmos1_w l 0.5 nf $pmos1_nf guard 1 viagl 100 viagr 100 viagt 90 viagb 90
+place m4 sky130_fd_pr__pfet_g5v0d10v5 $pmos1_x $pmos1_y 0 w $pmos1_w l 0.5 nf $pmos1_nf guard 1 viagl 100 viagr 100 viagt 90 viagb 90
+rect nwell -1.0 [expr {$pmos1_y - $well1_half}] 1.0 [expr {$pmos1_y + $well1_half}]
+gate -$pmos1_x $pmos1_nf $pmos1_w $pmos1_y -1
+tap -$pmos1_x $pmos1_nf 0 [expr {$pmos1_y + 0.5}] [expr {$pmos1_y + 4.5}]
 both rect m2 -1.875 [expr {$pmos1_y + 0.5}] -25.5 [expr {$pmos1_y + 4.5}]
 both via via2 -23.5 [expr {$pmos1_y + 0.5}] -25.5 [expr {$pmos1_y + 4.5}]
-tap -11.09 25 1 [expr {$pmos1_y - 4.5}] [expr {$pmos1_y - 0.5}]
-rect m2 -20.305 [expr {$pmos1_y - 4.5}] 20.305 [expr {$pmos1_y - 0.5}]
+tap -$pmos1_x $pmos1_nf 1 [expr {$pmos1_y - 4.5}] [expr {$pmos1_y - 0.5}]
+set outer [expr {0.13 - [lindex [contacts -$pmos1_x $pmos1_nf] 1]}]
+rect m2 -$outer [expr {$pmos1_y - 4.5}] $outer [expr {$pmos1_y - 0.5}]
 
 # stage 1 gate trunks and cross links, equal in length and 2.5 um apart in y
-both rect m3 -2.3 69.0 -1.7 80.0
-rect m4 -25.5 74.0 2.3 75.0
-via via3 -25.5 74.0 -23.5 75.0
-via via3 1.7 74.0 2.3 75.0
-rect m4 25.5 76.5 -2.3 77.5
-via via3 25.5 76.5 23.5 77.5
-via via3 -1.7 76.5 -2.3 77.5
+set low_link [expr {($nmos1_y + $pmos1_y) / 2.0 - 2.25}]
+set high_link [expr {$low_link + 2.5}]
+both rect m3 -[expr {$trunk + 0.3}] [expr {$nmos1_y + $nmos_half}] -[expr {$trunk - 0.3}] [expr {$pmos1_y - $pmos1_half}]
+rect m4 -25.5 $low_link [expr {$trunk + 0.3}] [expr {$low_link + 1.0}]
+via via3 -25.5 $low_link -23.5 [expr {$low_link + 1.0}]
+via via3 [expr {$trunk - 0.3}] $low_link [expr {$trunk + 0.3}] [expr {$low_link + 1.0}]
+rect m4 25.5 $high_link -[expr {$trunk + 0.3}] [expr {$high_link + 1.0}]
+via via3 25.5 $high_link 23.5 [expr {$high_link + 1.0}]
+via via3 -[expr {$trunk - 0.3}] $high_link -[expr {$trunk + 0.3}] [expr {$high_link + 1.0}]
 
 # V1 from the stage 1 PMOS to the stage 2 NMOS
-rect m2 -1.4 [expr {$pmos1_y - 4.5}] 1.4 104.0
+rect m2 -1.4 [expr {$pmos1_y - 4.5}] 1.4 [expr {$nmos2_y - 1.0}]
 
 # stage 2 NMOS in a p-well at VIN
-set nmos2_y 105.0
-place m5 sky130_fd_pr__nfet_g5v0d10v5 -2.005 $nmos2_y 0 w 10 l 0.5 nf 2 guard 1 viagl 100 viagr 100 viagt 60 viagb 60
-place m6 sky130_fd_pr__nfet_g5v0d10v5 2.005 $nmos2_y 0 w 10 l 0.5 nf 2 guard 1 viagl 100 viagr 100 viagt 60 viagb 60
-deep_nwell 5.84 $nmos2_y 8.34
-gate -2.005 2 $nmos2_y 1
-tap -2.005 2 1 [expr {$nmos2_y + 1.0}] [expr {$nmos2_y + 3.0}]
+place m5 sky130_fd_pr__nfet_g5v0d10v5 -$nmos_x $nmos2_y 0 w $nmos_w l 0.5 nf 1 guard 1 viagl 100 viagr 100 viagt 60 viagb 60
+place m6 sky130_fd_pr__nfet_g5v0d10v5 $nmos_x $nmos2_y 0 w $nmos_w l 0.5 nf 1 guard 1 viagl 100 viagr 100 viagt 60 viagb 60
+deep_nwell $deep_half_width $nmos2_y $deep_half_height
+gate -$nmos_x 1 $nmos_w $nmos2_y 1
+tap -$nmos_x 1 0 [expr {$nmos2_y + 1.0}] [expr {$nmos2_y + 3.0}]
 both rect m2 -2.135 [expr {$nmos2_y + 1.0}] -15.0 [expr {$nmos2_y + 3.0}]
 both via via2 -13.0 [expr {$nmos2_y + 1.0}] -15.0 [expr {$nmos2_y + 3.0}]
-tap -2.005 2 0 [expr {$nmos2_y - 3.0}] [expr {$nmos2_y - 1.0}]
-rect m2 -2.925 [expr {$nmos2_y - 3.0}] 2.925 [expr {$nmos2_y - 1.0}]
-rect m1 -0.66 [expr {$nmos2_y - 6.08}] 0.66 [expr {$nmos2_y - 5.85}]
-rect m1 -0.3 [expr {$nmos2_y - 8.51}] 0.3 [expr {$nmos2_y - 5.85}]
+tap -$nmos_x 1 1 [expr {$nmos2_y - 3.0}] [expr {$nmos2_y - 1.0}]
+rect m2 -1.345 [expr {$nmos2_y - 3.0}] 1.345 [expr {$nmos2_y - 1.0}]
+rect m1 -0.66 [expr {$nmos2_y - $nmos_half - 1.08}] 0.66 [expr {$nmos2_y - $nmos_half - 0.85}]
+rect m1 -0.3 [expr {$nmos2_y - $deep_half_height - 0.17}] 0.3 [expr {$nmos2_y - $nmos_half - 0.85}]
 
 # VIN trunk to both deep n-wells
-rect m3 -4.4 0.0 -3.4 [expr {$nmos2_y - 8.07}]
-via via1 -4.4 [expr {$nmos2_y - 8.5}] -3.4 [expr {$nmos2_y - 8.24}]
-via via2 -4.4 [expr {$nmos2_y - 8.67}] -3.4 [expr {$nmos2_y - 8.07}]
+set ring_y [expr {$nmos2_y - $deep_half_height - 0.03}]
+rect m3 -4.4 0.0 -3.4 [expr {$ring_y + 0.3}]
+via via1 -4.4 [expr {$ring_y - 0.13}] -3.4 [expr {$ring_y + 0.13}]
+via via2 -4.4 [expr {$ring_y - 0.3}] -3.4 [expr {$ring_y + 0.3}]
 
 # stage 2 PMOS in WELL2
-set pmos2_y 125.0
-place m7 sky130_fd_pr__pfet_g5v0d10v5 -5.955 $pmos2_y 0 w 10 l 0.5 nf 12 guard 1 viagl 100 viagr 100 viagt 90 viagb 90
-place m8 sky130_fd_pr__pfet_g5v0d10v5 5.955 $pmos2_y 0 w 10 l 0.5 nf 12 guard 1 viagl 100 viagr 100 viagt 90 viagb 90
-rect nwell -1.0 [expr {$pmos2_y - 6.485}] 1.0 [expr {$pmos2_y + 6.485}]
-gate -5.955 12 $pmos2_y -1
-tap -5.955 12 1 [expr {$pmos2_y - 4.5}] [expr {$pmos2_y - 0.5}]
-both rect m2 -1.875 [expr {$pmos2_y - 4.5}] -15.0 [expr {$pmos2_y - 0.5}]
+# ring vias at 80% on the top and bottom, since 90% leaves the ring's met1 too close to its sides on three fingers
+place m7 sky130_fd_pr__pfet_g5v0d10v5 -$pmos2_x $pmos2_y 0 w $pmos2_w l 0.5 nf $pmos2_nf guard 1 viagl 100 viagr 100 viagt 80 viagb 80
+place m8 sky130_fd_pr__pfet_g5v0d10v5 $pmos2_x $pmos2_y 0 w $pmos2_w l 0.5 nf $pmos2_nf guard 1 viagl 100 viagr 100 viagt 80 viagb 80
+rect nwell -1.0 [expr {$pmos2_y - $well2_half}] 1.0 [expr {$pmos2_y + $well2_half}]
+gate -$pmos2_x $pmos2_nf $pmos2_w $pmos2_y -1
+tap -$pmos2_x $pmos2_nf 1 [expr {$pmos2_y - 4.5}] [expr {$pmos2_y - 0.5}]
+both rect m2 -1.345 [expr {$pmos2_y - 4.5}] -15.0 [expr {$pmos2_y - 0.5}]
 both via via2 -13.0 [expr {$pmos2_y - 4.5}] -15.0 [expr {$pmos2_y - 0.5}]
-tap -5.955 12 0 [expr {$pmos2_y + 0.5}] [expr {$pmos2_y + 4.5}]
-rect m2 -10.825 [expr {$pmos2_y + 0.5}] 10.825 [expr {$pmos2_y + 4.5}]
+tap -$pmos2_x $pmos2_nf 0 [expr {$pmos2_y + 0.5}] [expr {$pmos2_y + 4.5}]
+set outer [expr {0.13 - [lindex [contacts -$pmos2_x $pmos2_nf] 0]}]
+rect m2 -$outer [expr {$pmos2_y + 0.5}] $outer [expr {$pmos2_y + 4.5}]
 
 # stage 2 gate trunks and cross links, equal in length and 2.3 um apart in y
-both rect m3 -2.3 110.0 -1.7 120.0
-rect m4 -15.0 114.5 2.3 115.5
-via via3 -15.0 114.5 -13.0 115.5
-via via3 1.7 114.5 2.3 115.5
-rect m4 15.0 116.8 -2.3 117.8
-via via3 15.0 116.8 13.0 117.8
-via via3 -1.7 116.8 -2.3 117.8
+set low_link [expr {($nmos2_y + $pmos2_y) / 2.0 - 2.15}]
+set high_link [expr {$low_link + 2.3}]
+both rect m3 -[expr {$trunk + 0.3}] [expr {$nmos2_y + $nmos_half}] -[expr {$trunk - 0.3}] [expr {$pmos2_y - $pmos2_half}]
+rect m4 -15.0 $low_link [expr {$trunk + 0.3}] [expr {$low_link + 1.0}]
+via via3 -15.0 $low_link -13.0 [expr {$low_link + 1.0}]
+via via3 [expr {$trunk - 0.3}] $low_link [expr {$trunk + 0.3}] [expr {$low_link + 1.0}]
+rect m4 15.0 $high_link -[expr {$trunk + 0.3}] [expr {$high_link + 1.0}]
+via via3 15.0 $high_link 13.0 [expr {$high_link + 1.0}]
+via via3 -[expr {$trunk - 0.3}] $high_link -[expr {$trunk + 0.3}] [expr {$high_link + 1.0}]
 
 # VPUMP
 via via2 -1.5 [expr {$pmos2_y + 0.5}] 1.5 [expr {$pmos2_y + 4.5}]
 rect m3 -1.5 [expr {$pmos2_y + 0.5}] 1.5 198.8
 
 # well resistors of five 40 um segments in series, R1 on the right and R2 on the left
-set resistor_y 160.0
 place r1 sky130_fd_pr__res_high_po_0p35 8.0 $resistor_y 0 l 40 nx 5 guard 1
 place r2 sky130_fd_pr__res_high_po_0p35 -8.0 $resistor_y 0 l 40 nx 5 guard 1
 set low [expr {$resistor_y - 21.5}]
@@ -230,22 +264,26 @@ foreach {left right y} [list 6.34 7.17 $low 7.17 8.0 $high 8.0 8.83 $low 8.83 9.
     both rect m1 [expr {$left - 0.125}] $y [expr {$right + 0.125}] [expr {$y + 1.0}]
 }
 
-# R1 from VPUMP to WELL1
+# R1 from VPUMP to WELL1, whose tie lands on the top of the right stage 1 PMOS ring
+set tie_y [expr {$pmos1_y + $pmos1_half + 1.01}]
 via via1 6.21 $high 6.47 [expr {$high + 1.0}]
 rect m2 -1.2 $high 6.47 [expr {$high + 1.0}]
 via via2 -1.2 $high 1.2 [expr {$high + 1.0}]
 via via1 9.53 $low 9.79 [expr {$low + 1.0}]
 rect m2 9.53 $low 16.3 [expr {$low + 1.0}]
 via via2 15.7 $low 16.3 [expr {$low + 1.0}]
-rect m3 15.7 [expr {$pmos1_y + 5.7}] 16.3 [expr {$low + 1.0}]
-via via1 15.87 [expr {$pmos1_y + 5.88}] 16.13 [expr {$pmos1_y + 6.14}]
-via via2 15.7 [expr {$pmos1_y + 5.71}] 16.3 [expr {$pmos1_y + 6.31}]
+rect m3 15.7 [expr {$tie_y - 0.3}] 16.3 [expr {$low + 1.0}]
+via via2 15.7 [expr {$tie_y - 0.3}] 16.3 [expr {$tie_y + 0.3}]
+rect m2 4.87 [expr {$tie_y - 0.3}] 16.3 [expr {$tie_y + 0.3}]
+via via1 4.87 [expr {$tie_y - 0.13}] 5.13 [expr {$tie_y + 0.13}]
 
-# R2 from VBULK to WELL2
+# R2 from VBULK to WELL2, whose tie lands on the top of the left stage 2 PMOS ring
+set tie_y [expr {$pmos2_y + $pmos2_half + 1.01}]
 via via1 -9.53 $low -9.79 [expr {$low + 1.0}]
-rect m2 -9.96 [expr {$pmos2_y + 5.7}] -9.36 [expr {$low + 1.0}]
+rect m2 -9.96 [expr {$tie_y - 0.3}] -9.36 [expr {$low + 1.0}]
+rect m2 -9.96 [expr {$tie_y - 0.3}] -3.34 [expr {$tie_y + 0.3}]
 # stage 2 PMOS body tie
-via via1 -9.79 [expr {$pmos2_y + 5.88}] -9.53 [expr {$pmos2_y + 6.14}]
+via via1 -3.6 [expr {$tie_y - 0.13}] -3.34 [expr {$tie_y + 0.13}]
 rect m1 -6.6 [expr {$high - 0.5}] -6.08 198.8
 
 # substrate tap under the VSS port

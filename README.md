@@ -61,7 +61,7 @@ The three drawn cells each have a configuration of kind analog with DRC, LVS, ex
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| VPUMP at 58 uA, plates driven at VIN level (pump_core_vpump) | at least 4.20 V | 4.501 V | ss_cold |
+| VPUMP at 58 uA, plates driven at VIN level (pump_core_vpump) | at least 4.20 V | 4.498 V | ss_cold |
 | VBULK below V1 plus VIN at no load (pump_bulk_crest) | at most 50 mV | 22.3 mV | ff_hot |
 | Time both plates of a stage spend below 30% of VIN (drivers_gap) | at most 0.3 ns | 0 ns | every corner |
 

@@ -1,6 +1,6 @@
 # Pump side
 
-The pump side is four leaf schematics. `pb_clkgen` gates the 10 MHz clock with ENG and BIASOK and makes two non-overlapping phases. `pb_drivers` turns each phase pair into four bottom-plate drives. `pb_pump_core` holds the two cross-coupled doubler stages, and `pb_pump_bulk` makes VBULK for the stage 2 PMOS wells. The figures of the sections on the pump bench, the plate gap and the overdrive come from the schematic of the cut before the layout, with estimated wire loads and the larger drivers, run through `signoff sim signoff/pixelboost.toml BENCH --corner X --schematic`. The section on the layout gives the figures of the drawn cells.
+The pump side is four leaf schematics. `pb_clkgen` gates the 10 MHz clock with ENG and BIASOK and makes two non-overlapping phases. `pb_drivers` turns each phase pair into four bottom-plate drives. `pb_pump_core` holds the two cross-coupled doubler stages, and `pb_pump_bulk` makes VBULK for the stage 2 PMOS wells. The figures of the sections on the pump bench, the plate gap and the overdrive come from the schematic of the cut before the layout, with estimated wire loads, the larger drivers and the earlier switches (250 um and 120 um of PMOS), run through `signoff sim signoff/pixelboost.toml BENCH --corner X --schematic`. The sections on the switch sizes and the layout give the figures of the drawn cells.
 
 | Cell | Ports | Devices |
 |---|---|---|
@@ -15,7 +15,37 @@ The clock generator is a three-input NAND and an inverter for the AND of CLKG, E
 
 Each driver chain has a pull-up path of three inverters from its own phase and a pull-down path of two inverters from the other phase. The output PMOS is on only while its own phase is high and the output NMOS only while the other phase is high, so the non-overlap becomes a short time in which the plate holds its level with both output devices off. Both plates of a stage then move on the same phase edge, one through its pull-up path and the other through its pull-down path, and the sizes of the two paths were chosen so that the edges meet. Stage 2 runs in phase with stage 1 (CA2 with CA1). The core and the bulk stage are symmetric in their two plates, so antiphase is the same circuit with the plates renamed, and in phase lets a stage 1 plate pass its charge through V1 straight into the stage 2 plate that is being recharged.
 
-The switch sizes were traded at ss_cold for VPUMP and at ff_hot for input power, because every switch adds gate and junction capacitance to the top plates and the drivers charge that capacitance on every edge. The NMOS are 20 um, the stage 1 PMOS 250 um and the stage 2 PMOS 120 um, all at L = 0.5 um. In steady state a smaller set (150 um and 40 um of PMOS) gave nearly the same VPUMP, but in the whole circuit at ss_cold in the 3.8 V range the stage 2 PMOS then worked in saturation while VPUMP rose under load, and start-up stalled (design notes). With the wider PMOS and the regulator changes made in the same step, the whole circuit's efficiency at ff_hot in the 3.3 V range fell from 37.8% to 34.4% (bench top). The bulk stage carries only well leakage, so its switches are 2 um, and its capacitors are large enough that its crest stays above VPUMP at ff_hot with no load.
+The switch sizes were traded at ss_cold for VPUMP and at ff_hot for input power, because every switch adds gate and junction capacitance to the top plates and the drivers charge that capacitance on every edge. The NMOS are 20 um, the stage 1 PMOS 120 um and the stage 2 PMOS 60 um, all at L = 0.5 um. An earlier set of 150 um and 40 um of PMOS stalled start-up in the whole circuit at ss_cold in the 3.8 V range, because the stage 2 PMOS worked in saturation while VPUMP rose under load and the regulator's second stage had no current limit yet (design notes). The set of 250 um and 120 um that followed gave way to the present one, as the next section describes. The bulk stage carries only well leakage, so its switches are 2 um, and its capacitors are large enough that its crest stays above VPUMP at ff_hot with no load.
+
+## Switch sizes
+
+With the core, the bulk stage and the drivers extracted, the switches' gate and junction capacitance on the top plates was the largest switching loss at ff_hot, so the switches were made smaller and drawn with wider fingers. The runs below use a copy of bench pump with a 0.05 ns step and without the device probes, which extraction renames, at 58 uA. It runs as a bench of a configuration that adds it to `signoff/pixelboost.toml`, through `signoff sim CONFIG BENCH --corner X --at iload=5.8e-5 --samples 0`, with the three drawn cells extracted. VPUMP at ss_cold is the mean from 18 to 20 us of a 20 us copy, by which time it no longer moves, and the input power at ff_hot the mean from 8 to 10 us of the 10 us copy. Each stage 1 PMOS is five fingers, each stage 2 PMOS three and each NMOS one, except in the first row, whose fingers are 10 um.
+
+| Stage 1 PMOS | Stage 2 PMOS | NMOS | VPUMP at ss_cold | Input power at ff_hot |
+|---|---|---|---|---|
+| 250 um | 120 um | 20 um | 4.4901 V | 501.99 uW |
+| 100 um | 60 um | 20 um | 4.4695 V | 457.09 uW |
+| 120 um, chosen | 60 um | 20 um | 4.4813 V | 461.06 uW |
+| 140 um | 60 um | 20 um | 4.4873 V | not run |
+| 120 um | 60 um | 14 um | 4.4785 V | 456.63 uW |
+
+The stage 1 PMOS sets VPUMP at ss_cold, since it ends each transfer in weak inversion with its body one VIN above its source. Narrower, it also slows VPUMP's approach, and at 100 um VPUMP still rose by 14.4 mV over the last 2 us of the 10 us run. The chosen set settles 8.8 mV below the earlier one and takes 40.9 uW (8.2%) less at ff_hot. In the 10 us run at ss_cold its VPUMP from 8 to 10 us is 4.4804 V against 4.4900 V. Runs of the core's schematic with the earlier layout's wire loads moved VPUMP at ss_cold by under 2 mV as the stage 2 PMOS went from 50 to 80 um, so it is 60 um. The NMOS stay at 20 um, since 14 um saved 4.4 uW and cost 2.8 mV. The largest gate and MIM voltages of the copy at ff_hot rose from 3.84 and 3.79 V to 3.87 and 3.81 V.
+
+The whole circuit was run with each set in bench top, through `signoff sim CONFIG top --corner X --samples 0 --at vsel=N -j 1` with the three drawn cells extracted, where vsel 0 selects the 3.3 V range and 1 the 3.8 V range. Start-up at ss_cold in the 3.8 V range, where the earlier stall was met, takes 0.9 us longer and does not stall.
+
+| Figure | Corner and range | Earlier set | Chosen set |
+|---|---|---|---|
+| eff_pct | ff_hot, 3.3 V | 30.80% | 33.13% |
+| pin_noload_mw | ff_hot, 3.3 V | 0.332 mW | 0.293 mW |
+| vg_max_v | ff_hot, 3.3 V | 4.326 V | 4.357 V |
+| vmim_max_v | ff_hot, 3.3 V | 3.840 V | 3.866 V |
+| t90_us | ss_cold, 3.8 V | 10.36 us | 11.25 us |
+| ripple_mv | ss_cold, 3.8 V | 0.199 mV | 0.443 mV |
+| drift_mv | ss_cold, 3.8 V | 0.167 mV | 0.405 mV |
+
+The drift of VOUT over the ripple window at ss_cold in the 3.8 V range more than doubles, though it stays under the 1 mV of row settling. With the stage 1 PMOS at 140 um it read 0.367 mV, so a wider stage 1 switch did not restore it. At the crossing of slow devices and fast passives in the 3.8 V range (`signoff sim benches/crossings.toml top --corner ss_cold_passives_fast --samples 0 --at vsel=1 -j 1`) the chosen set reads 0.63 mV of drift and 0.65 mV of ripple, against 0.46 and 0.49 mV in the design review's run of the earlier set. The model's VPUMP at 50 uA, row model_headroom, reads 4.471 V at ss_cold (`signoff sim signoff/pixelboost.toml model --corner ss_cold --samples 0 --at reference=0`).
+
+The committed bench pump on the schematics, which hold no wire loads (`signoff sim signoff/pixelboost.toml pump --corner ss_cold,ff_hot --at iload=5.8e-5 --schematic`), reads 4.449 V at ss_cold against 4.472 V, and 409.6 uW at ff_hot against 450.5 uW. Its 0.5 ns step and 10 us run catch VPUMP at ss_cold while it still rises by 16.9 mV over the last 2 us.
 
 ## Pump bench
 
@@ -79,27 +109,29 @@ The core, the bulk stage and the drivers are drawn by the Magic scripts `layout/
 | pb_pump_bulk | 81.7 um by 63.2 um | 5,165 um2 | pump_bulk_crest, VBULK shortfall under V1 plus VIN, at most 50 mV |
 | pb_drivers | 47.0 um by 32.0 um | 1,503 um2 | drivers_gap, time both plates of a stage spend below 30% of VIN, at most 0.3 ns |
 
-The two halves of each stage are mirror images about the cell's centre line, and so are the wires from the drivers to the two plates of a stage. Each flying capacitor is twelve kit MIM units with its met3 bottom plate on the driver and its top plate on the switch node. The stage 1 NMOS bodies sit at VSS and the stage 2 NMOS bodies at VIN in their own isolated p-well. The deep n-wells are tied to VIN, which keeps every junction reverse-biased from the first edge of VIN. The PMOS wells WELL1 and WELL2 are separate n-wells, each tied through five res_high_po segments of 40 um. Plate wires carry 6 mA at the peak of a plate edge and are sized for it.
+The two halves of each stage are mirror images about the cell's centre line, and so are the wires from the drivers to the two plates of a stage. Each flying capacitor is twelve kit MIM units with its met3 bottom plate on the driver and its top plate on the switch node. The stage 1 NMOS bodies sit at VSS and the stage 2 NMOS bodies at VIN in their own isolated p-well. The deep n-wells are tied to VIN, which keeps every junction reverse-biased from the first edge of VIN. The PMOS wells WELL1 and WELL2 are separate n-wells, each tied through five res_high_po segments of 40 um. Plate wires carry 6 mA at the peak of a plate edge and are sized for it. The switches stack up the column between the capacitors, stage 1 NMOS, stage 1 PMOS, stage 2 NMOS, stage 2 PMOS and the well resistors, with each stage 1 PMOS in five fingers of 24 um, each stage 2 PMOS in three of 20 um and each NMOS in one of 20 um.
+
+Magic extracts one device for each finger, so the extracted core holds 20 MOS devices against 82 when the switches were fingers of 10 um, and 8 in the schematic (`signoff extract signoff/pb_pump_core.toml`). A 15 us cut of bench top at tt, a copy of `benches/top.sp` that stops at 15 us and ends with `rusage all`, run as for the switch sizes with `--corner tt --samples 0 -j 1`, shows what that costs. It took 33.8 to 37.0 s of analysis with the drawn core in three runs, against 45.3 and 46.1 s with the earlier core and 31.8 s with the core from its schematic, all for about 20,350 time points. The runs of each comparison ran side by side while other simulations shared the machine.
 
 ![pb_pump_core](pb_pump_core.png)
 
-Extraction adds the capacitance below, read from the extracted netlist that `signoff sim signoff/pixelboost.toml events` writes (capacitance only).
+Extraction adds the capacitance below, read from the extracted netlist that `signoff extract signoff/pb_pump_core.toml` writes (capacitance only).
 
 | Node | Added capacitance |
 |---|---|
-| CA1, CB1, to VSS | 173.0 fF each |
+| CA1, CB1, to VSS | 172.3 fF each |
 | CA2, CB2, to VSS | 174.0 fF each |
-| TOP1A, TOP1B | 123.0 and 121.8 fF |
-| TOP2A, TOP2B | 77.3 and 78.5 fF |
-| V1 | 121.9 fF |
-| VPUMP | 64.9 fF |
-| VBULK | 2.4 fF |
-| WELL1, WELL2 | 118.9 and 63.9 fF |
+| TOP1A, TOP1B | 79.7 and 78.2 fF |
+| TOP2A, TOP2B | 60.6 and 62.0 fF |
+| V1 | 66.9 fF |
+| VPUMP | 37.2 fF |
+| VBULK | 1.5 fF |
+| WELL1, WELL2 | 81.2 and 49.3 fF |
 | across each flying capacitor | about 1.0 pF |
 
-The last row is not a real parasitic. Magic counts the met4 over met3 overlap under each MIM top plate as wire capacitance, about 82 fF for each unit, although the kit's MIM model already holds it. The capacitance stays in the extracted netlist because the sign-off extracts it, and it is listed as a tool fault in the pending list. A rerun without it gave 4.483 V at ss_cold in bench pump_core against 4.501 V with it.
+The last row is not a real parasitic. Magic counts the met4 over met3 overlap under each MIM top plate as wire capacitance, about 82 fF for each unit, although the kit's MIM model already holds it. The capacitance stays in the extracted netlist because the sign-off extracts it, and it is listed as a tool fault in the pending list. On the earlier core, a rerun without it gave 4.483 V at ss_cold in bench pump_core against 4.501 V with it. Row pump_core_vpump of the drawn core now reads 4.498 V at ss_cold, 5.097 V at tt and 5.645 V at ff_hot (`signoff run signoff/pb_pump_core.toml`).
 
-The whole circuit at 50 uA, before and after extraction, from bench top in `signoff sim signoff/pixelboost.toml top --schematic --corner tt,ss_cold,ff_hot --samples 0` (the three cells from their schematics, which hold no wire loads) and in `signoff run signoff/pixelboost.toml` (the three cells extracted):
+With the earlier switches, the whole circuit at 50 uA, before and after extraction, from bench top in `signoff sim signoff/pixelboost.toml top --schematic --corner tt,ss_cold,ff_hot --samples 0` (the three cells from their schematics, which hold no wire loads) and in `signoff run signoff/pixelboost.toml` (the three cells extracted):
 
 | Corner | Efficiency at 3.3 V, schematic | Efficiency at 3.3 V, extracted | Ripple at 3.3 V, schematic | Ripple at 3.3 V, extracted | Ripple at 3.8 V, schematic | Ripple at 3.8 V, extracted |
 |---|---|---|---|---|---|---|
