@@ -105,7 +105,7 @@ Figures in this section come from bench step (the regulator alone, VPUMP from 3 
 | IB halved through a diode of W 2 gave a 1.8 uA tail at ff_hot instead of 2.3 uA, and 0.37 uA through a diode of L 2 (trials) | the mirror devices of W 8 and L 4 do not match a diode of another width or length | the diode keeps W 4 and L 4 at 0.5 uA and the mirror devices doubled their widths |
 | Half of the sense copy (M12 of W 1) cut 0.5 uA at 50 uA but left the bleeder at 8 to 10 uA with no load and the loop through Cc at 24 deg (trial) | the narrow copy does not scale from the pass device's fingers | not kept |
 
-The quiescent current that pb_ota and pb_bias take from VPF at ff_hot, 50 uA, 3.3 V fell from 9.0 uA to 6.5 uA (bench power): IB from 1.1 to 0.57 uA, the NMOS bias from 0.43 to 0.17 uA, the comparators and their reference from 2.7 to 1.1 uA. The divider's units are 1.5 times as long, 1.97 Mohm in all, which takes 0.95 uA less at ff_hot and raises the noise by 1.5 uV (bench noise, ff_hot, 3.8 V).
+The quiescent current that pb_ota and pb_bias take from VPF at ff_hot, 50 uA, 3.3 V fell from 9.0 uA to 6.5 uA (bench power): IB from 1.1 to 0.57 uA, the NMOS bias from 0.43 to 0.17 uA, the comparators and their reference from 2.7 to 1.1 uA. The divider's units are 2.25 times as long, 2.95 Mohm in all, which takes 1.6 uA less at ff_hot and raises the noise at the worst case by 2.5 uV (bench noise, ff_hot, 3.8 V, 50 uA).
 
 Three attempts on the noise stretch row, at its worst case (ff_hot, 3.8 V, 50 uA, 188 uV with the regulator above), in trials of bench noise: pb_bias's IBIAS mirror at 16 times the area read 182 uV; the NMOS bias at four times its current read 223 uV, since it took more of IB's noise; the NMOS bias from a 1.8 Mohm resistor from VIN instead of IB read 162 uV, and 157 uV with the larger IBIAS mirror, but then the second stage's limit moved by a factor of 3 with VIN and corner and at ss_cold fell under the second stage's current at 50 uA, so that a load step dipped VOUT by 27%. None is kept. The stretch row, which gates nothing, stays missed, and the regulator document gives its worst figure and the split by source.
 

@@ -8,7 +8,7 @@ The regulator is a PMOS low-dropout stage fed from VPF. A two-stage OTA on 5 V d
 |---|---|---|
 | pb_ota | VREF FB ENG PG VOUT VPF VIN IB VSS | PMOS pair (W 6, L 8) with a 2 uA tail, NMOS mirror (W 16, L 8), Cc of about 8.2 pF, damping of 90 kohm and 14 pF, second stage with cascode at VIN, a feed of 1 to 2 uA from VIN and a limit of about 4.5 uA, PG diode, bleeder, boost, release and windup comparators, hold switches |
 | pb_pass | PG VPF VOUT | pfet_g5v0d10v5, 50 fingers of W 2, L 1 |
-| pb_divider | VOUT FB RSEL VSS | 143 res_high_po units of about 13.8 kohm (W 1.41, L 57.75), switch at the bottom, feed-forward capacitor of about 0.8 pF |
+| pb_divider | VOUT FB RSEL VSS | 143 res_high_po units of about 20.7 kohm (W 1.41, L 86.6), switch at the bottom, feed-forward capacitor of about 0.8 pF |
 | pb_bias | IBIAS VREF EN IB BIASOK ENG VIN VPF VSS | NMOS mirror, bias and reference detectors, NOR and NAND at VIN |
 
 pb_bias leaves VPF unconnected in this cut. IB is a current of about 0.5 uA, half of IBIAS, that pb_bias sinks from a PMOS diode in pb_ota. ENG is the AND of EN and BIASOK at VIN level. It enables the phase generator and the regulator together, and the control logic will deliver it once it lands.
