@@ -13,13 +13,13 @@ C {iopin.sym} -400 -250 0 0 {name=p6 lab=V1}
 C {opin.sym} -400 -220 0 0 {name=p7 lab=VPUMP}
 C {ipin.sym} -400 -190 0 0 {name=p8 lab=VBULK}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=0.5 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=TOP1B}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=TOP1A}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {20 um in one finger for about 0.5 kohm at ss_cold with its source one VIN above the body, wider adds more top-plate load than it saves and 14 um lowers VPUMP at ss_cold by 3 mV} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 0 0 0 {name=M2 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {14 um in one finger for about 0.7 kohm at ss_cold with its source one VIN above the body; against 20 um it lowers VPUMP at ss_cold by 3 mV and saves 4.4 uW at ff_hot of top-plate load} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 0 0 0 {name=M2 L=0.5 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 0 {name=l5 lab=VIN}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=TOP1A}
 C {lab_pin.sym} 440 30 0 0 {name=l7 lab=TOP1B}
@@ -50,13 +50,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=3
 C {lab_pin.sym} 0 230 0 0 {name=l22 lab=TOP1B}
 C {lab_pin.sym} 0 290 0 0 {name=l23 lab=CB1}
 T {as C1} 40 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 260 0 0 {name=M5 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 260 0 0 {name=M5 L=0.5 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 440 230 0 0 {name=l24 lab=V1}
 C {lab_pin.sym} 400 260 0 0 {name=l25 lab=TOP2B}
 C {lab_pin.sym} 440 290 0 0 {name=l26 lab=TOP2A}
 C {lab_pin.sym} 440 260 0 0 {name=l27 lab=VIN}
 T {as M1 with its body at VIN in its own deep n-well} 460 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 260 0 0 {name=M6 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 260 0 0 {name=M6 L=0.5 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 860 230 0 0 {name=l28 lab=V1}
 C {lab_pin.sym} 820 260 0 0 {name=l29 lab=TOP2A}
 C {lab_pin.sym} 860 290 0 0 {name=l30 lab=TOP2B}

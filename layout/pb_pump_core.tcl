@@ -128,7 +128,7 @@ foreach bottom [list $stage1_caps $stage2_caps] {
 # finger. An odd number of fingers puts a V1 or VPUMP contact innermost, under the riser. Each
 # pair stands 0.14 um (PMOS) or 0.44 um (NMOS) apart about x = 0, which puts the innermost
 # finger of every device at x = 1.61, under its gate trunk.
-set nmos_w 20.0
+set nmos_w 14.0
 set pmos1_w 24.0
 set pmos1_nf 5
 set pmos2_w 20.0
