@@ -15,7 +15,7 @@ The clock generator is a three-input NAND and an inverter for the AND of CLKG, E
 
 Each driver chain has a pull-up path of three inverters from its own phase and a pull-down path of two inverters from the other phase. The output PMOS is on only while its own phase is high and the output NMOS only while the other phase is high, so the non-overlap becomes a short time in which the plate holds its level with both output devices off. Both plates of a stage then move on the same phase edge, one through its pull-up path and the other through its pull-down path, and the sizes of the two paths were chosen so that the edges meet. Stage 2 runs in phase with stage 1 (CA2 with CA1). The core and the bulk stage are symmetric in their two plates, so antiphase is the same circuit with the plates renamed, and in phase lets a stage 1 plate pass its charge through V1 straight into the stage 2 plate that is being recharged.
 
-The switch sizes were traded at ss_cold for VPUMP and at ff_hot for input power, because every switch adds gate and junction capacitance to the top plates and the drivers charge that capacitance on every edge. The NMOS are 20 um, the stage 1 PMOS 120 um and the stage 2 PMOS 60 um, all at L = 0.5 um. An earlier set of 150 um and 40 um of PMOS stalled start-up in the whole circuit at ss_cold in the 3.8 V range, because the stage 2 PMOS worked in saturation while VPUMP rose under load and the regulator's second stage had no current limit yet (design notes). The set of 250 um and 120 um that followed gave way to the present one, as the next section describes. The bulk stage carries only well leakage, so its switches are 2 um, and its capacitors are large enough that its crest stays above VPUMP at ff_hot with no load.
+The switch sizes were traded at ss_cold for VPUMP and at ff_hot for input power, because every switch adds gate and junction capacitance to the top plates and the drivers charge that capacitance on every edge. The NMOS are 14 um, the stage 1 PMOS 120 um and the stage 2 PMOS 60 um, all at L = 0.5 um. An earlier set of 150 um and 40 um of PMOS stalled start-up in the whole circuit at ss_cold in the 3.8 V range, because the stage 2 PMOS worked in saturation while VPUMP rose under load and the regulator's second stage had no current limit yet (design notes). The set of 250 um and 120 um that followed gave way to the present one, as the next section describes. The bulk stage carries only well leakage, so its switches are 2 um, and its capacitors are large enough that its crest stays above VPUMP at ff_hot with no load.
 
 ## Switch sizes
 
@@ -29,7 +29,7 @@ With the core, the bulk stage and the drivers extracted, the switches' gate and 
 | 140 um | 60 um | 20 um | 4.4873 V | not run |
 | 120 um | 60 um | 14 um | 4.4785 V | 456.63 uW |
 
-The stage 1 PMOS sets VPUMP at ss_cold, since it ends each transfer in weak inversion with its body one VIN above its source. Narrower, it also slows VPUMP's approach, and at 100 um VPUMP still rose by 14.4 mV over the last 2 us of the 10 us run. The chosen set settles 8.8 mV below the earlier one and takes 40.9 uW (8.2%) less at ff_hot. In the 10 us run at ss_cold its VPUMP from 8 to 10 us is 4.4804 V against 4.4900 V. Runs of the core's schematic with the earlier layout's wire loads moved VPUMP at ss_cold by under 2 mV as the stage 2 PMOS went from 50 to 80 um, so it is 60 um. The NMOS stay at 20 um, since 14 um saved 4.4 uW and cost 2.8 mV. The largest gate and MIM voltages of the copy at ff_hot rose from 3.84 and 3.79 V to 3.87 and 3.81 V.
+The stage 1 PMOS sets VPUMP at ss_cold, since it ends each transfer in weak inversion with its body one VIN above its source. Narrower, it also slows VPUMP's approach, and at 100 um VPUMP still rose by 14.4 mV over the last 2 us of the 10 us run. The chosen set settles 8.8 mV below the earlier one and takes 40.9 uW (8.2%) less at ff_hot. In the 10 us run at ss_cold its VPUMP from 8 to 10 us is 4.4804 V against 4.4900 V. Runs of the core's schematic with the earlier layout's wire loads moved VPUMP at ss_cold by under 2 mV as the stage 2 PMOS went from 50 to 80 um, so it is 60 um. The NMOS went to 14 um afterwards, since that saved 4.4 uW for 2.8 mV, which with the present regulator lifts the efficiency at ff_hot above 35% (section Input power by block). The largest gate and MIM voltages of the copy at ff_hot rose from 3.84 and 3.79 V to 3.87 and 3.81 V.
 
 The whole circuit was run with each set in bench top, through `signoff sim CONFIG top --corner X --samples 0 --at vsel=N -j 1` with the three drawn cells extracted, where vsel 0 selects the 3.3 V range and 1 the 3.8 V range. Start-up at ss_cold in the 3.8 V range, where the earlier stall was met, takes 0.9 us longer and does not stall.
 
@@ -129,7 +129,7 @@ Extraction adds the capacitance below, read from the extracted netlist that `sig
 | WELL1, WELL2 | 81.2 and 49.3 fF |
 | across each flying capacitor | about 1.0 pF |
 
-The last row is not a real parasitic. Magic counts the met4 over met3 overlap under each MIM top plate as wire capacitance, about 82 fF for each unit, although the kit's MIM model already holds it. The capacitance stays in the extracted netlist because the sign-off extracts it, and it is listed as a tool fault in the pending list. On the earlier core, a rerun without it gave 4.483 V at ss_cold in bench pump_core against 4.501 V with it. Row pump_core_vpump of the drawn core now reads 4.498 V at ss_cold, 5.097 V at tt and 5.645 V at ff_hot (`signoff run signoff/pb_pump_core.toml`).
+The last row is not a real parasitic. Magic counts the met4 over met3 overlap under each MIM top plate as wire capacitance, about 82 fF for each unit, although the kit's MIM model already holds it. The capacitance stays in the extracted netlist because the sign-off extracts it, and it is listed as a tool fault in the pending list. On the earlier core, a rerun without it gave 4.483 V at ss_cold in bench pump_core against 4.501 V with it. Row pump_core_vpump of the drawn core with 14 um NMOS reads 4.494 V at ss_cold, 5.097 V at tt and 5.648 V at ff_hot (`signoff run signoff/pb_pump_core.toml`).
 
 With the earlier switches, the whole circuit at 50 uA, before and after extraction, from bench top in `signoff sim signoff/pixelboost.toml top --schematic --corner tt,ss_cold,ff_hot --samples 0` (the three cells from their schematics, which hold no wire loads) and in `signoff run signoff/pixelboost.toml` (the three cells extracted):
 
