@@ -285,7 +285,7 @@ as the design notes record.
        fitted to the same bench at the neighbouring loads, and its regulator came from no
        simulation at the corner.
      - The reference is the whole circuit at 50 uA, which the fit never sees. The regulator's
-       crossover, second pole, slew, quiescent current, bleeder and dropout come from a loop run
+       crossover, proportional term, slew, quiescent current, bleeder and dropout come from a loop run
        and a regulator transient at the same corner. A pytest recovers a known Vo and Rs within
        0.5%, and cs_pf is printed as an effective figure.
      - Row model_agreement (bench ``model``) at every corner, at most 0.135% (tt) in the run of

@@ -17,7 +17,7 @@ module pb_model #(parameter string PARAMETER_FILE = "model/typical.params") (
   real vin_v, clock_hz, vo_v, rs_ohm;
   real reservoir_f, filter_ohm, filter_f, output_f;
   real divider_ohm, ratio_low, ratio_high, reference_v;
-  real crossover_hz, crossover_ratio, second_pole_hz, slew_v_per_s;
+  real crossover_hz, crossover_ratio, pass_conductance_s, slew_v_per_s;
   real quiescent_a, bleed_a, bleed_off_a, dropout_ohm, feedthrough_f;
   real pass_rise_a_per_s, pass_fall_a_per_s;
 
@@ -29,7 +29,7 @@ module pb_model #(parameter string PARAMETER_FILE = "model/typical.params") (
   localparam int COUNT = 23;
   string names[COUNT] = '{"vin_v", "clock_hz", "vo_v", "rs_ohm", "reservoir_f", "filter_ohm",
                           "filter_f", "output_f", "divider_ohm", "ratio_low", "ratio_high",
-                          "reference_v", "crossover_hz", "crossover_ratio", "second_pole_hz",
+                          "reference_v", "crossover_hz", "crossover_ratio", "pass_conductance_s",
                           "slew_v_per_s", "quiescent_a", "bleed_a", "bleed_off_a", "dropout_ohm",
                           "feedthrough_f", "pass_rise_a_per_s", "pass_fall_a_per_s"};
   bit found[COUNT];
@@ -51,7 +51,7 @@ module pb_model #(parameter string PARAMETER_FILE = "model/typical.params") (
       11: reference_v = value;
       12: crossover_hz = value;
       13: crossover_ratio = value;
-      14: second_pole_hz = value;
+      14: pass_conductance_s = value;
       15: slew_v_per_s = value;
       16: quiescent_a = value;
       17: bleed_a = value;
@@ -84,7 +84,7 @@ module pb_model #(parameter string PARAMETER_FILE = "model/typical.params") (
     for (int i = 0; i < COUNT; i++)
       if (!found[i]) $fatal(1, "pb_model: %s has no %s", PARAMETER_FILE, names[i]);
     if (rs_ohm <= 0 || reservoir_f <= 0 || filter_ohm <= 0 || filter_f <= 0 || output_f <= 0
-        || divider_ohm <= 0 || crossover_hz <= 0 || second_pole_hz <= 0 || slew_v_per_s <= 0
+        || divider_ohm <= 0 || crossover_hz <= 0 || pass_conductance_s <= 0 || slew_v_per_s <= 0
         || dropout_ohm <= 0 || bleed_off_a <= 0 || clock_hz <= 0
         || pass_rise_a_per_s <= 0 || pass_fall_a_per_s <= 0)
       $fatal(1, "pb_model: %s holds a value that must be positive and is not", PARAMETER_FILE);
@@ -107,10 +107,11 @@ module pb_model #(parameter string PARAMETER_FILE = "model/typical.params") (
     real ratio, integrator, gm, filter_a, idle_a, load_now_a, vpf_before, headroom_a, quiescent_now_a;
     real demand_a;
     ratio = (range_select === 1'b1) ? ratio_high : ratio_low;
-    // the crossover scales with the divider ratio, beta gm1 / (2 pi Cc), and the second pole
-    // lowers the loop gain at the crossover by the root below
-    integrator = 2.0 * PI * crossover_hz * $sqrt(1.0 + (crossover_hz / second_pole_hz) ** 2) / crossover_ratio;
-    gm = 2.0 * PI * second_pole_hz * output_f;
+    // the crossover scales with the divider ratio, beta gm1 / (2 pi Cc), and the pole that gm
+    // places at VOUT lowers the loop gain at the crossover by the root below
+    gm = pass_conductance_s;
+    integrator = 2.0 * PI * crossover_hz
+                 * $sqrt(1.0 + (2.0 * PI * crossover_hz * output_f / gm) ** 2) / crossover_ratio;
 
     filter_a = (vpump - vpf) / filter_ohm;
     // with the clock stopped VPUMP falls towards VIN through the stage switches

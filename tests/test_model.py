@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pixelboost import load_steps, modelsim, params, pumpfit
+from pixelboost import load_steps, model_bench, modelsim, params, pumpfit
 from pixelboost.reading import MeasureError
 
 CASES = Path(__file__).parent / "cases" / "model"
@@ -120,3 +120,69 @@ def test_a_load_edge_steps_every_nanosecond(start_a, end_a):
 def test_a_load_edge_of_part_of_a_nanosecond_stops():
     with pytest.raises(MeasureError, match="whole number"):
         modelsim.ramp(1e-6, 2.5e-9, 0.0, 50e-6, 0)
+
+
+def write_admittance(path, frequency, conductance, header="frequency conductance"):
+    rows = "".join(f" {f:.8e} {g:.8e}\n" for f, g in zip(frequency, conductance))
+    path.write_text(f" {header}\n{rows}")
+    return path
+
+
+def test_loop_run_gives_the_conductance_at_its_crossover(tmp_path):
+    frequency = np.logspace(3, 7, 161)
+    # 0.5 mS up to the crossover, rising to 0.8 mS above 200 kHz
+    conductance = 0.5e-3 + 0.3e-3 * (frequency / 200e3) ** 2 / (1 + (frequency / 200e3) ** 2)
+    path = write_admittance(tmp_path / "admittance.dat", frequency, conductance)
+    assert model_bench.pass_conductance_s(path, 44.5e3) == pytest.approx(0.5142e-3, rel=1e-3)
+    assert model_bench.pass_conductance_s(path, 1e6) == pytest.approx(0.7885e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("header, message", [("frequency g", "conductance"), ("time conductance", "frequency")])
+def test_admittance_record_without_its_columns_stops(tmp_path, header, message):
+    path = write_admittance(tmp_path / "admittance.dat", [1e3, 1e5, 1e7], [1e-3] * 3, header)
+    with pytest.raises(MeasureError, match=message):
+        model_bench.pass_conductance_s(path, 44.5e3)
+
+
+def test_missing_or_garbled_admittance_record_stops(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        model_bench.pass_conductance_s(tmp_path / "absent.dat", 44.5e3)
+    path = tmp_path / "garbled.dat"
+    path.write_text(" frequency conductance\n 1e3 1e-3\n 1e5 nonsense\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        model_bench.pass_conductance_s(path, 44.5e3)
+
+
+def conductance_step(tmp_path, conductance_s):
+    # a step from 30 to 50 uA within 1 ns, 3.3 V range, with the bleeder off and slews too fast to act
+    path = tmp_path / f"conductance_{conductance_s:g}.params"
+    lines = [line for line in KNOWN.read_text().splitlines()
+             if not line.startswith(("pass_rise", "pass_fall", "pass_conductance"))]
+    lines += ["pass_rise_a_per_s 1e4", "pass_fall_a_per_s 1e4", f"pass_conductance_s {conductance_s:g}"]
+    path.write_text("\n".join(lines) + "\n")
+    steps = [modelsim.Step(0.0, 30e-6, 0, 0), modelsim.Step(1e-6, 30e-6, 0, 1)]
+    steps += modelsim.ramp(40e-6, 1e-9, 30e-6, 50e-6, 0)
+    samples = modelsim.run(path, steps, 46e-6, 1e-9, tmp_path / path.stem)
+    return load_steps.dip_below(samples["time_s"], samples["vout_v"], 40e-6, (39e-6, 40e-6), 45e-6)
+
+
+def linear_dip(conductance_s, step_a=20e-6):
+    # Cout s^2 V + gm s V + gm k beta V = -step_a, whose impulse answer peaks at ln(b/a)/(b-a)
+    known = params.read(KNOWN)
+    output_f = known["output_f"]
+    crossover = 2 * np.pi * known["crossover_hz"]
+    integrator = crossover * np.sqrt(1 + (crossover * output_f / conductance_s) ** 2) / known["crossover_ratio"]
+    damping = conductance_s / output_f
+    stiffness = conductance_s * integrator * known["ratio_low"] / output_f
+    spread = np.sqrt(damping ** 2 / 4 - stiffness)
+    slow, fast = damping / 2 - spread, damping / 2 + spread
+    at_s = np.log(fast / slow) / (fast - slow)
+    return step_a / output_f * (np.exp(-slow * at_s) - np.exp(-fast * at_s)) / (fast - slow), at_s
+
+
+@pytest.mark.parametrize("conductance_s", [0.3e-3, 0.6e-3])
+def test_conductance_sets_the_dip_of_the_linear_loop(tmp_path, conductance_s):
+    dip = conductance_step(tmp_path, conductance_s)
+    depth, at_s = linear_dip(conductance_s)
+    assert dip.depth_v == pytest.approx(depth, rel=0.02)
+    assert dip.at_s == pytest.approx(at_s, rel=0.05)

@@ -87,21 +87,38 @@ def test_command_refuses_a_bad_corner(word):
     assert "corner" in done.stderr and done.stdout == ""
 
 
-@pytest.mark.parametrize("pole_ratio", [2.0, 6.0])
-def test_second_pole_gives_back_the_phase_at_crossover(pole_ratio):
-    crossover = 40e3
-    phase = -90 - np.degrees(np.arctan(1 / pole_ratio))
-    assert pumpfit.second_pole_hz(crossover, phase) == pytest.approx(pole_ratio * crossover, rel=1e-9)
+def output_conductance(frequency, low_s=0.5e-3, high_s=0.8e-3, corner_hz=200e3):
+    # flat at low_s below corner_hz and rising to high_s above it, as the damping zero makes it
+    ratio = (np.asarray(frequency) / corner_hz) ** 2
+    return low_s + (high_s - low_s) * ratio / (1 + ratio)
 
 
-def test_second_pole_of_a_margin_over_90_degrees_is_far_out():
-    assert pumpfit.second_pole_hz(40e3, -85.0) == pytest.approx(4e6)
+SWEEP_HZ = np.logspace(3, 7, 161)
 
 
-@pytest.mark.parametrize("crossover, phase", [(0.0, -100.0), (40e3, -190.0), (40e3, 10.0)])
-def test_a_loop_without_crossover_or_margin_stops(crossover, phase):
-    with pytest.raises(MeasureError):
-        pumpfit.second_pole_hz(crossover, phase)
+@pytest.mark.parametrize("at_hz", [44.5e3, 300e3])
+def test_conductance_is_read_at_the_crossover(at_hz):
+    value = pumpfit.conductance_at(SWEEP_HZ, output_conductance(SWEEP_HZ), at_hz)
+    assert value == pytest.approx(output_conductance(at_hz), rel=1e-3)
+
+
+def test_conductance_between_sweep_points_lies_on_a_logarithmic_axis():
+    frequency = np.array([10e3, 100e3])
+    assert pumpfit.conductance_at(frequency, [1e-3, 2e-3], 10 ** 4.5) == pytest.approx(1.5e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, conductance, at_hz, message", [
+    (SWEEP_HZ, output_conductance(SWEEP_HZ), 20e6, "does not hold"),
+    (SWEEP_HZ, output_conductance(SWEEP_HZ), 500.0, "does not hold"),
+    (SWEEP_HZ, -output_conductance(SWEEP_HZ), 44.5e3, "not positive"),
+    (SWEEP_HZ[::-1], output_conductance(SWEEP_HZ), 44.5e3, "rising"),
+    (SWEEP_HZ, output_conductance(SWEEP_HZ)[:-1], 44.5e3, "differ in number"),
+    (SWEEP_HZ, np.where(SWEEP_HZ > 40e3, np.nan, 1e-3), 44.5e3, "not a finite"),
+    (SWEEP_HZ, output_conductance(SWEEP_HZ), np.nan, "not a finite"),
+])
+def test_conductance_without_a_proper_sweep_stops(frequency, conductance, at_hz, message):
+    with pytest.raises(MeasureError, match=message):
+        pumpfit.conductance_at(frequency, conductance, at_hz)
 
 
 def test_a_curve_that_does_not_fall_gets_its_line_when_asked():

@@ -52,6 +52,8 @@ REGULATOR_DROPOUT_V = 3.45
 EDGE_S = 100e-9
 BUDGET_RS_OHM = 5000
 FEEDTHROUGH_HZ = 20e6
+# the sweep of the output admittance, which must hold the crossover
+ADMITTANCE_HZ = (1e3, 10e6)
 
 
 def deck_head(title, header, netlist):
@@ -159,8 +161,11 @@ def loop_deck(header, netlist):
         "venable enable_source 0 {vdd}",
         "vpump pump_source 0 dc {3 * vdd} ac 0",
         f"iload load 0 {REGULATOR_LOAD_A:.6g}",
+        "iprobe 0 vout dc 0 ac 0",
     ]
-    return deck_head("regulator loop gain and feed-through at 50 uA, 3.3 V range", header, netlist) + \
+    low, high = ADMITTANCE_HZ
+    return deck_head("regulator loop gain, feed-through and output admittance at 50 uA, 3.3 V range",
+                     header, netlist) + \
         regulator_circuit(sources) + control([
             "op",
             "alter vinject acmag = 1",
@@ -177,6 +182,12 @@ def loop_deck(header, netlist):
             f"ac lin 1 {FEEDTHROUGH_HZ:g} {FEEDTHROUGH_HZ:g}",
             "let feedthrough_ratio = mag(v(vout) / v(vpf))",
             'echo "feedthrough_ratio = $&feedthrough_ratio"',
+            "alter vpump acmag = 0",
+            "alter iprobe acmag = 1",
+            f"ac dec 40 {low:g} {high:g}",
+            "* with both loops closed, the real part at the crossover is the model's gm",
+            "let conductance = real(-i(vpass) / v(vout))",
+            "wrdata admittance.dat conductance",
         ])
 
 
@@ -363,6 +374,11 @@ def regulator_figures(waves, divider_ohm):
     }
 
 
+def pass_conductance_s(path, crossover_hz):
+    waves = read_wrdata(path, scale="frequency", columns=["conductance"])
+    return pumpfit.conductance_at(waves.column("frequency"), waves.column("conductance"), crossover_hz)
+
+
 def run_model(folder, parameter_file):
     steps = [modelsim.Step(0.0, REFERENCE_LOAD_A, REFERENCE_RANGE, 0),
              modelsim.Step(MODEL_ENABLE_S, REFERENCE_LOAD_A, REFERENCE_RANGE, 1)]
@@ -412,7 +428,7 @@ def measure(folder, header, netlist, corner, vdd, reference):
     # regulator loop and transient
     text = simulate(folder, "loop", loop_deck(header, netlist))
     loop = echoed(text, ["crossover_hz", "crossover_phase", "feedthrough_ratio"], "the loop run")
-    loop["second_pole_hz"] = pumpfit.second_pole_hz(loop["crossover_hz"], loop["crossover_phase"])
+    loop["conductance_s"] = pass_conductance_s(folder / "admittance.dat", loop["crossover_hz"])
     simulate(folder, "regulator", regulator_deck(header, netlist))
     regulator = regulator_figures(read_wrdata(folder / "regulator.dat"), cells["divider_ohm"])
     feedthrough = loop["feedthrough_ratio"]
@@ -437,8 +453,8 @@ def measure(folder, header, netlist, corner, vdd, reference):
         ("reference_v", REFERENCE_V, "bench reference"),
         ("crossover_hz", loop["crossover_hz"], "loop crossover at 50 uA, 3.3 V range, loop run"),
         ("crossover_ratio", cells["ratio_low"], "divider ratio at which the crossover was measured"),
-        ("second_pole_hz", loop["second_pole_hz"],
-         "second pole that gives the loop run's phase margin at its crossover, with the integrator"),
+        ("pass_conductance_s", loop["conductance_s"],
+         "pass current per volt of VOUT at the crossover, the real part of the output admittance, loop run"),
         ("slew_v_per_s", regulator["slew_v_per_s"], "VOUT slope at start-up, 25% to 65% of 3.3 V, regulator run"),
         ("quiescent_a", regulator["quiescent_a"], "current from VPF beside the pass device at 50 uA, regulator run"),
         ("bleed_a", regulator["bleed_a"], "bleeder current at zero pass current, regulator run"),
@@ -467,7 +483,7 @@ def measure(folder, header, netlist, corner, vdd, reference):
         "cs_note: cs_pf is an effective figure, since the fitted Rs also holds the switches' resistance",
         f"crossover_khz = {1e-3 * loop['crossover_hz']:.4g}",
         f"phase_margin_deg = {180 + loop['crossover_phase']:.4g}",
-        f"second_pole_khz = {1e-3 * loop['second_pole_hz']:.4g}",
+        f"pass_conductance_ms = {1e3 * loop['conductance_s']:.4g}",
         f"slew_v_per_us = {1e-6 * regulator['slew_v_per_s']:.4g}",
         f"quiescent_ua = {1e6 * regulator['quiescent_a']:.4g}",
         f"bleed_ua = {1e6 * regulator['bleed_a']:.4g}",

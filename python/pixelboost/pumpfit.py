@@ -71,16 +71,22 @@ def stage_capacitance_f(capacitors):
     return len(values) / sum(1 / value for value in values)
 
 
-def second_pole_hz(crossover_hz, crossover_phase_deg, widest=100.0):
-    # an integrator and one pole, T = wc / s / (1 + s / p2), with the measured phase at the crossover;
-    # a margin of 90 deg or more has no such pole, and it is then put widest times above the crossover
-    if crossover_hz <= 0 or not -180 < crossover_phase_deg < 0:
-        raise MeasureError(f"a loop crossing at {crossover_hz} Hz with phase {crossover_phase_deg} deg "
-                           "has no second pole")
-    lag = math.radians(-90 - crossover_phase_deg)
-    if lag <= 1 / widest:
-        return widest * crossover_hz
-    return crossover_hz / math.tan(lag)
+def conductance_at(frequency_hz, conductance_s, at_hz):
+    # read on a logarithmic frequency axis, as the sweep is spaced
+    frequency = np.asarray(frequency_hz, dtype=float)
+    conductance = np.asarray(conductance_s, dtype=float)
+    if frequency.shape != conductance.shape or frequency.ndim != 1 or frequency.size < 2:
+        raise MeasureError("frequencies and conductances differ in number")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(conductance)) and math.isfinite(at_hz)):
+        raise MeasureError("a frequency or a conductance is not a finite number")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequencies of the sweep are not positive and rising")
+    if not frequency[0] <= at_hz <= frequency[-1]:
+        raise MeasureError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not hold {at_hz:g} Hz")
+    value = float(np.interp(math.log(at_hz), np.log(frequency), conductance))
+    if value <= 0:
+        raise MeasureError(f"the output conductance at {at_hz:g} Hz is {value:.4g} S, not positive")
+    return value
 
 
 def run_folder(root, short, corner):

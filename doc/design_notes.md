@@ -148,3 +148,4 @@ Figures in this section come from the model bench, `signoff sim signoff/pixelboo
 | The first model bench run with the step stopped with "the record does not cover 24 to 30 us" | each row of the model's record stands at the middle of its interval, so the record ended half a nanosecond short of the end of the search | the model runs a clock period past the search |
 | The test of the model with known parameters read Rs 0.57% high in the 3.8 V range with a rise slew of 25 uA/us in its file (`python3 -m pytest tests/test_model.py`) | with the slower rise the model's start-up overshoot decays later, and VPUMP still moved in the test's first window | the test's file keeps 50 uA/us up and 40 uA/us down, and a test of its own checks that each slew acts on its own direction |
 | The bleeder's figures moved by 0.7% at tt (Ib 51.37 to 51.71 uA) when the light load of the regulator run followed 50 uA instead of no load | its window, 15 to 20 us after the step, approached the level from the other side and had not quite settled | the light window is 20 to 25 us after its step (Ib 51.50 uA at tt) |
+| With pb_ota's damping of 90 kohm and 14 pF the model's second pole went to its bound of 100 fc (4.2 to 5.0 MHz), a conductance of 5.2 to 6.3 mS, and its dip after the reference's step rested on the slews alone: 44.3 mV against 51.8 mV at ss_cold (14.6%, against the 15% of row model_step), 56.8 against 61.3 mV at tt and 68.3 against 71.2 mV at ff_hot. After the dip the model's VOUT stood 20 mV above its level 2 us after the step in the 3.3 V range, while the regulator run's was still 56 mV below (model bench at each corner before this change, and the model through `pixelboost.modelsim` on its tt parameter file) | the second pole was the one that gives the loop run's phase at fc, and the damping zero nearly cancels it in the loop gain, so the phase margin of 90.7 to 91.7 deg no longer carries the conductance from VOUT to the pass current | the model's gm is measured as the real part of the regulator's output admittance at fc in the loop run, 0.41 to 0.59 mS, and k follows from fc and gm. The model then dips 3.1 to 4.8% deeper than the whole circuit at the three corners, and its VOUT returns within 10 mV of its level 8.2 us after the step at tt in the 3.8 V range, where the whole circuit's takes about 10 us |

@@ -24,15 +24,27 @@ The reservoir Cres and the filter (Rf into Cf) carry the pump current to VPF:
 
 Cres dVPUMP/dt = -(VPUMP - VPF)/Rf, Cf dVPF/dt = (VPUMP - VPF)/Rf - Ipass - Iq.
 
-The regulator is its loop. A drive u integrates the error at FB, slew-limited, and the pass device turns it into current through a transconductance that places the second pole at VOUT:
+The regulator is its loop. A drive u integrates the error at FB, slew-limited, and the pass current follows it in proportion to VOUT's distance from it:
 
-du/dt = clamp(k (VREF - β VOUT), ±SR), k = 2π fc √(1 + (fc/p2)²) / βc, Id = gm (u - VOUT), gm = 2π p2 Cout, -Sf ≤ dIpass/dt ≤ Sr.
+du/dt = clamp(k (VREF - β VOUT), ±SR), Id = gm (u - VOUT), k = 2π fc √(1 + (2π fc Cout / gm)²) / βc, -Sf ≤ dIpass/dt ≤ Sr.
 
-β is the divider ratio of the selected range and βc the ratio at which fc was measured, so the crossover scales with β as in the circuit. The pass current Ipass follows the demand Id no faster than Sr on the way up and Sf on the way down, since the second stage of pb_ota moves the pass gate with a bounded current, and the boost and release comparators widen that bound on either side. Id is never negative and never above the dropout limit (VPF - VOUT)/Rdo; at that limit u is held where the pass device saturates, so the loop does not wind up. The output node is
+gm is the regulator's proportional term, the pass current per volt of VOUT's error, and with Cout it places a pole at gm / (2π Cout). k gives the loop its measured crossover fc with that pole. β is the divider ratio of the selected range and βc the ratio at which fc was measured, so the crossover scales with β as in the circuit. The pass current Ipass follows the demand Id no faster than Sr on the way up and Sf on the way down, since the second stage of pb_ota moves the pass gate with a bounded current, and the boost and release comparators widen that bound on either side. Id is never negative and never above the dropout limit (VPF - VOUT)/Rdo; at that limit u is held where the pass device saturates, so the loop does not wind up. The output node is
 
 (Cout + Cft) dVOUT/dt = Ipass - Iload - VOUT/Rdiv - Ibleed + Cft dVPF/dt,
 
 with the bleeder Ibleed = Ib (1 - Ipass/Ioff) while positive, and Cft the coupling that gives the measured attenuation from VPF to VOUT at 20 MHz. While enable is low, Ipass, Ibleed and Iq are zero and u follows VOUT, so each enable restarts the loop from the pass device's edge of conduction. The model steps its continuous part every 1 ns.
+
+## Proportional term
+
+In pb_ota the first stage drives the second stage's gate through the damping resistor into its capacitor, and Cc returns VOUT's movement to the first-stage mirror. The gate therefore holds the charge on the damping capacitor, which integrates the error, and the drop across the resistor, which follows the first stage's current at once. The pass current answers a fall of VOUT in part at once and in part as the integral builds up, which the model writes as Id = gm (u - VOUT) with u the integral. The term is bounded only through the pass current's slews and its dropout limit. With both loops closed the model's output admittance is
+
+-Ipass / VOUT = gm + gm k β / s,
+
+whose real part is gm at every frequency. The loop run drives an AC current into VOUT at 50 uA in the 3.3 V range, sweeps 1 kHz to 10 MHz at 40 points a decade, writes the real part of -Ipass/VOUT, and the bench reads it at fc on a logarithmic frequency axis.
+
+In the circuit that real part lies within 9% of its value at fc from 10 to 100 kHz at every corner, and above the damping network's corner it rises to 1.44 to 1.72 times that value at 1 MHz (the loop run's `admittance.dat` of `make fit` at each corner). The model takes the value at fc, where k is defined. The model bench's step, run through `pixelboost.modelsim` on `build/model/CORNER.params` with the value at 1 MHz instead and the measured slews, reads its dip -2.0% at tt, -8.8% at ss_cold and +1.1% at ff_hot against the whole circuit's, with its lowest point 0.57 to 0.78 us after the step, earlier still than with the value at fc (Step, below).
+
+The loop run's phase at fc does not give gm. The damping zero nearly cancels the pole that gm places at VOUT in the loop gain, and the phase margin is above 90 deg at every corner (Fit, below).
 
 ## Parameters
 
@@ -44,7 +56,7 @@ with the bleeder Ibleed = Ib (1 - Ipass/Ioff) while positive, and Cft the coupli
 | reservoir_f, filter_ohm, filter_f | Cres, Rf, Cf | AC run and operating point of pb_filter alone |
 | divider_ohm, ratio_low, ratio_high | Rdiv and β | operating points of pb_divider alone with RSEL low and high |
 | crossover_hz, crossover_ratio | fc and βc | loop run at 50 uA, 3.3 V range |
-| second_pole_hz | p2 | the pole that gives the loop run's phase at fc, with an integrator |
+| pass_conductance_s | gm | loop run at 50 uA, 3.3 V range, real part of -Ipass/VOUT at fc, with an AC current into VOUT |
 | feedthrough_f | Cft | loop run, VOUT over VPF at 20 MHz |
 | slew_v_per_s | SR | regulator run, VOUT slope from 25% to 65% of 3.3 V at start-up |
 | quiescent_a | Iq | regulator run at 50 uA, the current from VPUMP less the load and the divider |
@@ -60,23 +72,23 @@ The regulator run is in the 3.3 V range. It starts up at 50 uA, releases the loa
 
 ## Pass current slews
 
-The pass current does not move at one rate. In the regulator run at tt it rises after the step from its no-load level of 17.8 uA at about 23 uA/us, until the boost comparator of pb_ota takes effect about 0.85 us after the step, and then at about 90 uA/us to its level of 52.3 uA at 50 uA. A ramp at the mean slope to that level, 33.4 uA/us, delivers the load too early and gives too small a dip. Each slew is therefore the rate of the ramp that leaves the same charge undelivered,
+The pass current does not move at one rate. In the regulator run at tt it rises after the step from its no-load level of 17.4 uA to 44.0 uA within 0.4 us, at about 100 uA/us between 0.1 and 0.3 us, through the damping resistor's part of the proportional term. It then follows the integral and reaches its level of 52.5 uA at 50 uA 1.37 us after the step, a mean slope of 25.7 uA/us. A ramp at that slope leaves too much charge undelivered, and one at the early rate too little. Each slew is therefore the rate of the ramp that leaves the same charge undelivered,
 
 S = ΔI² / (2Q), Q = ∫ |I1 - Ipass| dt,
 
-where ΔI = I1 - I0 is the change between the pass current's means in the settled windows before and after the step, and the integral runs from the start of the load's edge until Ipass first reaches I1. The rise is read at the step up (I0 at no load, I1 at 50 uA) and the fall at the release (the other way round). The dip after a step is close to that charge over Cout, so the model's dip follows the circuit's whatever the shape of the rise, and the model's equations keep one slew in each direction although the circuit's answer has two time scales. The bench prints each slew and the time that the pass current took to reach its new level (`pass_rise_ua_per_us`, `pass_rise_us`, `pass_fall_ua_per_us`, `pass_fall_us`).
+where ΔI = I1 - I0 is the change between the pass current's means in the settled windows before and after the step, and the integral runs from the start of the load's edge until Ipass first reaches I1. The rise is read at the step up (I0 at no load, I1 at 50 uA) and the fall at the release (the other way round). The bench prints each slew and the time that the pass current took to reach its new level (`pass_rise_ua_per_us`, `pass_rise_us`, `pass_fall_ua_per_us`, `pass_fall_us`).
 
-This holds while the slew sets the dip. Faster than about 40 uA/us at tt, the demand Id of the model's linear loop rather than its slew limits the pass current, and the model's dip stops at about 85 mV in the 3.8 V range (the model bench's step run through `pixelboost.modelsim` on `model/typical.params` with pass_rise_a_per_s set to 100). A circuit that answers a step faster than that, for example through a fast load path in pb_ota, needs a faster path from VOUT to Id in the model, not a faster slew. Row model_step fails once the circuit dips less than about 74 mV in the 3.8 V range at tt, 15% below that floor.
+The proportional term gm now sets most of the model's dip. Since gm itself delays the demand Id, the equivalent ramp counts part of that delay twice. With both slews set to 1000 uA/us the model's dip after the reference's step reads 62.6 mV at tt, 52.8 mV at ss_cold and 71.3 mV at ff_hot, so the measured slews deepen it by 1.3 to 4.6% (the model bench's step run through `pixelboost.modelsim` on `build/model/CORNER.params` with both slews changed).
 
 ## Fit
 
 `make fit CORNER=ss` (or tt, ff, for ss_cold, tt and ff_hot) runs the bench's own block runs without the whole-circuit reference, through `signoff sim signoff/pixelboost.toml model --out build/model/fit_CORNER --corner NAME --samples 0 --at reference=0`, and writes `build/model/CORNER.params`. At tt it also writes `model/typical.params`. It stops with an error on any other corner, and on a pump curve that does not fall with every step of the load. The figures below come from one `make fit` at each corner, with the core extracted. Cs is an effective figure, since the fitted Rs also holds the switches' resistance. The parasitic capacitance that the layout adds lies in the extracted netlist itself.
 
-| Corner | Vo | Rs | Residual | C | Cs, effective | fc | Phase margin | p2 | SR | Iq | Ib, Ioff | Dropout at 50 uA |
+| Corner | Vo | Rs | Residual | C | Cs, effective | fc | Phase margin | gm | SR | Iq | Ib, Ioff | Dropout at 50 uA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 4.780 V | 5010 ohm | 3.56 mV | 19.30 pF | 0.66 pF | 52.6 kHz | 81.6 deg | 354 kHz | 0.547 V/us | 8.45 uA | 64.3, 20.6 uA | 53 mV |
-| tt | 5.298 V | 4006 ohm | 0.27 mV | 21.82 pF | 3.15 pF | 44.2 kHz | 80.7 deg | 269 kHz | 0.512 V/us | 8.45 uA | 51.5, 23.3 uA | 63 mV |
-| ff_hot | 5.827 V | 3561 ohm | 0.17 mV | 24.48 pF | 3.60 pF | 39.8 kHz | 81.3 deg | 260 kHz | 0.616 V/us | 9.02 uA | 47.2, 27.0 uA | 71 mV |
+| ss_cold | 4.780 V | 5010 ohm | 3.56 mV | 19.30 pF | 0.66 pF | 50.3 kHz | 91.7 deg | 0.592 mS | 0.513 V/us | 5.33 uA | 33.6, 25.4 uA | 54 mV |
+| tt | 5.298 V | 4006 ohm | 0.27 mV | 21.82 pF | 3.15 pF | 44.5 kHz | 90.9 deg | 0.490 mS | 0.524 V/us | 5.93 uA | 30.2, 29.2 uA | 61 mV |
+| ff_hot | 5.827 V | 3561 ohm | 0.17 mV | 24.48 pF | 3.60 pF | 41.6 kHz | 90.7 deg | 0.415 mS | 0.537 V/us | 6.65 uA | 29.7, 33.6 uA | 69 mV |
 
 At ss_cold the pump's points bend downwards with load, since the switches lose overdrive as VPUMP falls, and the line leaves a residual of 3.6 mV over a span of 0.3 V.
 
@@ -86,13 +98,13 @@ The bench `model` runs the block runs above at each corner, runs the model in Ic
 
 | Corner | Model VPUMP | Whole circuit VPUMP | Model against circuit | Drift of the reference |
 |---|---|---|---|---|
-| tt | 5.0520 V | 5.0564 V | -0.088% | 4.5 mV |
-| ss_cold | 4.4744 V | 4.4692 V | +0.116% | 5.7 mV |
-| ff_hot | 5.6053 V | 5.5978 V | +0.134% | 4.3 mV |
+| tt | 5.0620 V | 5.0680 V | -0.118% | 3.3 mV |
+| ss_cold | 4.4900 V | 4.4868 V | +0.071% | 4.4 mV |
+| ff_hot | 5.6134 V | 5.6087 V | +0.084% | 2.5 mV |
 
 These figures come from `signoff sim signoff/pixelboost.toml model --corner CORNER --samples 0` at each corner, with the three drawn cells extracted, the regulator's cells from the schematic and the logic co-simulated in the whole circuit. The drift is the change of the reference's VPUMP from the 5 us before its window, while the circuit settles after the step, and is small against the 3% of row model_agreement.
 
-With the planted fault (both stage 2 flying capacitors of one unit, in `tests/faults/pump_capacitor.patch`) the fault entry of the last whole sign-off run, before the step was added, read the model's VPUMP at 0.867 V at ss_cold, 3.19 V at tt and 4.45 V at ff_hot, so row model_headroom fails at two corners and the fault is caught. At ss_cold the pump never passed 2.5 V. The model's run at 50 uA that gives `vpump_v` is unchanged since.
+With the planted fault (both stage 2 flying capacitors of one unit, in `tests/faults/pump_capacitor.patch`) the fault entry of the last whole sign-off run, before the step was added, read the model's VPUMP at 0.867 V at ss_cold, 3.19 V at tt and 4.45 V at ff_hot, so row model_headroom fails at two corners and the fault is caught. At ss_cold the pump never passed 2.5 V. The fault entry has not been rerun since pb_ota and the model's regulator changed.
 
 ## Step
 
@@ -100,19 +112,19 @@ The bench reads the dip of VOUT after the whole circuit's step from no load to 5
 
 | Corner | Sr | Sf | Whole circuit dip | Model dip | Model against circuit | Drift of the level |
 |---|---|---|---|---|---|---|
-| tt | 26.3 uA/us | 44.7 uA/us | 130.6 mV | 123.0 mV | -5.8% | 0.94 mV |
-| ss_cold | 29.5 uA/us | 54.2 uA/us | 113.3 mV | 108.6 mV | -4.1% | 0.45 mV |
-| ff_hot | 25.6 uA/us | 40.0 uA/us | 136.1 mV | 122.9 mV | -9.7% | 1.27 mV |
+| tt | 55.2 uA/us | 90.5 uA/us | 61.3 mV | 64.3 mV | +4.8% | 0.50 mV |
+| ss_cold | 67.1 uA/us | 109.2 uA/us | 51.8 mV | 53.4 mV | +3.1% | 0.33 mV |
+| ff_hot | 47.0 uA/us | 75.1 uA/us | 71.2 mV | 74.6 mV | +4.8% | 1.11 mV |
 
-The figures come from the same runs as the agreement above. The model reads shallow at every corner, since the circuit dips deeper in the 3.8 V range than in the 3.3 V range of the regulator run that gives the slews. At tt the regulator run dips 121.5 mV in the 3.3 V range and the model 121.5 mV for the same step in that range (the model bench's step run through `pixelboost.modelsim` on `model/typical.params`), while the whole circuit dips 130.6 mV in the 3.8 V range. The boost comparator turns on at a fixed error at FB, which is a larger error at VOUT in the 3.8 V range, and is the likely cause.
+The figures come from the same runs as the agreement above. The model reads deep at every corner. At tt the regulator run dips 58.2 mV in the 3.3 V range and the model 63.3 mV for the same step in that range (the model bench's step run through `pixelboost.modelsim` on `model/typical.params`), while the whole circuit dips 61.3 mV in the 3.8 V range. The model's lowest point comes 0.90 to 0.95 us after the step and the circuit's 1.11 to 1.62 us after it (`model_dip_us` and `reference_dip_us`). The circuit's VOUT stays within 1.3 mV of its lowest point from 1 to 2 us after the step at tt, while its integral takes over from the proportional term.
 
 ## Run time
 
-Row model_headroom is judged on the bench's run with `reference=0`, which stops once the model has run, and rows model_agreement and model_step on the run with the reference. The bench runs twice at each corner, and the planted fault of row model_headroom reruns only the short run. In the runs above the short run took 87 to 98 s, and the run with the reference 274 to 310 s, of which the whole circuit took 174 to 216 s, on a machine shared with other runs. The short run takes about half as long as the whole circuit alone, so the model bench costs about 1430 CPU s in a whole sign-off, nine runs in all, against about 1720 s had the fault rerun the run with the reference, and each of the fault's reruns takes about 100 s instead of about 300 s. The reference's length is set by its windows: its level needs the circuit settled at no load by 25 us, and its VPUMP window needs 10 us at 50 uA after the step.
+Row model_headroom is judged on the bench's run with `reference=0`, which stops once the model has run, and rows model_agreement and model_step on the run with the reference. The bench runs twice at each corner, and the planted fault of row model_headroom reruns only the short run. In the runs above the short run took 77 to 87 s, and the run with the reference 229 to 234 s, of which the whole circuit took 143 to 151 s, on a machine shared with other runs (file times of the run folders). The short run takes about half as long as the whole circuit alone, so the model bench costs about 1180 s in a whole sign-off, nine runs in all, against about 1630 s had the fault rerun the run with the reference, and each of the fault's reruns takes about 80 s instead of about 230 s. The reference's length is set by its windows: its level needs the circuit settled at no load by 25 us, and its VPUMP window needs 10 us at 50 uA after the step.
 
 ## Records
 
-`make model` (CORNER=tt by default, with `make fit` first when the parameter file is missing) writes these files. It takes about 90 s of CPU.
+`make model` (CORNER=tt by default, with `make fit` first when the parameter file is missing) writes these files. It takes about 70 s of CPU.
 
 | File | Content |
 |---|---|
@@ -127,11 +139,11 @@ Row model_headroom is judged on the bench's run with `reference=0`, which stops 
 
 ## Load steps
 
-`make model` prints the largest dip after a step from 0 to 50 uA and the largest peak after a step from 50 to 0 uA in the 3.3 V range. The circuit's figures come from the bench events at tt, `signoff sim signoff/pixelboost.toml events --corner tt --samples 0`, with the load released at 90 us and restored at 105 us, as the bench stood before it was split into two parts. Its part 1 now makes the same steps in the 3.3 V range at 25 and 40 us.
+`make model` prints the largest dip after a step from 0 to 50 uA and the largest peak after a step from 50 to 0 uA in the 3.3 V range. The circuit's figures come from part 1 of the bench events at tt, `signoff sim signoff/pixelboost.toml events --corner tt --samples 0 --at part=1`, which releases the load at 25 us and restores it at 40 us in the 3.3 V range. Each is read against VOUT's mean over the microsecond before the step, as the model bench reads its dip.
 
 | tt, 3.3 V range | Model, `make model` | Events bench |
 |---|---|---|
-| Dip, 0 to 50 uA | 129.7 mV | 122.6 mV |
-| Peak, 50 to 0 uA | 122.7 mV | 114.3 mV |
+| Dip, 0 to 50 uA | 68.2 mV | 58.9 mV |
+| Peak, 50 to 0 uA | 65.6 mV | 65.2 mV |
 
-The model's record steps its load at once, without the edge of the events bench, so its dip and peak read 6 to 7% deeper than the circuit's. With the edge, as in the model bench's step, the model dips 121.5 mV at tt in the 3.3 V range.
+The model's record steps its load at once, without the edge of the events bench, which deepens its dip. With the edge, as in the model bench's step, the model's dip at tt in the 3.3 V range is 7% smaller (Step, above). The model has no release comparator, and its peak after the release follows the circuit's through gm alone.
