@@ -47,6 +47,37 @@ The drift of VOUT over the ripple window at ss_cold in the 3.8 V range more than
 
 The committed bench pump on the schematics, which hold no wire loads (`signoff sim signoff/pixelboost.toml pump --corner ss_cold,ff_hot --at iload=5.8e-5 --schematic`), reads 4.449 V at ss_cold against 4.472 V, and 409.6 uW at ff_hot against 450.5 uW. Its 0.5 ns step and 10 us run catch VPUMP at ss_cold while it still rises by 16.9 mV over the last 2 us.
 
+## Input power by block
+
+Bench power runs the whole circuit as bench top does at 50 uA in the 3.3 V range, with each block's VIN pin on an ammeter of its own, the current that the filter takes from the core on another, and each branch of pb_ota from VPF read from its device's drain current, all averaged from 35 to 45 us. Every microampere that leaves VPF costs three times VIN at the input through an ideal tripler, so the branches from VPF are given at that cost, and what the drivers and the core take beyond it is the pump's switching loss. The figures come from `signoff sim signoff/pixelboost.toml power --corner tt,ss_cold,ff_hot --samples 0 --at vsel=0`, with pb_pump_core, pb_pump_bulk and pb_drivers extracted and the other blocks from the schematic, in uW. The logic itself runs in Icarus and draws nothing in this run; its three output buffers are at transistor level.
+
+| Share of the input power | ff_hot | tt | ss_cold |
+|---|---|---|---|
+| load, 50 uA at VOUT | 297.0 | 270.0 | 243.0 |
+| divider | 7.6 | 6.2 | 5.0 |
+| bleeder | 0.0 | 0.0 | 0.0 |
+| first-stage tail (M2) | 12.2 | 9.5 | 7.2 |
+| IB diode (M1) and NMOS bias (M3) | 4.4 | 3.5 | 2.8 |
+| PG diode (M11) | 5.7 | 5.3 | 4.9 |
+| pass current sense and its cascode bias (M12, M56) | 6.3 | 5.7 | 5.2 |
+| bleeder source (M15) | 3.0 | 2.4 | 1.9 |
+| comparators and their reference (M18, M20, M29, M30, M32, M38) | 6.8 | 5.2 | 4.0 |
+| rest of VPF (hold switches, pass current beyond its load, leakage) | 0.3 | -0.1 | 0.0 |
+| drivers beyond twice the core (plate parasitics, switch gates, reverse charge) | 109.5 | 72.8 | 54.0 |
+| core beyond VIN times the current from VPF | -0.1 | 0.0 | 0.0 |
+| bulk stage and filter returns | 0.0 | 0.0 | 0.0 |
+| clock generator | 9.4 | 6.5 | 5.0 |
+| logic output buffers | 0.5 | 0.3 | 0.3 |
+| pb_bias from VIN | 2.9 | 2.1 | 1.5 |
+| pb_ota from VIN (R2 and the hold logic) | 3.5 | 3.2 | 2.9 |
+| sum | 468.9 | 392.7 | 337.7 |
+| input power of the bench | 468.7 | 392.8 | 337.7 |
+| efficiency | 35.16% | 41.98% | 48.82% |
+
+The drivers' share splits further in the loss bench (design notes), which feeds each driver chain's predriver and output stage from supplies of their own, at ff_hot and 58 uA (`signoff sim build/loss/loss.toml loss --corner ff_hot`): the predrivers take 10.4 uW, the output stages 87.2 uW beyond twice the core's current, of which 3.9 uW flows while both output devices of a chain conduct, and the clock generator 8.2 uW. The extracted bottom plates, about 173 fF each to VSS, account for about 27 uW of the output stages' share, and the switches' gates and junctions, the top plates' wiring and the charge that flows backwards through the switches during the edges for the rest.
+
+Before the changes that this table guided, the same bench read 535.5 uW and 30.79% at ff_hot: the drivers then took 399.6 uW against 231.2 uW of twice the core, and pb_ota 9.0 uA and the divider 2.8 uA from VPF. The cuts were the smaller pump switches with wider fingers (section Switch sizes), the comparator tails, IB and the NMOS bias of pb_ota (regulator document), and a divider of three times the resistance per unit area. The answer to load steps added R2 (2.8 uW from VIN at ff_hot) and took nothing from VPF at 50 uA.
+
 ## Pump bench
 
 The bench `pump` runs the clock generator, drivers, core, bulk stage and filter from a 10 MHz bench clock through 50 ohm with 1 ns edges, with ENG and BIASOK tied to VIN and VIN fed from vdd through 1 ohm. The load at VPUMP steps in between 0.5 and 1 us, because before the pump runs it would pull VPUMP far below ground at the operating point. VPUMP and the VIN current are averaged from 8 to 10 us, and the change from the previous 2 us, printed as `settle_mv`, stays under 2 mV. A run takes about 16 s of CPU. The figures below come from `signoff sim signoff/pixelboost.toml pump --corner tt,ss_cold,ff_hot --at iload=0,5.8e-5,6e-5` on the schematic.
