@@ -76,7 +76,7 @@ Bench power runs the whole circuit as bench top does at 50 uA in the 3.3 V range
 
 The drivers' share splits further in the loss bench (design notes), which feeds each driver chain's predriver and output stage from supplies of their own, at ff_hot and 58 uA (`signoff sim build/loss/loss.toml loss --corner ff_hot`): the predrivers take 10.4 uW, the output stages 87.2 uW beyond twice the core's current, of which 3.9 uW flows while both output devices of a chain conduct, and the clock generator 8.2 uW. The extracted bottom plates, about 173 fF each to VSS, account for about 27 uW of the output stages' share, and the switches' gates and junctions, the top plates' wiring and the charge that flows backwards through the switches during the edges for the rest.
 
-Before the changes that this table guided, the same bench read 535.5 uW and 30.79% at ff_hot: the drivers then took 399.6 uW against 231.2 uW of twice the core, and pb_ota 9.0 uA and the divider 2.8 uA from VPF. The cuts were the smaller pump switches with wider fingers (section Switch sizes), the comparator tails, IB and the NMOS bias of pb_ota (regulator document), and a divider of three times the resistance per unit area. The answer to load steps added R2 (2.8 uW from VIN at ff_hot) and took nothing from VPF at 50 uA.
+Before the changes that this table guided, the same bench read 535.5 uW and 30.79% at ff_hot: the drivers then took 399.6 uW against 231.2 uW of twice the core, and pb_ota 9.0 uA and the divider 2.8 uA from VPF. The cuts were the smaller pump switches with wider fingers (section Switch sizes), the comparator tails, IB and the NMOS bias of pb_ota (regulator document), and a divider of 2.25 times the resistance. The answer to load steps added R2 (2.8 uW from VIN at ff_hot) and took nothing from VPF at 50 uA.
 
 ## Pump bench
 
