@@ -272,6 +272,19 @@ The first run of ``make crossings`` after the mode changes, with Cc of 11 pF, mi
 at the slow-device crossing in the 3.8 V range (1.20 mV against 1 mV), because VOUT overshot by
 1.7% on leaving dropout at the end of start-up. Cc of 8.2 pF with a smaller input pair fixed it,
 as the design notes record.
+
+Findings on the model
+---------------------
+
+Two findings on the plan's model concern its planted fault and its agreement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failing case
+     - Fix
+     - Covered by
    * - The planted fault on a flying capacitor was too weak. One stage 2 capacitor of one unit
        instead of twelve lowers VPUMP at 58 uA and ss_cold by only about 0.13 V, still above
        4.20 V, and row model_agreement cannot see a fault that the fit and its reference share.
