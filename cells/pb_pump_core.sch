@@ -67,7 +67,7 @@ C {lab_pin.sym} 1280 290 0 0 {name=l32 lab=TOP2A}
 C {lab_pin.sym} 1240 260 0 0 {name=l33 lab=TOP2B}
 C {lab_pin.sym} 1280 230 0 0 {name=l34 lab=VPUMP}
 C {lab_pin.sym} 1280 260 0 0 {name=l35 lab=WELL2}
-T {60 um in three fingers of 20 um, since VPUMP at ss_cold moves under 2 mV from 50 to 80 um, and 40 um stalled the start-up before the regulator's second stage had its current limit} 1300 200 0 0 0.2 0.2 {}
+T {60 um in three fingers of 20 um, since VPUMP at ss_cold moves under 2 mV from 50 to 80 um, and at 40 um it worked in saturation while VPUMP rose under load at start-up} 1300 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 260 0 0 {name=M8 L=0.5 W=60 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1700 290 0 0 {name=l36 lab=TOP2B}
 C {lab_pin.sym} 1660 260 0 0 {name=l37 lab=TOP2A}

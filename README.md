@@ -55,7 +55,7 @@ The whole circuit runs with pb_pump_core, pb_pump_bulk and pb_drivers extracted 
 | Setup slack, slow and fast Liberty, 5% derate (ctrl_setup) | at least 0 ns | 27.56 ns | slow, ENG output |
 | Hold slack, slow and fast Liberty, 5% derate (ctrl_hold) | at least 0 ns | 0.094 ns | fast, EN synchroniser |
 
-Row model_step, the project's own, holds the model's dip after a step from no load to 50 uA within 15% of the whole circuit's at every corner. The run above predates that row, whose figures from the model bench at each corner are in the model document.
+Row model_step, the project's own, holds the model's dip after a step from no load to 50 uA within 15% of the whole circuit's at every corner. The run above predates that row, whose figures from the model bench at each corner are in the model document. It also predates the present pump switches of 120 um and 60 um of PMOS. Their figures from bench top at single corners and from the model bench at ss_cold are in the pump document.
 
 The three drawn cells each have a configuration of kind analog with DRC, LVS, extraction and one row on the block alone, all on the extracted layout. The figures come from `signoff run signoff/CELL.toml`, whose last line is SIGNOFF PASS for each.
 

@@ -22,7 +22,7 @@ Each design failure met so far, with its cause and fix. Figures come from the sc
 | Bench pump_gap reads 12 uW of switching loss at ff_hot and 58 uA, while the loss bench finds 84 uW beyond the ideal in the drivers' output stages alone | the pulse sources of pump_gap take charge back on their falling ramps, so the top-plate parasitics cost them almost nothing | none in pump_gap; the loss bench feeds every block from DC supplies |
 | LVS found every port of the drawn drivers shorted to the substrate after a second `make layout` | `load pb_drivers` read the previous run's .mag from build/layout, and the script painted the new cell over it | the script renames Magic's empty start cell instead of loading one |
 | Magic's DRC flagged PMOS diffusion more than 15 um from an n-tap (LU.3) | the only n-tap row ran under VIN, 25 um above the short PMOS at the bottom of the well | n-tap strips along both edges of every chain |
-| With stage 1 PMOS of 100 um and stage 2 PMOS of 60 um, VPUMP at ss_cold and 58 uA settled 20.6 mV below that of the earlier 250 um and 120 um, and in the 10 us of bench pump it still rose by 14.4 mV over the last 2 us (copy of bench pump at 0.05 ns, core extracted) | the stage 1 PMOS ends each transfer in weak inversion with its body one VIN above its source, so its width sets VPUMP at ss_cold and how fast VPUMP approaches it, while the stage 2 PMOS moved VPUMP by under 2 mV from 50 to 80 um | stage 1 PMOS 120 um, which settles 8.8 mV below the earlier switches. In the whole circuit at ss_cold in the 3.8 V range it starts up in 11.25 us, since the regulator's second stage now has its current limit (bench top) |
+| With stage 1 PMOS of 100 um and stage 2 PMOS of 60 um, VPUMP at ss_cold and 58 uA settled 20.6 mV below that of the earlier 250 um and 120 um, and in the 10 us of bench pump it still rose by 14.4 mV over the last 2 us (copy of bench pump at 0.05 ns, core extracted) | the stage 1 PMOS ends each transfer in weak inversion with its body one VIN above its source, so its width sets VPUMP at ss_cold and how fast VPUMP approaches it, while the stage 2 PMOS moved VPUMP by under 2 mV from 50 to 80 um | stage 1 PMOS 120 um, which settles 8.8 mV below the earlier switches. In the whole circuit at ss_cold in the 3.8 V range it starts up in 11.25 us against 10.36 us with the earlier switches (bench top, drawn cells extracted) |
 | The core drawn with a stage 1 PMOS of six 20 um fingers did not match its schematic, and its extracted nets came out unnamed | with an even number of fingers the innermost contact of each stage 1 PMOS is a top-plate contact, and its via1 lands under the V1 riser | five fingers of 24 um. Every switch has an odd number of fingers, so the innermost contact is V1 or VPUMP |
 | Magic's and KLayout's DRC gave met1.2 and m1.2 errors at the ring corners of the stage 2 PMOS once they were three fingers | with guard-ring vias at 90% on the top and bottom of so narrow a device, the generator ends the top and bottom met1 of the ring 0.085 um from its sides | ring vias at 80% on the top and bottom of the stage 2 PMOS |
 

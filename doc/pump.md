@@ -15,7 +15,7 @@ The clock generator is a three-input NAND and an inverter for the AND of CLKG, E
 
 Each driver chain has a pull-up path of three inverters from its own phase and a pull-down path of two inverters from the other phase. The output PMOS is on only while its own phase is high and the output NMOS only while the other phase is high, so the non-overlap becomes a short time in which the plate holds its level with both output devices off. Both plates of a stage then move on the same phase edge, one through its pull-up path and the other through its pull-down path, and the sizes of the two paths were chosen so that the edges meet. Stage 2 runs in phase with stage 1 (CA2 with CA1). The core and the bulk stage are symmetric in their two plates, so antiphase is the same circuit with the plates renamed, and in phase lets a stage 1 plate pass its charge through V1 straight into the stage 2 plate that is being recharged.
 
-The switch sizes were traded at ss_cold for VPUMP and at ff_hot for input power, because every switch adds gate and junction capacitance to the top plates and the drivers charge that capacitance on every edge. The NMOS are 20 um, the stage 1 PMOS 120 um and the stage 2 PMOS 60 um, all at L = 0.5 um. An earlier set of 150 um and 40 um of PMOS stalled start-up in the whole circuit at ss_cold in the 3.8 V range, because the stage 2 PMOS worked in saturation while VPUMP rose under load and the regulator's second stage had no current limit yet (design notes). The set of 250 um and 120 um that followed gave way to the present one, as the next section describes. The bulk stage carries only well leakage, so its switches are 2 um, and its capacitors are large enough that its crest stays above VPUMP at ff_hot with no load.
+The switch sizes were traded at ss_cold for VPUMP and at ff_hot for input power, because every switch adds gate and junction capacitance to the top plates and the drivers charge that capacitance on every edge. The NMOS are 20 um, the stage 1 PMOS 120 um and the stage 2 PMOS 60 um, all at L = 0.5 um. An earlier set of 150 um and 40 um of PMOS made start-up of the whole circuit slow at ss_cold in the 3.8 V range, because the stage 2 PMOS worked in saturation while VPUMP rose under load. The set of 250 um and 120 um replaced it together with changes to the regulator (design notes), and gave way to the present one, as the next section describes. The bulk stage carries only well leakage, so its switches are 2 um, and its capacitors are large enough that its crest stays above VPUMP at ff_hot with no load.
 
 ## Switch sizes
 
@@ -29,9 +29,9 @@ With the core, the bulk stage and the drivers extracted, the switches' gate and 
 | 140 um | 60 um | 20 um | 4.4873 V | not run |
 | 120 um | 60 um | 14 um | 4.4785 V | 456.63 uW |
 
-The stage 1 PMOS sets VPUMP at ss_cold, since it ends each transfer in weak inversion with its body one VIN above its source. Narrower, it also slows VPUMP's approach, and at 100 um VPUMP still rose by 14.4 mV over the last 2 us of the 10 us run. The chosen set settles 8.8 mV below the earlier one and takes 40.9 uW (8.2%) less at ff_hot. In the 10 us run at ss_cold its VPUMP from 8 to 10 us is 4.4804 V against 4.4900 V. Runs of the core's schematic with the earlier layout's wire loads moved VPUMP at ss_cold by under 2 mV as the stage 2 PMOS went from 50 to 80 um, so it is 60 um. The NMOS stay at 20 um, since 14 um saved 4.4 uW and cost 2.8 mV. The largest gate and MIM voltages of the copy at ff_hot rose from 3.84 and 3.79 V to 3.87 and 3.81 V.
+The stage 1 PMOS sets VPUMP at ss_cold, since it ends each transfer in weak inversion with its body one VIN above its source. Narrower, it also slows VPUMP's approach, and at 100 um VPUMP still rose by 14.4 mV over the last 2 us of the 10 us run. The chosen set settles 8.8 mV below the earlier one and takes 40.9 uW (8.2%) less at ff_hot. In the 10 us run at ss_cold its VPUMP from 8 to 10 us is 4.4804 V against 4.4900 V. Runs of the core's schematic with the earlier layout's wire loads moved VPUMP at ss_cold by under 2 mV as the stage 2 PMOS went from 50 to 80 um, so it is 60 um. The NMOS stay at 20 um, since 14 um saved 4.4 uW and cost 2.8 mV. The largest gate and MIM voltages of the copy at ff_hot rose from 3.84 and 3.79 V to 3.87 and 3.81 V. With no load at ff_hot, bench pump on the schematics reads 3.95 V from gate to terminal and 3.93 V across a MIM (`signoff sim signoff/pixelboost.toml pump --corner ff_hot --at iload=0 --schematic`), within the 5.5 V and 5.0 V limits.
 
-The whole circuit was run with each set in bench top, through `signoff sim CONFIG top --corner X --samples 0 --at vsel=N -j 1` with the three drawn cells extracted, where vsel 0 selects the 3.3 V range and 1 the 3.8 V range. Start-up at ss_cold in the 3.8 V range, where the earlier stall was met, takes 0.9 us longer and does not stall.
+The whole circuit was run with each set in bench top, through `signoff sim CONFIG top --corner X --samples 0 --at vsel=N -j 1` with the three drawn cells extracted, where vsel 0 selects the 3.3 V range and 1 the 3.8 V range. Start-up at ss_cold in the 3.8 V range, where the 40 um stage 2 PMOS once made it slow, takes 0.9 us longer.
 
 | Figure | Corner and range | Earlier set | Chosen set |
 |---|---|---|---|
@@ -111,7 +111,13 @@ The core, the bulk stage and the drivers are drawn by the Magic scripts `layout/
 
 The two halves of each stage are mirror images about the cell's centre line, and so are the wires from the drivers to the two plates of a stage. Each flying capacitor is twelve kit MIM units with its met3 bottom plate on the driver and its top plate on the switch node. The stage 1 NMOS bodies sit at VSS and the stage 2 NMOS bodies at VIN in their own isolated p-well. The deep n-wells are tied to VIN, which keeps every junction reverse-biased from the first edge of VIN. The PMOS wells WELL1 and WELL2 are separate n-wells, each tied through five res_high_po segments of 40 um. Plate wires carry 6 mA at the peak of a plate edge and are sized for it. The switches stack up the column between the capacitors, stage 1 NMOS, stage 1 PMOS, stage 2 NMOS, stage 2 PMOS and the well resistors, with each stage 1 PMOS in five fingers of 24 um, each stage 2 PMOS in three of 20 um and each NMOS in one of 20 um.
 
-Magic extracts one device for each finger, so the extracted core holds 20 MOS devices against 82 when the switches were fingers of 10 um, and 8 in the schematic (`signoff extract signoff/pb_pump_core.toml`). A 15 us cut of bench top at tt, a copy of `benches/top.sp` that stops at 15 us and ends with `rusage all`, run as for the switch sizes with `--corner tt --samples 0 -j 1`, shows what that costs. It took 33.8 to 37.0 s of analysis with the drawn core in three runs, against 45.3 and 46.1 s with the earlier core and 31.8 s with the core from its schematic, all for about 20,350 time points. The runs of each comparison ran side by side while other simulations shared the machine.
+Magic extracts one device for each finger, so the extracted core holds 20 MOS devices against 82 when the switches were fingers of 10 um, and 8 in the schematic (`signoff extract signoff/pb_pump_core.toml`). A 15 us cut of bench top at tt shows what that costs. It is a copy of `benches/top.sp` that stops at 15 us and ends with `rusage all`, run as for the switch sizes with `--corner tt --samples 0 -j 1`, and every run below took about 20,350 time points. Each pair of runs ran side by side while other simulations shared the machine.
+
+| Core in the run | MOS devices of the core | Analysis time |
+|---|---|---|
+| drawn, earlier switches in fingers of 10 um | 82 | 48.4 and 49.6 s |
+| drawn, present switches | 20 | 35.0 and 37.2 s beside the earlier core, 32.5 s beside the schematic |
+| schematic, without wire loads | 8 | 30.2 s |
 
 ![pb_pump_core](pb_pump_core.png)
 
