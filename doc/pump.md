@@ -25,9 +25,9 @@ With the core, the bulk stage and the drivers extracted, the switches' gate and 
 |---|---|---|---|---|
 | 250 um | 120 um | 20 um | 4.4901 V | 501.99 uW |
 | 100 um | 60 um | 20 um | 4.4695 V | 457.09 uW |
-| 120 um, chosen | 60 um | 20 um | 4.4813 V | 461.06 uW |
+| 120 um | 60 um | 20 um | 4.4813 V | 461.06 uW |
 | 140 um | 60 um | 20 um | 4.4873 V | not run |
-| 120 um | 60 um | 14 um | 4.4785 V | 456.63 uW |
+| 120 um, chosen | 60 um | 14 um, chosen | 4.4785 V | 456.63 uW |
 
 The stage 1 PMOS sets VPUMP at ss_cold, since it ends each transfer in weak inversion with its body one VIN above its source. Narrower, it also slows VPUMP's approach, and at 100 um VPUMP still rose by 14.4 mV over the last 2 us of the 10 us run. The chosen set settles 8.8 mV below the earlier one and takes 40.9 uW (8.2%) less at ff_hot. In the 10 us run at ss_cold its VPUMP from 8 to 10 us is 4.4804 V against 4.4900 V. Runs of the core's schematic with the earlier layout's wire loads moved VPUMP at ss_cold by under 2 mV as the stage 2 PMOS went from 50 to 80 um, so it is 60 um. The NMOS went to 14 um afterwards, since that saved 4.4 uW for 2.8 mV, which with the present regulator lifts the efficiency at ff_hot above 35% (section Input power by block). The largest gate and MIM voltages of the copy at ff_hot rose from 3.84 and 3.79 V to 3.87 and 3.81 V. With no load at ff_hot, bench pump on the schematics reads 3.95 V from gate to terminal and 3.93 V across a MIM (`signoff sim signoff/pixelboost.toml pump --corner ff_hot --at iload=0 --schematic`), within the 5.5 V and 5.0 V limits.
 
@@ -140,7 +140,7 @@ The core, the bulk stage and the drivers are drawn by the Magic scripts `layout/
 | pb_pump_bulk | 81.7 um by 63.2 um | 5,165 um2 | pump_bulk_crest, VBULK shortfall under V1 plus VIN, at most 50 mV |
 | pb_drivers | 47.0 um by 32.0 um | 1,503 um2 | drivers_gap, time both plates of a stage spend below 30% of VIN, at most 0.3 ns |
 
-The two halves of each stage are mirror images about the cell's centre line, and so are the wires from the drivers to the two plates of a stage. Each flying capacitor is twelve kit MIM units with its met3 bottom plate on the driver and its top plate on the switch node. The stage 1 NMOS bodies sit at VSS and the stage 2 NMOS bodies at VIN in their own isolated p-well. The deep n-wells are tied to VIN, which keeps every junction reverse-biased from the first edge of VIN. The PMOS wells WELL1 and WELL2 are separate n-wells, each tied through five res_high_po segments of 40 um. Plate wires carry 6 mA at the peak of a plate edge and are sized for it. The switches stack up the column between the capacitors, stage 1 NMOS, stage 1 PMOS, stage 2 NMOS, stage 2 PMOS and the well resistors, with each stage 1 PMOS in five fingers of 24 um, each stage 2 PMOS in three of 20 um and each NMOS in one of 20 um.
+The two halves of each stage are mirror images about the cell's centre line, and so are the wires from the drivers to the two plates of a stage. Each flying capacitor is twelve kit MIM units with its met3 bottom plate on the driver and its top plate on the switch node. The stage 1 NMOS bodies sit at VSS and the stage 2 NMOS bodies at VIN in their own isolated p-well. The deep n-wells are tied to VIN, which keeps every junction reverse-biased from the first edge of VIN. The PMOS wells WELL1 and WELL2 are separate n-wells, each tied through five res_high_po segments of 40 um. Plate wires carry 6 mA at the peak of a plate edge and are sized for it. The switches stack up the column between the capacitors, stage 1 NMOS, stage 1 PMOS, stage 2 NMOS, stage 2 PMOS and the well resistors, with each stage 1 PMOS in five fingers of 24 um, each stage 2 PMOS in three of 20 um and each NMOS in one of 14 um.
 
 Magic extracts one device for each finger, so the extracted core holds 20 MOS devices against 82 when the switches were fingers of 10 um, and 8 in the schematic (`signoff extract signoff/pb_pump_core.toml`). A 15 us cut of bench top at tt shows what that costs. It is a copy of `benches/top.sp` that stops at 15 us and ends with `rusage all`, run as for the switch sizes with `--corner tt --samples 0 -j 1`, and every run below took about 20,350 time points. Each pair of runs ran side by side while other simulations shared the machine.
 
