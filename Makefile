@@ -109,16 +109,17 @@ noise-split: build build/noise_split.sp
 	PYTHONPATH=python python3 -m pixelboost.noise_split table $(SPLIT)/ff_hot $(SPLIT)/others
 
 # only a last line of SIGNOFF PASS is signed off; OPEN means every failure is in signoff/pending
-# the configurations run side by side, since the whole circuit's runs outlast the drawn cells' by far
+# pytest and the configurations run side by side, since the whole circuit's runs outlast the rest by far
 test: build
-	python3 -m pytest -q
 	@mkdir -p build/logs; rm -f build/logs/*.code; status=0; configs="$(filter-out %.limits.toml,$(wildcard signoff/*.toml))"; \
 	[ -n "$$configs" ] || { echo "make test: no sign-off configuration in signoff/" >&2; exit 1; }; \
+	{ python3 -m pytest -q > build/logs/pytest.log 2>&1; echo $$? > build/logs/pytest.code; } & \
 	for config in $$configs; do \
 	  name=$$(basename $$config .toml); \
 	  { signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.code; } & \
 	done; \
 	wait; \
+	cat build/logs/pytest.log; [ "$$(cat build/logs/pytest.code)" = 0 ] || status=1; \
 	for config in $$configs; do \
 	  name=$$(basename $$config .toml); \
 	  cat build/logs/$$name.log; \

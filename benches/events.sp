@@ -69,7 +69,8 @@ Vpart part 0 {part}
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran 1n $&stop_time
+* a 2 ns largest step reads every figure of this bench as the 1 ns step of bench top does, with a quarter fewer points
+tran 1n $&stop_time 0 2n
 wrdata events.dat all
 .endc
 .end

@@ -45,7 +45,8 @@ Vtarget target 0 {3.3 + 0.5 * vsel}
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran 1n 85u
+* a 2 ns largest step reads every figure of this bench within reading noise of a 1 ns step, with a quarter fewer points
+tran 1n 85u 0 2n
 wrdata light.dat all
 .endc
 .end

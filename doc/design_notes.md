@@ -90,6 +90,8 @@ The check at 0.5 ns shows that the present 1 ns step leaves the efficiency uncer
 | ff_hot, 3.8 V | 2 ns | 34.97 | -0.109 | 0.287 | 0.395 | 0.373 | 6.58 | 4.325 | 3.842 | 84,694 | 292 |
 | ff_hot, 3.8 V | 1 ns, bypass=1 | 35.18 | -0.101 | 0.300 | 0.331 | 0.287 | 6.60 | 4.328 | 3.840 | 106,667 | 222 |
 
+The same 2 ns largest step was then tried on benches events and light alone, which read no efficiency, at ff_hot (both parts of events and both ranges of light), against the sign-off run of the same commit at 1 ns (`signoff sim CONFIG BENCH --corner ff_hot --samples 0`, with a copy of each deck that differs in its `tran` line). Events took 26% fewer time points (91,985 against 125,324 in part 0 and 118,811 against 156,368 in part 1), and its peaks, recovery times, load-step excursions and gate and MIM voltages moved by less than 0.01 point, 0.01 us and 5 mV. Light took 24% fewer, its output error moved by less than 0.001 point, and its ripple and drift by 7% (0.265 against 0.286 mV and 0.258 against 0.277 mV at 3.8 V), within the 10% of reading noise. Both benches now run with a 2 ns largest step, and bench top, which reads the efficiency, keeps 1 ns.
+
 ## Load steps and quiescent current
 
 Figures in this section come from bench step (the regulator alone, VPUMP from 3 VIN behind 5 kohm), bench loop and bench noise through `signoff sim signoff/pixelboost.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`, on the schematic of pb_ota, and from benches top and events with the core, the bulk stage and the drivers extracted. The trials ran the same benches on copies of the pb_ota netlist with one change each, and none of those copies is kept.
