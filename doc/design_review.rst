@@ -291,9 +291,9 @@ Two findings on the plan's model concern its planted fault and its agreement.
      - The fault sizes both stage 2 capacitors one unit, in the schematic and the layout script
        alike, and the project's own row model_headroom holds the model's VPUMP at 50 uA to the
        4.20 V headroom budget.
-     - The fault entry fault_pump_capacitor of ``signoff run``, which the run that CI makes
-       reports as caught by row model_headroom, with the model's VPUMP at 0.867 V at ss_cold
-       (4.45 V at ff_hot, where the fault leaves headroom).
+     - The fault entry fault_pump_capacitor of ``signoff run``, which the run that CI made on
+       commit 0ae30e4 reports as caught by row model_headroom, with the model's VPUMP at 1.03 V
+       at ss_cold (4.63 V at ff_hot, where the fault leaves headroom).
    * - The model's agreement was nearly circular, since its output at 50 uA came from a line
        fitted to the same bench at the neighbouring loads, and its regulator came from no
        simulation at the corner.
@@ -301,6 +301,78 @@ Two findings on the plan's model concern its planted fault and its agreement.
        crossover, proportional term, slew, quiescent current, bleeder and dropout come from a loop run
        and a regulator transient at the same corner. A pytest recovers a known Vo and Rs within
        0.5%, and cs_pf is printed as an effective figure.
-     - Row model_agreement (bench ``model``) at every corner, at most 0.135% (tt) in the run of
+     - Row model_agreement (bench ``model``) at every corner, at most 0.16% (ss_cold) in the run of
        ``signoff run signoff/pixelboost.toml`` that CI makes, and the pytest of the model, which
        recovers Vo and Rs within 0.02%.
+
+Findings on the drawn core, the model and the logic
+---------------------------------------------------
+
+Six findings came from runs of the whole circuit with the pump core, the bulk stage and the drivers
+extracted, from the sign-off run that CI made and from a fresh clone, and the plan's review added a
+seventh on the run time of CI. Each was fixed at its cause and no limit was eased. The figures in
+the last column come from the run of ``signoff run signoff/pixelboost.toml`` that ``.ci/run`` made
+on commit 0ae30e4 in a clean clone, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - A load step from 0 to 50 uA with 100 ns edges dipped VOUT by 3.2 to 3.8% in the 3.3 V
+       range, and its release lifted VOUT by 2.1 to 3.7%, so the TX high level of a sensor's row
+       depended on the row before. The events bench did not show the dip.
+     - pb_ota reaches its second stage through a damping resistor of 90 kohm with 14 pF, so that
+       the first stage's and Cc's current move M9 at once, a resistor from VIN feeds the second
+       stage 1 to 2 uA so that M9 changes its current by less than a factor of 2 over a step, and
+       the bleeder's gain is 1. The capacitor into the second stage that the plan proposed was
+       tried and helped little (design notes). Bench events steps the load both ways in both
+       ranges in its part 1 and prints each step's dip and peak.
+     - Row events_load_band (the project's own, 3%), worst 2.17% at ff_hot in the 3.3 V range;
+       bench step on the regulator alone, 1.39 to 2.22% (regulator document).
+   * - The efficiency at ff_hot, 50 uA, 3.3 V stood at 30.80% against 30%, with most of the
+       circuit still schematic, and every microampere from VPF costs three times VIN.
+     - Bench power splits the input power by block and branch. The pump switches went from 250,
+       120 and 20 um to 120, 60 and 14 um with wider fingers, and pb_ota's IB, NMOS bias and
+       comparator tails and the divider's current were cut. pb_ota and the divider now take 7.7
+       instead of 11.9 uA from VPF at ff_hot.
+     - Row efficiency, 35.17% at ff_hot; the pump document's table of input power by block at
+       three corners (bench power).
+   * - CI took 53 minutes and 4.75 CPU hours, about 2.4 hours on a machine of 2 cores. Each of the
+       30 loop runs ended with a 241-point DC sweep of the reference that depends on neither load
+       nor range, and the longest single run, events, took 12 minutes.
+     - The sweep is bench biasok, once per corner. Events runs in two parts of at most 4.5
+       minutes. The extracted core is 20 devices instead of 82, events and light run with a 2 ns
+       largest step after a trial showed their figures unmoved, fault_pump_capacitor reruns only
+       the model bench's run without its reference, and pytest runs beside the sign-offs.
+     - ``time .ci/run`` in a clean clone: 1193 s and 133.3 CPU minutes, with the CPU table by
+       bench in the README.
+   * - The model's dip after a step from 0 to 50 uA was 32% smaller than the circuit's (83
+       against 123 mV at tt), since one pass-current slew served both directions.
+     - The model takes a rising and a falling slew of the pass current from its regulator run and
+       a proportional conductance from an admittance sweep of its loop run, and its reference
+       steps from no load to 50 uA.
+     - Row model_step (the project's own, 15%), worst 6.2% at tt.
+   * - The integrated noise read 138 to 164 uV at 50 uA and 179 to 211 uV at no load, against the
+       stretch row of 150 uV.
+     - ``make noise-split`` splits the noise by source (regulator document). The bleeder's gain of
+       1 removed most of the no-load excess, and the worst case moved to 50 uA, where IB's noise
+       reaches VOUT through the limit device of the second stage. Three attempts are recorded in
+       the design notes, and none is kept.
+     - Row noise, 189 uV at ff_hot, 3.8 V, 50 uA; the stretch row stays missed, which gates
+       nothing.
+   * - ``make typ RANGE=3v8 ILOAD=20u`` printed its figures and ended in make's Error 1, since the
+       efficiency row stands at 50 uA in the 3.3 V range; at no load it would fail the same way.
+     - ``make typ`` and ``make corners`` end in an error only when a simulation fails or a figure
+       is missing, and keep their errors for conditions outside the specification; rows are
+       judged by ``signoff run`` in ``make test``. The README says what each target's exit status
+       means.
+     - pytest cases of python/pixelboost/measured.py on run folders with figures, a crashed run,
+       a missing figure and a garbled line.
+   * - CI was over its limit before the new rows were added (plan finding 16).
+     - CI is held to 20 minutes on 8 cores and 2.5 CPU hours, with a CPU table by bench in the
+       README before each addition.
+     - ``time .ci/run`` as above, 19 min 53 s and 2.22 CPU hours; the margin to 20 minutes is
+       small, and the runs of bench light end last.

@@ -151,7 +151,7 @@ def write_run(run, values=VALUES, figures=None):
     table = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
     table += [f"| {about} | x | x | x | x | x | x | {status} |" for about, status in STATUS.items()]
     (spec / "table.md").write_text("\n".join(table) + "\n")
-    figures = figures or {"spec.vout": -0.9, "spec.noise": 190.0, "spec.ripple_stretch": 1.5}
+    figures = figures or {"spec.vout": -0.9, "spec.noise": 190.0, "spec.ripple_stretch": 1.5, "spec.biasok_level": 0.92}
     report = {"verdict": "OPEN", "figures": figures, "checks": {"spec": {"status": "open", "items": [
         {"name": "model_agreement", "status": "fail", "pending": "the model is not built"}]}}}
     (run / "report.json").write_text(json.dumps(report))
@@ -290,9 +290,10 @@ def test_noise_row_is_schematic(built):
     assert "| 190 uV | tt, 3.3 V range, 0 uA | schematic | met |" in line
 
 
-def test_biasok_row_is_schematic_and_reads_its_largest_level(built):
+def test_biasok_row_is_schematic_and_reads_the_reported_level(built):
+    # a row with no bound has no worst value, so the datasheet shows what the sign-off reports
     line = table_line(built, "biasok_level (stretch)")
-    assert "| none | 0.99 V | ss_cold | schematic | met |" in line
+    assert "| none | 0.92 V | tt | schematic | met |" in line
 
 
 def test_stretch_and_pending_rows_are_marked(built):
@@ -377,10 +378,15 @@ def test_two_sided_worst_is_nearest_a_limit(numbers, expected):
 @pytest.mark.parametrize("limit, numbers, expected", [
     (results.Limit(None, 5.0), (0.3, 0.4), 0.4), (results.Limit(None, 5.0), (0.4, 0.3), 0.4),
     (results.Limit(45.0, None), (80.0, 67.0), 67.0), (results.Limit(45.0, None), (67.0, 80.0), 67.0),
-    (results.Limit(None, None), (1.0, 2.0), 2.0), (results.Limit(None, None), (2.0, 1.0), 2.0),
 ])
 def test_one_sided_worst(limit, numbers, expected):
     assert results.worst(values(*numbers), limit).value == expected
+
+
+@pytest.mark.parametrize("numbers", [(1.0, 2.0), (2.0, 1.0)])
+def test_unbounded_row_shows_the_reported_value_in_either_order(numbers):
+    assert results.worst(values(*numbers), results.Limit(None, None), reported=1.0).value == 1.0
+    assert results.worst(values(*numbers), results.Limit(None, None), reported=3.0) is None
 
 
 def test_equal_values_go_to_the_first_printed():

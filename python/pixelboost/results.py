@@ -25,8 +25,7 @@ class Limit:
             margins.append(value - self.minimum)
         if self.maximum is not None:
             margins.append(self.maximum - value)
-        # a row with no bound is reported by its largest value
-        return min(margins) if margins else -value
+        return min(margins) if margins else 0.0
 
     def text(self):
         if self.minimum is not None and self.maximum is not None:
@@ -190,9 +189,13 @@ def read_pending(path):
     return pending
 
 
-def worst(values, limit):
+def worst(values, limit, reported=None):
     if not values:
         return None
+    # a row with no bound has no worst value, so it shows the value that the sign-off reports
+    if limit.minimum is None and limit.maximum is None and reported is not None:
+        same = [value for value in values if math.isclose(value.value, reported, rel_tol=SAME_RUN, abs_tol=1e-12)]
+        return min(same, key=lambda value: value.order) if same else None
     # ties go to the value printed first
     return min(values, key=lambda value: (limit.margin(value.value), value.order))
 
@@ -229,8 +232,11 @@ def rows(config, report, values, table, pending, name):
             raise MeasureError(f"the sign-off table has no row {about!r} ({row}), "
                                "so it comes from another configuration")
         limit = Limit(spec.get("min"), spec.get("max"))
-        found = worst(values.get(row, []), limit)
         reported = figures.get(f"spec.{row}")
+        found = worst(values.get(row, []), limit, reported)
+        if found is None and reported is not None and values.get(row):
+            raise MeasureError(f"row {row}: report.json gives {reported}, which values.csv does not hold, "
+                               "so the two files come from different runs")
         if found is not None and reported is not None and not math.isclose(
                 found.value, reported, rel_tol=SAME_RUN, abs_tol=1e-12):
             raise MeasureError(f"row {row}: the worst of values.csv is {found.value} but report.json "

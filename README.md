@@ -22,46 +22,48 @@ osspixelboost is a regulated boosted rail for the transfer-gate drivers of a CMO
 
 ## Results
 
-The whole circuit runs with pb_pump_core, pb_pump_bulk and pb_drivers extracted from their Magic layouts (capacitance only) and the other blocks from the schematic. The figures below come from one run of `signoff run signoff/pixelboost.toml`, the run that `make test` makes in CI, at tt, ss_cold and ff_hot, with 8 mismatch samples at tt for vout_mismatch. The control logic runs co-simulated in every whole-circuit bench. The model rows come from the model in Icarus with its parameters from block runs at the same corner, and the logic rows from Icarus and the stock OpenROAD flow. Its last line is SIGNOFF PASS, and the four planted faults are caught.
+The whole circuit runs with pb_pump_core, pb_pump_bulk and pb_drivers extracted from their Magic layouts (capacitance only) and the other blocks from the schematic. The figures below come from one run of `signoff run signoff/pixelboost.toml`, the run that `make test` made in CI on commit 0ae30e4 in a clean clone, at tt, ss_cold and ff_hot, with 8 mismatch samples at tt for vout_mismatch. The control logic runs co-simulated in every whole-circuit bench. The loop and noise benches freeze the pump, so their figures are the schematic regulator's. The model rows come from the model in Icarus with its parameters from block runs at the same corner, and the logic rows from Icarus and the stock OpenROAD flow. Its last line is SIGNOFF PASS, and the four planted faults are caught.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Output error at typical, 3.3 V (main_typ) | within 3% | 0.14% | tt, no load after the load step |
-| Output error at 0 and 50 uA, both ranges (vout) | within 3% | 0.29% | ff_hot, 3.8 V, no load |
-| Output error under mismatch, 8 samples (vout_mismatch) | within 3% | 0.83% | tt, 3.8 V, sample 1 |
-| Output error at 5, 10 and 15 uA (vout_light) | within 3% | 0.09% | ff_hot, 3.8 V |
-| Ripple at 50 uA over whole clock periods (ripple) | at most 5 mV | 0.40 mV | ff_hot, 3.8 V |
-| Drift of VOUT over the ripple window (settling) | at most 1 mV | 0.37 mV | ff_hot, 3.8 V |
-| Ripple at 5, 10 and 15 uA (ripple_light) | at most 5 mV | 0.45 mV | ff_hot, 3.8 V |
-| Drift at 5, 10 and 15 uA (settling_light) | at most 1 mV | 0.44 mV | ff_hot, 3.8 V |
-| Efficiency at 50 uA, 3.3 V (efficiency) | at least 30% | 30.80% | ff_hot |
-| Time to 90% at 50 uA (startup) | at most 40 us | 10.4 us | ss_cold, 3.8 V |
-| No-load input power (noload_power) | at most 0.5 mW at tt | 0.253 mW | tt, 3.3 V |
-| Largest gate voltage (gate_stress, events_gate_stress) | at most 5.5 V | 4.45 V | ff_hot, events |
-| Largest MIM voltage (mim_voltage, events_mim_voltage) | at most 5.0 V | 3.85 V | ff_hot, events |
-| Peak above target after a mode change (events_peak) | at most 5% | 3.74% | ff_hot, load release |
-| Return within 3% after a mode change (events_recovery) | at most 10 us | 7.60 us | ss_cold, held clock |
-| Output noise, 10 Hz to 1 MHz, .noise estimate (noise) | at most 300 uV | 211 uV | ff_hot, 3.8 V, no load |
-| Phase margin at 0 and 50 uA (phase_margin) | at least 45 deg | 80.9 deg | ff_hot, 3.3 V, 50 uA |
-| Phase margin at 5, 10 and 15 uA (phase_margin_light) | at least 45 deg | 88.3 deg | ff_hot, 3.3 V, 5 uA |
-| Phase margin of the loop through Cc (inner_margin) | at least 45 deg | 67.5 deg | ss_cold, 3.3 V, 15 uA |
-| Stretch: ripple | at most 1 mV | 0.40 mV, met | ff_hot, 3.8 V |
-| Stretch: noise | at most 150 uV | 211 uV, missed | ff_hot, 3.8 V, no load |
-| Model against the whole circuit, VPUMP at 50 uA (model_agreement) | at most 3% | 0.13% | tt (0.04% at ss_cold, 0.07% at ff_hot) |
-| Model's VPUMP at 50 uA, headroom budget (model_headroom, the project's own) | at least 4.20 V | 4.474 V | ss_cold |
+| Output error at typical, 3.3 V (main_typ) | within 3% | 0.15% | tt, no load |
+| Output error at 0 and 50 uA, both ranges (vout) | within 3% | 0.22% | ff_hot, 3.8 V, no load |
+| Output error under mismatch, 8 samples (vout_mismatch) | within 3% | 0.59% | tt, 3.8 V, sample 1 |
+| Output error at 5, 10 and 15 uA (vout_light) | within 3% | 0.13% | ff_hot, 3.8 V |
+| Ripple at 50 uA over whole clock periods (ripple) | at most 5 mV | 0.83 mV | ss_cold, 3.8 V |
+| Drift of VOUT over the ripple window (settling) | at most 1 mV | 0.80 mV | ss_cold, 3.8 V |
+| Ripple at 5, 10 and 15 uA (ripple_light) | at most 5 mV | 0.27 mV | ff_hot, 3.8 V |
+| Drift at 5, 10 and 15 uA (settling_light) | at most 1 mV | 0.26 mV | ff_hot, 3.8 V |
+| Efficiency at 50 uA, 3.3 V (efficiency) | at least 30% | 35.17% | ff_hot |
+| Time to 90% at 50 uA (startup) | at most 40 us | 10.7 us | ss_cold, 3.8 V |
+| No-load input power (noload_power) | at most 0.5 mW at tt | 0.202 mW | tt, 3.3 V |
+| Largest gate voltage (gate_stress, events_gate_stress) | at most 5.5 V | 4.59 V | ff_hot, events part 0 |
+| Largest MIM voltage (mim_voltage, events_mim_voltage) | at most 5.0 V | 3.88 V | ff_hot |
+| Peak above target after a mode change or load step (events_peak) | at most 5% | 2.15% | ff_hot, load release |
+| Return within 3% after a mode change or load step (events_recovery) | at most 10 us | 7.81 us | ss_cold, part 0 |
+| Excursion from target after a load step of 50 uA, either way (events_load_band, the project's own) | at most 3% | 2.17% | ff_hot, 3.3 V, load applied |
+| Output noise, 10 Hz to 1 MHz, .noise estimate (noise) | at most 300 uV | 189 uV | ff_hot, 3.8 V, 50 uA |
+| Phase margin at 0 and 50 uA (phase_margin) | at least 45 deg | 89.7 deg | ff_hot, 3.3 V, 50 uA |
+| Phase margin at 5, 10 and 15 uA (phase_margin_light) | at least 45 deg | 92.2 deg | ff_hot, 3.3 V, 5 uA |
+| Phase margin of the loop through Cc (inner_margin) | at least 45 deg | 58.0 deg | ss_cold, 3.8 V, 10 uA |
+| Stretch: ripple | at most 1 mV | 0.83 mV, met | ss_cold, 3.8 V |
+| Stretch: noise | at most 150 uV | 189 uV, missed | ff_hot, 3.8 V, 50 uA |
+| Model against the whole circuit, VPUMP at 50 uA (model_agreement) | at most 3% | 0.16% | ss_cold |
+| Model's VPUMP at 50 uA, headroom budget (model_headroom, the project's own) | at least 4.20 V | 4.495 V | ss_cold |
+| Model's dip after a step to 50 uA against the whole circuit's (model_step, the project's own) | at most 15% | 6.2% | tt |
 | Failed checks of the logic bench (ctrl_bench) | 0 | 0 | RTL and gate netlist |
 | Unknown outputs after reset (ctrl_reset) | 0 | 0 | RTL and gate netlist |
 | Routing violations of the stock flow (ctrl_route) | 0 | 0 | sky130hd |
-| Setup slack, slow and fast Liberty, 5% derate (ctrl_setup) | at least 0 ns | 27.56 ns | slow, ENG output |
+| Setup slack, slow and fast Liberty, 5% derate (ctrl_setup) | at least 0 ns | 27.57 ns | slow, ENG output |
 | Hold slack, slow and fast Liberty, 5% derate (ctrl_hold) | at least 0 ns | 0.094 ns | fast, EN synchroniser |
 
-Row model_step, the project's own, holds the model's dip after a step from no load to 50 uA within 15% of the whole circuit's at every corner. The run above predates that row, whose figures from the model bench at each corner are in the model document. It also predates the present pump switches of 120 um and 60 um of PMOS. Their figures from bench top at single corners and from the model bench at ss_cold are in the pump document.
+Row biasok_level reports the VREF at which BIASOK rises, 0.857 to 0.993 V over the corners, with no limit. The drift at ss_cold in the 3.8 V range has the least margin of any row: there the smaller pump switches bring VPUMP up more slowly, the regulator leaves dropout at about 20 us with VOUT 0.26% above target, and it is still settling in the window from 35 to 45 us.
 
-The three drawn cells each have a configuration of kind analog with DRC, LVS, extraction and one row on the block alone, all on the extracted layout. The figures come from `signoff run signoff/CELL.toml`, whose last line is SIGNOFF PASS for each.
+The three drawn cells each have a configuration of kind analog with DRC, LVS, extraction and one row on the block alone, all on the extracted layout. The figures come from `signoff run signoff/CELL.toml` in the same CI run, whose last line is SIGNOFF PASS for each.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| VPUMP at 58 uA, plates driven at VIN level (pump_core_vpump) | at least 4.20 V | 4.498 V | ss_cold |
+| VPUMP at 58 uA, plates driven at VIN level (pump_core_vpump) | at least 4.20 V | 4.494 V | ss_cold |
 | VBULK below V1 plus VIN at no load (pump_bulk_crest) | at most 50 mV | 22.3 mV | ff_hot |
 | Time both plates of a stage spend below 30% of VIN (drivers_gap) | at most 0.3 ns | 0 ns | every corner |
 
@@ -90,12 +92,12 @@ Each leaf block is one xschem schematic in `cells/`, with the reason for each si
 | pb_ctrl | releases RSTN through two flip-flops, synchronises EN, BIASOK and RANGE, gates CLK into CLKG with a falling-edge flip-flop, and makes ENG and RSEL |
 | pb_clkgen | holds its phases while ENG is low and makes two non-overlapping phases from CLKG |
 | pb_drivers | four tapered chains that drive the flying-capacitor bottom plates, complementary within a stage |
-| pb_pump_core | two cross-coupled doubler stages on 5 V devices, NMOS in deep n-well, PMOS wells tied through res_high_po to the next stage's output |
+| pb_pump_core | two cross-coupled doubler stages on 5 V devices (PMOS of 120 and 60 um, NMOS of 14 um), NMOS in deep n-well, PMOS wells tied through res_high_po to the next stage's output |
 | pb_pump_bulk | auxiliary stage that makes VBULK for the stage 2 PMOS wells |
 | pb_filter | 40 pF reservoir, 1 kohm and 40 pF, both capacitors returned to VIN |
-| pb_ota | two-stage PMOS-input error amplifier on VPF, with Cc returned to the mirror diode, a damping RC, a bleeder, a second-stage current limit, boost, release and windup comparators, and a hold state while ENG is low |
+| pb_ota | two-stage PMOS-input error amplifier on VPF, with Cc returned to the mirror diode, a damping RC through which a load step reaches the second stage at once, a feed from VIN into the second stage, a bleeder, a second-stage current limit, boost, release and windup comparators, and a hold state while ENG is low |
 | pb_pass | PMOS pass device of 50 fingers, mirrored from the PG diode |
-| pb_divider | res_high_po unit divider of 143 units with the range switch at the bottom |
+| pb_divider | res_high_po divider of 143 units of about 20.7 kohm, drawn as three bus-indexed instances, with the range switch at the bottom |
 | pb_bias | mirror of IBIAS, and BIASOK once IBIAS flows and VREF is above about 0.9 V |
 
 ## Set-up and use
@@ -121,32 +123,32 @@ bash .ci/run
 | `make noise-split` | the output noise of bench noise split by device group, at ff_hot in the 3.8 V range at 0 and 50 uA and at tt and ss_cold at no load, as a table | non-zero when a run fails or its split can't be read |
 | `make fit CORNER=ss` | the pump blocks at six loads and the regulator runs at ss_cold (or tt, ff for tt and ff_hot), the line Vo - Iout Rs with the effective Cs, and the model's parameter file `build/model/CORNER.params` | 0 once the parameter file is written |
 | `make model` | the real-number model in Icarus for a 2 ms load-step record and a ripple spectrum at tt (CORNER as for fit), with their plots | non-zero when the fit, a record or a plot fails |
-| `make test` | pytest, then `signoff run` on each configuration in `signoff/`, then the pending list | 0 when pytest passes and every configuration ends in SIGNOFF PASS or SIGNOFF OPEN |
+| `make test` | pytest beside `signoff run` on each configuration in `signoff/`, then the pending list | 0 when pytest passes and every configuration ends in SIGNOFF PASS or SIGNOFF OPEN |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, the drawn cells' runs and the model's records, running only what is missing | non-zero when an input is missing or the datasheet can't be written; a sign-off that did not pass shows in its rows, not in the status |
 
 
-In a clean clone with an empty HOME, `.ci/run` took 2803 s on 8 cores in its last run, over the 30 minute goal. The whole circuit's rows took 2047 s of it, and the three planted faults of the models configuration 690 s after them, since the sign-off runs its faults once the rows are done. The model bench now runs at each corner with and without its whole-circuit reference, and its fault reruns only the run without it, which takes under half as long (the model document gives the times).
+In a clean clone with an empty HOME and nothing else running, `.ci/run` on commit 0ae30e4 took 1193 s on 8 cores (19 min 53 s) and 133.3 CPU minutes (2.22 CPU hours, user plus sys from `time`), within the 20 minutes and 2.5 CPU hours of the CI budget. The rows of `signoff/pixelboost.toml` took 1069 s of it and its three planted faults 117 s after them, while pytest and the three drawn cells' configurations ran beside it.
 
-The table estimates the CPU time of `make test` by bench, as the runs that the sign-off makes times the CPU time of one run. Each run was timed alone with `signoff sim CONFIG BENCH --corner X --samples 0 -j 1` while other simulations shared the machine, at tt for most benches (top at tt and ff_hot in both ranges, events at every corner), so a figure of one corner stands for the others. A single run also holds the extraction that a sign-off makes once. Extraction, DRC and LVS inside the sign-offs and `make build` are not counted, and no `.ci/run` has been made with these benches.
+The table gives the CPU time of that run by bench, as the runs that the sign-off made times the mean time of one run, read from the file times of each run folder under `build/signoff/NAME/`. Each run is one ngspice or Python process, so its time is its CPU time. Setup, `make build`, extraction, DRC and LVS are left out, and they make up most of the difference from the total of `time`.
 
-| Bench or step | Runs | CPU minutes a run | CPU minutes |
+| Bench or step | Runs | Minutes a run | CPU minutes |
 |---|---|---|---|
-| top, 6 corner runs and 16 mismatch samples | 22 | 4.05 | 89.1 |
-| light | 6 | 5.43 | 32.6 |
-| events, part 0 (mode changes) | 3 | 5.41 | 16.2 |
-| events, part 1 (load steps) | 3 | 7.27 | 21.8 |
-| model | 3 | 3.18 | 9.5 |
-| loop | 30 | 0.19 | 5.8 |
-| noise | 12 | 0.14 | 1.6 |
-| biasok | 3 | 0.01 | 0.04 |
-| ctrl_sim and ctrl_flow | 2 | 0.50 and 1.03 | 1.5 |
-| pump_core, pump_bulk and drivers of the drawn cells | 9 | 0.41, 0.05 and 0.15 | 1.8 |
-| fault_compensation, 12 loop runs | 1 | 0.71 | 0.7 |
-| fault_clock_gate and fault_pump_capacitor | 4 | 0.50 and 3.18 | 10.0 |
-| pytest | 1 | 0.86 | 0.9 |
-| Total | | | 191.6 |
+| top, 6 corner runs and 16 mismatch samples | 22 | 3.23 | 71.0 |
+| events, parts 0 and 1 at each corner | 6 | 3.70 | 22.2 |
+| light | 6 | 3.62 | 21.7 |
+| model, with and without the whole-circuit reference | 6 | 1.79 | 10.8 |
+| loop | 30 | 0.03 | 1.0 |
+| noise | 12 | 0.02 | 0.3 |
+| biasok | 3 | under 0.01 | 0.0 |
+| ctrl_sim and ctrl_flow | 2 | 0.52 and 0.97 | 1.5 |
+| pump_core, pump_bulk and drivers of the drawn cells | 9 | 0.18, 0.02 and 0.16 | 1.1 |
+| fault_compensation, 12 loop runs and its build | 13 | 0.06 | 0.8 |
+| fault_clock_gate | 2 | 0.59 | 1.2 |
+| fault_pump_capacitor, the model bench without its reference | 4 | 1.18 | 4.7 |
+| pytest | 1 | 1.2 | 1.2 |
+| Total of the table | | | 137.5 |
 
-The total is over the 150 CPU minutes of the CI budget, and on 8 cores it takes at least 24 minutes. A loop run took 1.96 CPU minutes while it still ended with the DC sweep of the reference, so bench biasok took about 53 minutes off the loop rows and 23 off fault_compensation. The events bench costs 38 CPU minutes in its two parts. Its part 1, at 7.3 CPU minutes, is the longest single run, so the number of runs sets the wall time and no single run does.
+The table's total is above the 133.3 CPU minutes of `time`, since a run's file times also hold the time it waited for a core while the drawn cells' configurations ran beside the models configuration. Against the last run before these changes (2803 s and 4.75 CPU hours), the BIASOK sweep left the 42 loop runs for a bench of its own, the pump core's 82 extracted devices became 20, events and light run with a 2 ns largest step, and fault_pump_capacitor reruns only the model bench's run without its reference. The longest single run is part 1 of events, 4.45 minutes, and the last runs to end are those of light, so the number of runs sets the wall time, and the margin to 20 minutes is small.
 
 RANGE takes 3v3 or 3v8, and ILOAD a current from 0 to 50u. Anything else stops with an error before a simulation starts.
 

@@ -30,41 +30,44 @@ osspixelboost is a regulated boosted rail for the transfer-gate drivers of a CMO
 
 ## Specification
 
-From `signoff run signoff/pixelboost.toml`, the sign-off run that `make test` makes, whose verdict was PASS. The whole-circuit benches run pb_pump_core, pb_pump_bulk and pb_drivers extracted from their layouts (capacitance only) and the other blocks from the schematic. The loop and noise benches freeze the pump, so their figures are the schematic regulator's. Worst is the value nearest its limit over every corner, condition and mismatch sample. A stretch row gates nothing.
+From `signoff run signoff/pixelboost.toml`, the sign-off run that `make test` makes, whose verdict was PASS. The whole-circuit benches run pb_pump_core, pb_pump_bulk and pb_drivers extracted from their layouts (capacitance only) and the other blocks from the schematic. The loop and noise benches freeze the pump, so their figures are the schematic regulator's, and the biasok bench runs pb_bias alone from its schematic. Worst is the value nearest its limit over every corner, condition and mismatch sample. A stretch row gates nothing.
 
 | Row | Description | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|---|
-| main_typ | Main function at typical, 3.3 V range (transistors) | within ±3 % | 0.1418 % | tt, 3.3 V range, no-load window 55 to 60 us | extracted core | met |
-| vout | Output error from 3.3 V and 3.8 V at 0 and 50 uA, every corner (transistors) | within ±3 % | 0.2867 % | ff_hot, 3.8 V range, no-load window 55 to 60 us | extracted core | met |
-| vout_mismatch | Output error at 0 and 50 uA under mismatch, untrimmed (transistors) | within ±3 % | 0.8334 % | tt, 3.8 V range, mismatch sample 1, no-load window 55 to 60 us | extracted core | met |
-| ripple | Output ripple peak-to-peak in steady state at 50 uA (extracted core) | at most 5 mV | 0.3956 mV | ff_hot, 3.8 V range | extracted core | met |
-| ripple_stretch (stretch) | Output ripple peak-to-peak at 50 uA, stretch goal | at most 1 mV | 0.3956 mV | ff_hot, 3.8 V range | extracted core | met |
-| efficiency | Efficiency at 50 uA in the 3.3 V range, all input power counted (extracted core) | at least 30 % | 30.8 % | ff_hot, 3.3 V range | extracted core | met |
-| startup | Time from enable to 90% of 3.8 V at 50 uA (transistors) | at most 40 us | 10.36 us | ss_cold, 3.8 V range | extracted core | met |
-| noload_power | Input power with no load (transistors) | at most 0.5 mW | 0.2531 mW | tt, 3.3 V range | extracted core | met |
-| gate_stress | Largest gate-to-terminal voltage of any device, start-up included (transistors) | at most 5.5 V | 4.326 V | ff_hot, 3.8 V range | extracted core | met |
-| noise | Integrated output noise, 10 Hz to 1 MHz (schematic, .noise estimate) | at most 300 uV | 211.1 uV | ff_hot, 3.8 V range, 0 uA | schematic | met |
-| noise_stretch (stretch) | Integrated output noise, 10 Hz to 1 MHz, stretch goal (schematic, .noise estimate) | at most 150 uV | 211.1 uV | ff_hot, 3.8 V range, 0 uA | schematic | missed |
-| phase_margin | Regulator phase margin at 0 and 50 uA in both ranges (schematic) | at least 45 deg | 80.94 deg | ff_hot, 3.3 V range, 50 uA | schematic | met |
-| model_agreement | Model against transistors on the unregulated pump output at 50 uA | at most 3 % | 0.1346 % | tt | model | met |
+| main_typ | Main function at typical, 3.3 V range (transistors) | within ±3 % | 0.1526 % | tt, 3.3 V range, no-load window 55 to 60 us | extracted core | met |
+| vout | Output error from 3.3 V and 3.8 V at 0 and 50 uA, every corner (transistors) | within ±3 % | 0.2214 % | ff_hot, 3.8 V range, no-load window 55 to 60 us | extracted core | met |
+| vout_mismatch | Output error at 0 and 50 uA under mismatch, untrimmed (transistors) | within ±3 % | 0.5929 % | tt, 3.8 V range, mismatch sample 1, no-load window 55 to 60 us | extracted core | met |
+| ripple | Output ripple peak-to-peak in steady state at 50 uA (extracted core) | at most 5 mV | 0.8331 mV | ss_cold, 3.8 V range | extracted core | met |
+| ripple_stretch (stretch) | Output ripple peak-to-peak at 50 uA, stretch goal | at most 1 mV | 0.8331 mV | ss_cold, 3.8 V range | extracted core | met |
+| efficiency | Efficiency at 50 uA in the 3.3 V range, all input power counted (extracted core) | at least 30 % | 35.17 % | ff_hot, 3.3 V range | extracted core | met |
+| startup | Time from enable to 90% of 3.8 V at 50 uA (transistors) | at most 40 us | 10.72 us | ss_cold, 3.8 V range | extracted core | met |
+| noload_power | Input power with no load (transistors) | at most 0.5 mW | 0.2022 mW | tt, 3.3 V range | extracted core | met |
+| gate_stress | Largest gate-to-terminal voltage of any device, start-up included (transistors) | at most 5.5 V | 4.421 V | ff_hot, 3.8 V range | extracted core | met |
+| noise | Integrated output noise, 10 Hz to 1 MHz (schematic, .noise estimate) | at most 300 uV | 189.2 uV | ff_hot, 3.8 V range, 50 uA | schematic | met |
+| noise_stretch (stretch) | Integrated output noise, 10 Hz to 1 MHz, stretch goal (schematic, .noise estimate) | at most 150 uV | 189.2 uV | ff_hot, 3.8 V range, 50 uA | schematic | missed |
+| phase_margin | Regulator phase margin at 0 and 50 uA in both ranges (schematic) | at least 45 deg | 89.74 deg | ff_hot, 3.3 V range, 50 uA | schematic | met |
+| model_agreement | Model against transistors on the unregulated pump output at 50 uA | at most 3 % | 0.1586 % | ss_cold | model | met |
 | ctrl_bench | Self-checking bench of the control logic around the model, failed checks | at most 0 | 0 | tt | RTL in Icarus | met |
 | ctrl_reset | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 | tt | RTL in Icarus | met |
 | ctrl_route | Routing violations after the stock OpenROAD flow | at most 0 | 0 | tt | routed gate netlist | met |
 | ctrl_setup | Worst setup slack over the slow and fast Liberty corners, 5% derate | at least 0 ns | 27.56 ns | tt | routed gate netlist | met |
 | ctrl_hold | Worst hold slack over the slow and fast Liberty corners, 5% derate | at least 0 ns | 0.09353 ns | tt | routed gate netlist | met |
 | core_area (stretch) | Area of the drawn pump core, reported and not bound | none | 62837 um2 | the bounding box of pb_pump_core | layout | measured |
-| events_peak | Largest excursion of VOUT above target after EN off and on, a held clock, a load release and restore, and RANGE steps (transistors) | at most 5 % | 3.739 % | ff_hot, release at 90.05 us | extracted core | met |
-| events_recovery | Time for VOUT to return within 3% of target after each of those events (transistors) | at most 10 us | 7.598 us | ss_cold, clock at 55.05 us | extracted core | met |
-| events_gate_stress | Largest gate-to-terminal voltage of any device through the mode changes (transistors) | at most 5.5 V | 4.452 V | ff_hot, range_up at 120.01 us | extracted core | met |
-| events_mim_voltage | Largest voltage across any MIM capacitor through the mode changes (the kit's model range) | at most 5 V | 3.85 V | ff_hot, range_up at 120.01 us | extracted core | met |
-| mim_voltage | Largest voltage across any MIM capacitor, start-up included (the kit's model range) | at most 5 V | 3.84 V | ff_hot, 3.3 V range | extracted core | met |
-| model_headroom | Model's VPUMP at 50 uA against the headroom budget (model, from block runs at the corner) | at least 4.2 V | 4.474 V | ss_cold | model | met |
-| inner_margin | Phase margin of the loop through the compensation capacitor, with the main loop closed (schematic) | at least 45 deg | 67.55 deg | ss_cold, 3.3 V range, 15 uA | schematic | met |
-| phase_margin_light | Regulator phase margin at 5, 10 and 15 uA, where the bleeder turns off (schematic) | at least 45 deg | 88.28 deg | ff_hot, 3.3 V range, 5 uA | schematic | met |
-| settling | Drift of VOUT over the ripple window at 50 uA, so that ripple is read in steady state (transistors) | at most 1 mV | 0.3747 mV | ff_hot, 3.8 V range | extracted core | met |
-| vout_light | Output error at 5, 10 and 15 uA, where the bleeder turns off, load steps in one run (transistors) | within ±3 % | -0.09017 % | ff_hot, 3.8 V range, load window 80 to 85 us | extracted core | met |
-| ripple_light | Output ripple at 5, 10 and 15 uA, where the bleeder turns off (transistors) | at most 5 mV | 0.4481 mV | ff_hot, 3.8 V range, load window 60 to 65 us | extracted core | met |
-| settling_light | Drift of VOUT over each light-load window, so that ripple is read in steady state (transistors) | at most 1 mV | 0.4362 mV | ff_hot, 3.8 V range, load window 60 to 65 us | extracted core | met |
+| events_peak | Largest excursion of VOUT above target after EN off and on, a held clock, a load release and restore, and RANGE steps (transistors) | at most 5 % | 2.151 % | ff_hot, part=1, release at 25.05 us | extracted core | met |
+| events_recovery | Time for VOUT to return within 3% of target after each of those events (transistors) | at most 10 us | 7.808 us | ss_cold, part=0, clock at 55.05 us | extracted core | met |
+| events_gate_stress | Largest gate-to-terminal voltage of any device through the mode changes and load steps (transistors) | at most 5.5 V | 4.589 V | ff_hot, part=0, range_down at 70.00 us | extracted core | met |
+| events_mim_voltage | Largest voltage across any MIM capacitor through the mode changes and load steps (the kit's model range) | at most 5 V | 3.88 V | ff_hot, part=0, range_down at 70.00 us | extracted core | met |
+| events_load_band | Largest excursion of VOUT from target, below or above, after a load step of 50 uA to 0 and back in either range (transistors) | at most 3 % | 2.171 % | ff_hot, part=1, restore at 40.05 us | extracted core | met |
+| mim_voltage | Largest voltage across any MIM capacitor, start-up included (the kit's model range) | at most 5 V | 3.883 V | ff_hot, 3.3 V range | extracted core | met |
+| model_headroom | Model's VPUMP at 50 uA against the headroom budget (model, from block runs at the corner) | at least 4.2 V | 4.495 V | ss_cold, reference=0 | model | met |
+| model_step | Model's dip in VOUT after a step from no load to 50 uA against the whole circuit's, 3.8 V range (model, from block runs at the corner, and transistors) | at most 15 % | 6.181 % | tt | model | met |
+| inner_margin | Phase margin of the loop through the compensation capacitor, with the main loop closed (schematic) | at least 45 deg | 58 deg | ss_cold, 3.8 V range, 10 uA | schematic | met |
+| phase_margin_light | Regulator phase margin at 5, 10 and 15 uA, where the bleeder turns off (schematic) | at least 45 deg | 92.19 deg | ff_hot, 3.3 V range, 5 uA | schematic | met |
+| biasok_level (stretch) | VREF level at which BIASOK rises, reported and not bound (schematic) | none | 0.9232 V | tt | schematic | measured |
+| settling | Drift of VOUT over the ripple window at 50 uA, so that ripple is read in steady state (transistors) | at most 1 mV | 0.8047 mV | ss_cold, 3.8 V range | extracted core | met |
+| vout_light | Output error at 5, 10 and 15 uA, where the bleeder turns off, load steps in one run (transistors) | within ±3 % | -0.1264 % | ff_hot, 3.8 V range, load window 80 to 85 us | extracted core | met |
+| ripple_light | Output ripple at 5, 10 and 15 uA, where the bleeder turns off (transistors) | at most 5 mV | 0.2654 mV | ff_hot, 3.8 V range, load window 60 to 65 us | extracted core | met |
+| settling_light | Drift of VOUT over each light-load window, so that ripple is read in steady state (transistors) | at most 1 mV | 0.2576 mV | ff_hot, 3.8 V range, load window 60 to 65 us | extracted core | met |
 
 ## Drawn cells
 
@@ -101,7 +104,7 @@ From `signoff run signoff/pb_pump_core.toml`, verdict PASS, on the extracted lay
 
 | Row | Description | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|---|
-| pump_core_vpump | VPUMP at 58 uA into the reservoir, plates driven from bench sources (extracted core and bulk stage) | at least 4.2 V | 4.501 V | ss_cold | extracted | met |
+| pump_core_vpump | VPUMP at 58 uA into the reservoir, plates driven from bench sources (extracted core and bulk stage) | at least 4.2 V | 4.494 V | ss_cold | extracted | met |
 
 | Check | Cell | Status | Result |
 |---|---|---|---|
@@ -116,7 +119,7 @@ These items of `signoff/pending` stood open when this file was generated.
 
 | Item | Reason |
 |---|---|
-| mim_overlap_extraction | tool: the sign-off's Magic extraction counts the met4 over met3 overlap under each MIM top plate as wire capacitance (about 82 fF a unit, about 1.0 pF across each 22 pF flying capacitor), although the kit's MIM model already holds it; the whole circuit is judged with that capacitance in, and a rerun of pump_core without it read 4.483 V at ss_cold against 4.501 V |
+| mim_overlap_extraction | tool: the sign-off's Magic extraction counts the met4 over met3 overlap under each MIM top plate as wire capacitance (about 82 fF a unit, about 1.0 pF across each 22 pF flying capacitor), although the kit's MIM model already holds it; the whole circuit is judged with that capacitance in, and a rerun of pump_core without it, on the earlier core with 250 um and 120 um of PMOS, read 4.483 V at ss_cold against 4.501 V |
 
 ## Curves
 
@@ -124,7 +127,7 @@ These items of `signoff/pending` stood open when this file was generated.
 
 ![Start-up](datasheet_startup.png)
 
-Start-up at 50 uA at tt, from the top bench of the sign-off run (extracted core). EN rises at 5.002 us, and the runs print a time to 90% of target of 6.868 us in the 3.3 V range and 7.891 us in the 3.8 V range.
+Start-up at 50 uA at tt, from the top bench of the sign-off run (extracted core). EN rises at 5.002 us, and the runs print a time to 90% of target of 6.453 us in the 3.3 V range and 7.447 us in the 3.8 V range.
 
 ### Efficiency against load
 
@@ -136,7 +139,7 @@ Efficiency against load at every corner, computed with `figures.efficiency_pct` 
 
 ![Output ripple spectrum](datasheet_ripple.png)
 
-Ripple spectrum of VPUMP and VOUT from the model's record build/model/ripple_spectrum.csv (`make model`, model). The largest tone of VOUT is 16.47 uV at 20 MHz.
+Ripple spectrum of VPUMP and VOUT from the model's record build/model/ripple_spectrum.csv (`make model`, model). The largest tone of VOUT is 13.85 uV at 20 MHz.
 
 ### Load-step response
 
@@ -146,24 +149,37 @@ Load steps from the model's record build/model/load_step.csv (`make model`, mode
 
 | Step at (us) | Load after (uA) | Largest VOUT excursion (mV) |
 |---|---|---|
-| 105 | 50 | -82.96 |
-| 205 | 10 | 82.69 |
-| 305 | 50 | -75.56 |
-| 405 | 0 | 106.1 |
-| 505 | 25 | -25.24 |
-| 605 | 50 | -57.93 |
-| 705 | 5 | 89.65 |
-| 805 | 50 | -79.22 |
-| 905 | 0 | 106.1 |
-| 1105 | 50 | -85.15 |
-| 1205 | 10 | 84.42 |
-| 1305 | 50 | -77.62 |
-| 1405 | 0 | 106.5 |
-| 1505 | 25 | -26.26 |
-| 1605 | 50 | -59.05 |
-| 1705 | 5 | 90.71 |
-| 1805 | 50 | -81.35 |
-| 1905 | 0 | 106.5 |
+| 105 | 50 | -67.78 |
+| 205 | 10 | 56.91 |
+| 305 | 50 | -53.77 |
+| 405 | 0 | 66.4 |
+| 505 | 25 | -22.94 |
+| 605 | 50 | -40.49 |
+| 705 | 5 | 61.58 |
+| 805 | 50 | -59.28 |
+| 905 | 0 | 66.4 |
+| 1105 | 50 | -68 |
+| 1205 | 10 | 57.75 |
+| 1305 | 50 | -54.73 |
+| 1405 | 0 | 67.28 |
+| 1505 | 25 | -23.21 |
+| 1605 | 50 | -41.31 |
+| 1705 | 5 | 62.49 |
+| 1805 | 50 | -60.11 |
+| 1905 | 0 | 67.28 |
+
+### Load steps of the whole circuit
+
+![Load steps of the whole circuit](datasheet_load_step_circuit.png)
+
+Load steps of 50 uA with 100 ns edges in the 3.3 V range and then in the 3.8 V range, from the run spec/events/tt_part_1 of bench events at tt (extracted core), beside the model's load steps above. Row events_load_band judges these steps at every corner.
+
+| Step at (us) | Step | Target (V) | Largest dip in 9 us (%) | Largest peak in 9 us (%) |
+|---|---|---|---|---|
+| 25.05 | release | 3.3 | 0 | 1.979 |
+| 40.05 | restore | 3.3 | 1.791 | 0 |
+| 70.05 | release | 3.8 | 0.1237 | 1.596 |
+| 85.05 | restore | 3.8 | 1.622 | 0 |
 
 ### Loop gain
 
@@ -173,10 +189,10 @@ Regulator loop gain with the pump frozen, from `signoff sim -j 2 --out build/dat
 
 | Condition | Crossover (kHz) | Phase margin (deg) | Gain margin (dB) |
 |---|---|---|---|
-| tt, 3.3 V range, 0 uA | 48.4 | 88.56 | 17.64 |
-| tt, 3.8 V range, 0 uA | 42.31 | 89.64 | 17.64 |
-| tt, 3.3 V range, 50 uA | 42.35 | 81.58 | 17.64 |
-| tt, 3.8 V range, 50 uA | 36.69 | 83.04 | 17.64 |
+| tt, 3.3 V range, 0 uA | 44.95 | 92.96 | 17.62 |
+| tt, 3.8 V range, 0 uA | 39.62 | 94.55 | 17.62 |
+| tt, 3.3 V range, 50 uA | 42.29 | 90.17 | 17.61 |
+| tt, 3.8 V range, 50 uA | 37.04 | 91.89 | 17.61 |
 
 ### Output noise density
 
@@ -186,10 +202,10 @@ Output noise density with the pump frozen and the reference taken as noiseless, 
 
 | Condition | Integrated noise, 10 Hz to 1 MHz (uVrms) |
 |---|---|
-| tt, 3.3 V range, 0 uA | 195.4 |
-| tt, 3.8 V range, 0 uA | 201.8 |
-| tt, 3.3 V range, 50 uA | 149.8 |
-| tt, 3.8 V range, 50 uA | 156.9 |
+| tt, 3.3 V range, 0 uA | 165.9 |
+| tt, 3.8 V range, 0 uA | 172.1 |
+| tt, 3.3 V range, 50 uA | 176.2 |
+| tt, 3.8 V range, 50 uA | 182 |
 
 ### Drawn core
 

@@ -104,7 +104,7 @@ The bench `model` runs the block runs above at each corner, runs the model in Ic
 
 These figures come from `signoff sim signoff/pixelboost.toml model --corner CORNER --samples 0` at each corner, with the three drawn cells extracted, the regulator's cells from the schematic and the logic co-simulated in the whole circuit. The drift is the change of the reference's VPUMP from the 5 us before its window, while the circuit settles after the step, and is small against the 3% of row model_agreement.
 
-With the planted fault (both stage 2 flying capacitors of one unit, in `tests/faults/pump_capacitor.patch`) the fault entry of the last whole sign-off run, before the step was added, read the model's VPUMP at 0.867 V at ss_cold, 3.19 V at tt and 4.45 V at ff_hot, so row model_headroom fails at two corners and the fault is caught. At ss_cold the pump never passed 2.5 V. The fault entry has not been rerun since pb_ota and the model's regulator changed.
+With the planted fault (both stage 2 flying capacitors of one unit, in `tests/faults/pump_capacitor.patch`) the fault entry of the run of `signoff run signoff/pixelboost.toml` that CI made on commit 0ae30e4, on the model bench's run without the whole-circuit reference, read the model's VPUMP at 1.03 V at ss_cold and up to 4.63 V at the other corners, so row model_headroom fails at two corners and the fault is caught.
 
 ## Step
 
