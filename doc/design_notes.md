@@ -98,7 +98,7 @@ Figures in this section come from bench step (the regulator alone, VPUMP from 3 
 
 | Failure | Cause | Fix |
 |---|---|---|
-| A load step of 50 uA with 100 ns edges dipped VOUT by 2.98 to 3.84% and its release lifted VOUT by 2.68 to 3.72% (bench step on the regulator of commit 7f2eab1, worst at ff_hot in the 3.3 V range) | the first stage reached the second stage's gate only by charging the 20 pF damping capacitor from its 2 uA tail, about 1.3 us for the 0.12 V that M9 needed between 0.34 and 1 uA, while 200 pF lost 0.25 V/us | damping of 90 kohm and 14 pF, so that the first stage's and Cc's current move M9 through R1 at once; R2 of about 500 kohm feeds 1 to 2 uA from VIN into the second stage, so that M9 changes its current by less than a factor of 2 over a step; the bleeder's gain is 1 (M14 W 1.6, M16 W 1.28). Bench step then reads 1.39 to 2.20% for the dips and 1.43 to 2.04% for the releases, and bench events 1.40 to 2.15% over every load step in both ranges |
+| A load step of 50 uA with 100 ns edges dipped VOUT by 2.98 to 3.84% and its release lifted VOUT by 2.68 to 3.72% (bench step on the regulator of commit 7f2eab1, worst at ff_hot in the 3.3 V range) | the first stage reached the second stage's gate only by charging the 20 pF damping capacitor from its 2 uA tail, about 1.3 us for the 0.12 V that M9 needed between 0.34 and 1 uA, while 200 pF lost 0.25 V/us | damping of 90 kohm and 14 pF, so that the first stage's and Cc's current move M9 through R1 at once; R2 of about 500 kohm feeds 1 to 2 uA from VIN into the second stage, so that M9 changes its current by less than a factor of 2 over a step; the bleeder's gain is 1 (M14 W 1.6, M16 W 1.28). Bench step then reads 1.38 to 2.22% for the dips and 1.45 to 2.06% for the releases, and bench events 1.36 to 2.17% over every load step in both ranges (the run that CI made on commit 0ae30e4) |
 | A capacitor from VOUT into the second stage's cascode node, whose current the pass mirror multiplies, barely moved the dip: 3.77% without, 3.54% with 2 pF and 3.68% with 4 pF, and 4.0 to 5.1% with 8 to 24 pF, which also slowed start-up (trials at ff_hot, 3.3 V) | at no load the second stage carries 0.34 uA, so the node falls by about 50 mV before M10's current triples, and that fall is taken from VOUT's own dip; a larger capacitor multiplied the output capacitance that the main loop sees | not kept |
 | With the damping capacitor at 5 pF the loop through Cc kept 24 to 36 deg of margin at ss_cold between 5 and 15 uA (trials) | at light load the sense copy and the bleeder, with a gain of 2 from the pass current and poles near 2 to 3 MHz at their sub-microampere currents, lie inside the loop through Cc and raised its crossover to 1 to 1.3 MHz | bleeder gain 1, after which the margin at the same corner was 78 deg with 10 pF and 58 deg with the final 14 pF and 90 kohm |
 | The added second-stage current, taken first from a mirror of the NMOS bias with a gain of 8, raised the noise to 294 uV at ff_hot, 3.8 V, no load (trial) | the mirror gave its 0.12 uA reference's shot noise a gain of 8 straight into PG, which the pass mirror multiplies by 50 | a resistor from VIN to the cascode node, whose drop is the Vgs of M10 whatever VIN, and whose thermal noise is a quarter of a 1 uA transistor source's: 175 uV in the same trial |

@@ -41,61 +41,61 @@ Bench step runs the regulator alone, with VPUMP from 3 VIN behind 5 kohm, throug
 
 | Corner | Range | Dip after the step | Peak after the release |
 |---|---|---|---|
-| tt | 3.3 V | 1.81 | 1.87 |
-| tt | 3.8 V | 1.69 | 1.62 |
-| ss_cold | 3.3 V | 1.44 | 1.62 |
-| ss_cold | 3.8 V | 1.39 | 1.43 |
-| ff_hot | 3.3 V | 2.20 | 2.04 |
-| ff_hot | 3.8 V | 2.02 | 1.73 |
+| tt | 3.3 V | 1.83 | 1.89 |
+| tt | 3.8 V | 1.69 | 1.63 |
+| ss_cold | 3.3 V | 1.46 | 1.64 |
+| ss_cold | 3.8 V | 1.38 | 1.45 |
+| ff_hot | 3.3 V | 2.22 | 2.06 |
+| ff_hot | 3.8 V | 2.02 | 1.75 |
 
 The same bench on the regulator before these changes read dips of 2.98 to 3.84% and peaks of 2.68 to 3.72%. The design notes give the trials on the way, including the capacitor into the second stage that the plan proposed, which helped little.
 
 ## Results
 
-All figures in this section come from one run of `signoff run signoff/pixelboost.toml`, with pb_pump_core, pb_pump_bulk and pb_drivers extracted and the regulator's cells from the schematic. In the loop and noise benches the pump is frozen with its clock held low and VPUMP is held at its estimated loaded level through 1 GH. The gain margin is the attenuation at 1 GHz because the phase does not reach -180 deg below it.
+All figures in this section come from the run of `signoff run signoff/pixelboost.toml` that CI made on commit 0ae30e4, with pb_pump_core, pb_pump_bulk and pb_drivers extracted and the regulator's cells from the schematic. In the loop and noise benches the pump is frozen with its clock held low and VPUMP is held at its estimated loaded level through 1 GH. The gain margin is the attenuation at 1 GHz because the phase does not reach -180 deg below it.
 
 | Corner | Range | Load (uA) | pm_deg | fc_khz | gm_db | pm_inner_deg | fc_inner_khz | ibleed_ua |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.3 V | 0 | 88.6 | 48.4 | 17.6 | 93.6 | 402 | 15.7 |
-| tt | 3.3 V | 5 | 89.0 | 48.5 | 17.6 | 91.2 | 417 | 12.2 |
-| tt | 3.3 V | 10 | 89.3 | 48.5 | 17.6 | 88.0 | 423 | 8.6 |
-| tt | 3.3 V | 15 | 89.3 | 48.6 | 17.6 | 83.4 | 407 | 5.1 |
-| tt | 3.3 V | 50 | 81.6 | 42.4 | 17.6 | 117.9 | 196 | 0.0 |
-| tt | 3.8 V | 0 | 89.6 | 42.3 | 17.6 | 93.2 | 403 | 15.0 |
-| tt | 3.8 V | 5 | 90.0 | 42.3 | 17.6 | 90.6 | 416 | 11.4 |
-| tt | 3.8 V | 10 | 90.2 | 42.4 | 17.6 | 87.1 | 418 | 7.8 |
-| tt | 3.8 V | 15 | 90.1 | 42.4 | 17.6 | 82.0 | 389 | 4.2 |
-| tt | 3.8 V | 50 | 83.0 | 36.7 | 17.6 | 118.6 | 186 | 0.0 |
-| ss_cold | 3.3 V | 0 | 91.3 | 58.4 | 16.6 | 79.1 | 735 | 15.5 |
-| ss_cold | 3.3 V | 5 | 91.6 | 58.5 | 16.6 | 75.1 | 739 | 11.6 |
-| ss_cold | 3.3 V | 10 | 91.8 | 58.6 | 16.6 | 70.6 | 706 | 7.7 |
-| ss_cold | 3.3 V | 15 | 91.6 | 58.8 | 16.6 | 67.5 | 589 | 3.9 |
-| ss_cold | 3.3 V | 50 | 83.4 | 50.2 | 16.6 | 124.5 | 263 | 0.0 |
-| ss_cold | 3.8 V | 0 | 92.0 | 51.1 | 16.6 | 78.0 | 737 | 14.5 |
-| ss_cold | 3.8 V | 5 | 92.3 | 51.2 | 16.6 | 73.7 | 733 | 10.6 |
-| ss_cold | 3.8 V | 10 | 92.4 | 51.3 | 16.6 | 69.2 | 681 | 6.6 |
-| ss_cold | 3.8 V | 15 | 92.0 | 51.5 | 16.6 | 68.2 | 514 | 2.7 |
-| ss_cold | 3.8 V | 50 | 85.4 | 42.5 | 16.6 | 126.9 | 243 | 0.0 |
-| ff_hot | 3.3 V | 0 | 87.8 | 42.4 | 18.6 | 95.5 | 281 | 16.8 |
-| ff_hot | 3.3 V | 5 | 88.3 | 42.5 | 18.6 | 94.3 | 292 | 13.5 |
-| ff_hot | 3.3 V | 10 | 88.6 | 42.5 | 18.6 | 92.6 | 300 | 10.2 |
-| ff_hot | 3.3 V | 15 | 88.8 | 42.6 | 18.6 | 90.2 | 302 | 6.9 |
-| ff_hot | 3.3 V | 50 | 80.9 | 39.7 | 18.6 | 109.8 | 169 | 0.0 |
-| ff_hot | 3.8 V | 0 | 88.9 | 37.0 | 18.6 | 95.2 | 281 | 16.2 |
-| ff_hot | 3.8 V | 5 | 89.3 | 37.1 | 18.6 | 93.9 | 291 | 12.8 |
-| ff_hot | 3.8 V | 10 | 89.6 | 37.1 | 18.6 | 92.1 | 297 | 9.4 |
-| ff_hot | 3.8 V | 15 | 89.7 | 37.2 | 18.6 | 89.4 | 297 | 6.1 |
-| ff_hot | 3.8 V | 50 | 82.3 | 34.8 | 18.6 | 109.8 | 163 | 0.0 |
+| tt | 3.3 V | 0 | 93.0 | 44.9 | 17.6 | 74.3 | 928 | 15.9 |
+| tt | 3.3 V | 5 | 93.1 | 44.9 | 17.6 | 73.8 | 946 | 13.2 |
+| tt | 3.3 V | 10 | 93.2 | 44.9 | 17.6 | 73.1 | 949 | 10.5 |
+| tt | 3.3 V | 15 | 93.3 | 44.8 | 17.6 | 72.1 | 930 | 7.9 |
+| tt | 3.3 V | 50 | 90.2 | 42.3 | 17.6 | 105.6 | 535 | 0.0 |
+| tt | 3.8 V | 0 | 94.6 | 39.6 | 17.6 | 74.2 | 930 | 15.6 |
+| tt | 3.8 V | 5 | 94.7 | 39.6 | 17.6 | 73.6 | 945 | 12.9 |
+| tt | 3.8 V | 10 | 94.8 | 39.6 | 17.6 | 72.7 | 944 | 10.1 |
+| tt | 3.8 V | 15 | 94.9 | 39.5 | 17.6 | 71.7 | 917 | 7.4 |
+| tt | 3.8 V | 50 | 91.9 | 37.0 | 17.6 | 106.7 | 517 | 0.0 |
+| ss_cold | 3.3 V | 0 | 95.1 | 51.2 | 16.6 | 59.0 | 1393 | 15.5 |
+| ss_cold | 3.3 V | 5 | 95.2 | 51.2 | 16.6 | 58.6 | 1387 | 12.5 |
+| ss_cold | 3.3 V | 10 | 95.3 | 51.2 | 16.6 | 58.5 | 1346 | 9.6 |
+| ss_cold | 3.3 V | 15 | 95.3 | 51.1 | 16.6 | 59.3 | 1250 | 6.6 |
+| ss_cold | 3.3 V | 50 | 91.6 | 48.0 | 16.6 | 104.4 | 716 | 0.0 |
+| ss_cold | 3.8 V | 0 | 96.5 | 45.2 | 16.6 | 58.5 | 1390 | 15.0 |
+| ss_cold | 3.8 V | 5 | 96.6 | 45.1 | 16.6 | 58.1 | 1376 | 12.0 |
+| ss_cold | 3.8 V | 10 | 96.7 | 45.1 | 16.6 | 58.0 | 1321 | 8.9 |
+| ss_cold | 3.8 V | 15 | 96.7 | 45.1 | 16.6 | 59.3 | 1203 | 5.9 |
+| ss_cold | 3.8 V | 50 | 93.3 | 41.6 | 16.6 | 106.3 | 680 | 0.0 |
+| ff_hot | 3.3 V | 0 | 92.0 | 41.7 | 18.5 | 84.2 | 646 | 16.9 |
+| ff_hot | 3.3 V | 5 | 92.2 | 41.7 | 18.5 | 83.9 | 666 | 14.4 |
+| ff_hot | 3.3 V | 10 | 92.4 | 41.6 | 18.5 | 83.3 | 679 | 11.9 |
+| ff_hot | 3.3 V | 15 | 92.5 | 41.6 | 18.5 | 82.4 | 684 | 9.5 |
+| ff_hot | 3.3 V | 50 | 89.7 | 38.9 | 18.5 | 106.3 | 413 | 0.0 |
+| ff_hot | 3.8 V | 0 | 93.6 | 36.7 | 18.5 | 84.3 | 649 | 16.7 |
+| ff_hot | 3.8 V | 5 | 93.8 | 36.7 | 18.5 | 83.9 | 667 | 14.1 |
+| ff_hot | 3.8 V | 10 | 94.0 | 36.6 | 18.5 | 83.3 | 679 | 11.6 |
+| ff_hot | 3.8 V | 15 | 94.0 | 36.6 | 18.5 | 82.2 | 681 | 9.1 |
+| ff_hot | 3.8 V | 50 | 91.4 | 34.1 | 18.5 | 107.2 | 402 | 0.0 |
 
 Output noise in uV rms from 10 Hz to 1 MHz, an estimate from .noise:
 
 | Corner | 3.3 V, 0 uA | 3.8 V, 0 uA | 3.3 V, 50 uA | 3.8 V, 50 uA |
 |---|---|---|---|---|
-| tt | 195 | 202 | 150 | 157 |
-| ss_cold | 179 | 186 | 138 | 146 |
-| ff_hot | 205 | 211 | 156 | 164 |
+| tt | 166 | 172 | 176 | 182 |
+| ss_cold | 154 | 160 | 163 | 168 |
+| ff_hot | 173 | 179 | 183 | 189 |
 
-The first-stage input pair works in moderate inversion at 1 uA a side, which keeps its gm high for its current. Cc of about 8.2 pF keeps the crossover within 34.8 to 58.8 kHz and lets the first stage slew Cc quickly when the pass device leaves dropout at the end of start-up (design notes). The noise row holds with its largest figure, 211 uV, at ff_hot in the 3.8 V range with no load. The phase margin is at least 80.9 deg and the margin of the loop through Cc at least 67.5 deg.
+The first-stage input pair works in moderate inversion at 1 uA a side, which keeps its gm high for its current. Cc of about 8.2 pF keeps the crossover within 30 to 60 kHz at every condition and lets the first stage slew Cc quickly when the pass device leaves dropout at the end of start-up (design notes). The noise row holds with its largest figure, 189 uV, at ff_hot in the 3.8 V range at 50 uA. The phase margin is at least 89.7 deg and the margin of the loop through Cc at least 58.0 deg, at ss_cold in the 3.8 V range at 10 uA, where the bleeder's path still lies inside that loop.
 
 ## Noise by source
 
@@ -154,38 +154,36 @@ Bench `biasok` sweeps VREF from 0 to 1.2 V in steps of 5 mV and prints `vref_bia
 
 ## Mode changes
 
-Bench `events` runs the whole circuit through every mode change and load step at every corner, in two runs that its parameter `part` selects. Part 0 holds EN off and on, a held clock and RANGE down at 50 uA, and part 1 steps the load from 50 uA to 0 and back with 100 ns edges in the 3.3 V range, then steps RANGE up and steps the load again in the 3.8 V range. Each event is timed from its end. The peak is the largest excursion above target, and after a RANGE step it is taken against the new target once VOUT has first crossed it. After a load step the dip below target is given too, up to the next event. The figures come from `signoff sim signoff/pixelboost.toml events --corner X --samples 0 --at part=N -j 1`, one run for each corner and part, with pb_pump_core, pb_pump_bulk and pb_drivers extracted.
+Bench `events` runs the whole circuit through every mode change and load step at every corner, in two runs that its parameter `part` selects. Part 0 holds EN off and on, a held clock and RANGE down at 50 uA, and part 1 steps the load from 50 uA to 0 and back with 100 ns edges in the 3.3 V range, then steps RANGE up and steps the load again in the 3.8 V range. Each event is timed from its end. The peak is the largest excursion above target, and after a RANGE step it is taken against the new target once VOUT has first crossed it. After a load step the dip below target is given too, up to the next event. The figures come from the same run of `signoff run signoff/pixelboost.toml`, one run for each corner and part, with pb_pump_core, pb_pump_bulk and pb_drivers extracted.
 
 | Corner | Part | Event | Dip below target | Peak above target | Within 3% after | Within 1% after |
 |---|---|---|---|---|---|---|
-| tt | 0 | EN high again |  | 1.52% | 4.67 us | 10.00 us |
-| tt | 0 | first clock edge after the hold |  | 1.83% | 4.24 us | 9.23 us |
-| tt | 0 | RANGE to 3.3 V |  | 1.12% | 2.63 us | 6.32 us |
-| tt | 1 | load released, 3.3 V | 0.06% | 3.45% | 1.06 us | 3.53 us |
-| tt | 1 | load restored, 3.3 V | 3.68% | none | 1.30 us | 4.59 us |
-| tt | 1 | RANGE to 3.8 V |  | 0.55% | 2.33 us | 3.40 us |
-| tt | 1 | load released, 3.8 V | 0.06% | 3.08% | 1.03 us | 3.70 us |
-| tt | 1 | load restored, 3.8 V | 3.40% | none | 1.32 us | 5.17 us |
-| ss_cold | 0 | EN high again |  | 2.09% | 5.83 us | 9.72 us |
-| ss_cold | 0 | first clock edge after the hold |  | 2.11% | 7.60 us | 11.50 us |
-| ss_cold | 0 | RANGE to 3.3 V |  | none | 2.52 us | 3.06 us |
-| ss_cold | 1 | load released, 3.3 V | 0.73% | 3.05% | 0.99 us | 1.23 us |
-| ss_cold | 1 | load restored, 3.3 V | 3.19% | none | 1.14 us | 3.04 us |
-| ss_cold | 1 | RANGE to 3.8 V |  | 1.13% | 1.98 us | 6.85 us |
-| ss_cold | 1 | load released, 3.8 V | 0.11% | 2.70% | 0.00 us | 1.28 us |
-| ss_cold | 1 | load restored, 3.8 V | 3.00% | none | 0.00 us | 3.44 us |
-| ff_hot | 0 | EN high again |  | 0.75% | 4.80 us | 5.82 us |
-| ff_hot | 0 | first clock edge after the hold |  | 2.28% | 2.96 us | 9.21 us |
-| ff_hot | 0 | RANGE to 3.3 V |  | 1.58% | 1.66 us | 8.88 us |
-| ff_hot | 1 | load released, 3.3 V | 0.06% | 3.76% | 1.15 us | 4.99 us |
-| ff_hot | 1 | load restored, 3.3 V | 3.84% | none | 1.50 us | 6.62 us |
-| ff_hot | 1 | RANGE to 3.8 V |  | 0.02% | 2.74 us | 4.53 us |
-| ff_hot | 1 | load released, 3.8 V | 0.05% | 3.34% | 1.14 us | 5.28 us |
-| ff_hot | 1 | load restored, 3.8 V | 3.53% | none | 1.53 us | 7.35 us |
+| tt | 0 | EN high again |  | none | 5.93 us | 8.88 us |
+| tt | 0 | first clock edge after the hold |  | 0.03% | 4.22 us | 5.66 us |
+| tt | 0 | RANGE to 3.3 V |  | none | 3.53 us | 6.62 us |
+| tt | 1 | load released, 3.3 V | 0.10% | 1.98% | 0.00 us | 4.09 us |
+| tt | 1 | load restored, 3.3 V | 1.79% | none | 0.00 us | 4.89 us |
+| tt | 1 | RANGE to 3.8 V |  | none | 4.04 us | 7.28 us |
+| tt | 1 | load released, 3.8 V | 0.12% | 1.60% | 0.00 us | 4.06 us |
+| tt | 1 | load restored, 3.8 V | 1.62% | none | 0.00 us | 5.15 us |
+| ss_cold | 0 | EN high again |  | 0.26% | 6.17 us | 7.35 us |
+| ss_cold | 0 | first clock edge after the hold |  | none | 7.81 us | 9.44 us |
+| ss_cold | 0 | RANGE to 3.3 V |  | none | 4.67 us | 6.39 us |
+| ss_cold | 1 | load released, 3.3 V | 0.11% | 1.81% | 0.00 us | 3.53 us |
+| ss_cold | 1 | load restored, 3.3 V | 1.45% | none | 0.00 us | 4.14 us |
+| ss_cold | 1 | RANGE to 3.8 V |  | none | 3.66 us | 5.85 us |
+| ss_cold | 1 | load released, 3.8 V | 0.09% | 1.49% | 0.00 us | 3.28 us |
+| ss_cold | 1 | load restored, 3.8 V | 1.36% | none | 0.00 us | 4.31 us |
+| ff_hot | 0 | EN high again |  | none | 6.48 us | 11.01 us |
+| ff_hot | 0 | first clock edge after the hold |  | 0.77% | 2.99 us | 3.83 us |
+| ff_hot | 0 | RANGE to 3.3 V |  | none | 3.92 us | 7.07 us |
+| ff_hot | 1 | load released, 3.3 V | 0.12% | 2.15% | 0.00 us | 4.27 us |
+| ff_hot | 1 | load restored, 3.3 V | 2.17% | none | 0.00 us | 5.55 us |
+| ff_hot | 1 | RANGE to 3.8 V |  | none | 4.43 us | 9.20 us |
+| ff_hot | 1 | load released, 3.8 V | 0.29% | 1.63% | 0.00 us | 4.27 us |
+| ff_hot | 1 | load restored, 3.8 V | 1.93% | none | 0.00 us | 5.90 us |
 
-The largest peak is 3.76% after the load release at ff_hot in the 3.3 V range, and the longest return within 3% is 7.60 us after the held clock at ss_cold. The 1% times reach 11.50 us, which a loop crossing near 40 kHz does not beat.
-
-The restores dip VOUT by 2.997 to 3.84% and the releases lift it by 2.70 to 3.76%, so 10 of the 12 load steps leave the 3% band and row events_load_band misses its limit at every corner. The regulator answers a step of 50 uA in about 1 us, too slowly to hold 200 pF within 3%.
+The largest peak is 2.15% after the load release at ff_hot in the 3.3 V range, and the longest return within 3% is 7.81 us after the held clock at ss_cold. The 1% times reach 11.01 us, which a loop crossing near 40 kHz does not beat. Every load step stays within 3% of target: the restores dip VOUT by 1.44 to 2.17% and the releases lift it by 1.49 to 2.15% (row events_load_band).
 
 ## Cases
 
@@ -200,5 +198,5 @@ The bleeder falls linearly with load and is off at 50 uA. The loop bench solves 
 ## Open problems
 
 - The quiescent current from VPF in the loop bench includes the frozen pump's leakage, which reaches about 84 uA at ff_hot with no load. The running circuit's no-load input power is a row of bench top.
-- Noise meets 300 uV but not the 150 uV stretch. The first-stage mirror, the bleeder and the second stage make most of it (noise by source).
-- A load step of 50 uA takes VOUT outside the 3% of row events_load_band at every corner (section Mode changes). A fast load path in pb_ota is needed.
+- Noise meets 300 uV but not the 150 uV stretch. At its worst case, 50 uA, the bias and the first-stage mirror make most of it (noise by source).
+- VOUT drifts 0.80 mV over the ripple window at ss_cold in the 3.8 V range, against the 1 mV of row settling, since the regulator leaves dropout at the end of start-up at about 20 us there.
