@@ -396,7 +396,7 @@ def test_equal_values_go_to_the_first_printed():
 def test_garbled_values_fail(tmp_path):
     (tmp_path / "spec").mkdir()
     (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nvout,tt,abc,%,schematic\n")
-    with pytest.raises(MeasureError, match="value 'abc'"):
+    with pytest.raises(MeasureError, match="cannot read 'abc'"):
         results.read_values(tmp_path)
     (tmp_path / "spec" / "values.csv").write_text("row,where,value\nvout,tt,1\n")
     with pytest.raises(MeasureError, match="columns"):

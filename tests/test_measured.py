@@ -64,7 +64,7 @@ def test_unfinished_signoff_fails(tmp_path, status):
     (MET + MISSED, VALUES, "header"),
     (HEAD + MET + "| Efficiency | at least 30 | 26.6 | % | tt\n" + STRETCH, VALUES, "cannot read"),
     (HEAD + MET + MISSED.replace("| missed |", "|  |") + STRETCH, VALUES, "cannot read"),
-    (HEAD + MET + MISSED + STRETCH, VALUES.replace("26.6,%", "26.6.1,%"), "not a number"),
+    (HEAD + MET + MISSED + STRETCH, VALUES.replace("26.6,%", "26.6.1,%"), "cannot read '26.6.1' as a number"),
     (HEAD + MET + MISSED + STRETCH, VALUES.replace("26.6,%", "nan,%"), "efficiency is nan"),
     (HEAD + MET + MISSED + STRETCH, VALUES.replace("efficiency,", "efficiency;"), "cannot read"),
     (HEAD + MET + MISSED + STRETCH, VALUES.replace("row,where", "name,where"), "does not start"),

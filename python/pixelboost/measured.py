@@ -2,11 +2,10 @@
 
 import argparse
 import csv
-import math
 import sys
 from pathlib import Path
 
-from .reading import MeasureError
+from .reading import MeasureError, finite_number
 
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -51,12 +50,7 @@ def read_values(path):
         for number, line in enumerate(reader, 2):
             if len(line) != len(VALUES_HEADER) or not line[0]:
                 raise MeasureError(f"{path}:{number}: cannot read '{','.join(line)}'")
-            try:
-                value = float(line[2])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: '{line[2]}' is not a number") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}:{number}: {line[0]} is {value}")
+            value = finite_number(line[2], f"{path}:{number}: {line[0]}")
             values.setdefault(line[0], []).append(value)
     return values
 

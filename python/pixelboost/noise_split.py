@@ -8,7 +8,7 @@ import sys
 from fnmatch import fnmatchcase
 from pathlib import Path
 
-from .reading import MeasureError
+from .reading import MeasureError, finite_number
 
 DUMP = "noise_split.txt"
 TABLE = "noise_split.csv"
@@ -77,12 +77,7 @@ def read_dump(path):
         name = name.strip()
         if not name.startswith(TOTAL):
             continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: cannot read '{text}' as a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"ngspice gave {name} as {value}")
+        value = finite_number(text, f"{path}:{number}: {name}")
         if name in values:
             raise MeasureError(f"{path}: {name} appears twice")
         values[name] = value

@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from .reading import MeasureError
+from .reading import MeasureError, finite_number
 
 
 def write(path, first_line, entries):
@@ -26,11 +26,5 @@ def read(path):
         words = text.split()
         if len(words) != 2:
             raise MeasureError(f"{path}:{number}: expected 'name value', got '{text}'")
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: '{words[1]}' is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: {words[0]} is not finite")
-        values[words[0]] = value
+        values[words[0]] = finite_number(words[1], f"{path}:{number}: {words[0]}")
     return values

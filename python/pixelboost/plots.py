@@ -1,5 +1,4 @@
 import csv
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
-from .reading import MeasureError, read_wrdata
+from .reading import MeasureError, finite_number, read_wrdata
 
 SIZE_INCHES = (6.4, 4.0)
 DPI = 100
@@ -40,13 +39,7 @@ def printed(path, name):
     if not found:
         raise MeasureError(f"{path} prints no {name}")
     text = found[-1].split("=", 1)[1].strip()
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{path} prints {name} as {text!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{path} prints {name} as {value}")
-    return value
+    return finite_number(text, f"{path} prints {name}")
 
 
 def read_records(path, columns):

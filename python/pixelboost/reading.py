@@ -1,3 +1,4 @@
+import math
 import re
 import warnings
 from dataclasses import dataclass, field
@@ -16,6 +17,16 @@ KIT_FOLDERS = ("libs.tech", "libs.ref")
 
 class MeasureError(Exception):
     pass
+
+
+def finite_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: cannot read {text!r} as a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where} is {value}")
+    return value
 
 
 @dataclass

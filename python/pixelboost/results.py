@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .reading import MeasureError
+from .reading import MeasureError, finite_number
 
 MERGED_LISTS = ("corner", "bench", "spec", "cell", "fault", "goal")
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -130,12 +130,7 @@ def read_values(folder):
             for order, line in enumerate(reader):
                 if None in line.values() or None in line:
                     raise MeasureError(f"{path} line {order + 2} has the wrong number of fields")
-                try:
-                    value = float(line["value"])
-                except ValueError:
-                    raise MeasureError(f"{path} line {order + 2} has the value {line['value']!r}") from None
-                if not math.isfinite(value):
-                    raise MeasureError(f"{path} line {order + 2} has the value {value}")
+                value = finite_number(line["value"], f"{path} line {order + 2} value")
                 values.setdefault(line["row"], []).append(
                     Value(line["where"], value, line["unit"], line["netlist"], order))
     except OSError as error:
