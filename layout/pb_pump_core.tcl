@@ -87,6 +87,19 @@ proc deep_nwell {half_width y half_height} {
     }
 }
 
+# met3 gate trunks from bottom to top, and met4 links from each trunk out to x = -reach and
+# x = reach at y = low and y = low + gap
+proc links {bottom top low gap reach} {
+    global trunk
+    both rect m3 -[expr {$trunk + 0.3}] $bottom -[expr {$trunk - 0.3}] $top
+    foreach side {-1 1} y [list $low [expr {$low + $gap}]] {
+        set edge [expr {$side * $reach}]
+        rect m4 $edge $y [expr {-$side * ($trunk + 0.3)}] [expr {$y + 1.0}]
+        via via3 $edge $y [expr {$side * ($reach - 2.0)}] [expr {$y + 1.0}]
+        via via3 [expr {-$side * ($trunk - 0.3)}] $y [expr {-$side * ($trunk + 0.3)}] [expr {$y + 1.0}]
+    }
+}
+
 # Plate and switch wires are sized for their peak current at the kit's rms limit, 6.1 mA/um on
 # met1 and met2 and 14.9 mA/um on met3 and met4. A stage 2 plate peaks at 6.0 mA with start-up
 # and carries 0.23 mA rms once settled (bench pump_core at ff_hot, extracted), so these wires
@@ -195,15 +208,7 @@ set outer [expr {0.13 - [lindex [contacts -$pmos1_x $pmos1_nf] 1]}]
 rect m2 -$outer [expr {$pmos1_y - 4.5}] $outer [expr {$pmos1_y - 0.5}]
 
 # stage 1 gate trunks and cross links, equal in length and 2.5 um apart in y
-set low_link [expr {($nmos1_y + $pmos1_y) / 2.0 - 2.25}]
-set high_link [expr {$low_link + 2.5}]
-both rect m3 -[expr {$trunk + 0.3}] [expr {$nmos1_y + $nmos_half}] -[expr {$trunk - 0.3}] [expr {$pmos1_y - $pmos1_half}]
-rect m4 -25.5 $low_link [expr {$trunk + 0.3}] [expr {$low_link + 1.0}]
-via via3 -25.5 $low_link -23.5 [expr {$low_link + 1.0}]
-via via3 [expr {$trunk - 0.3}] $low_link [expr {$trunk + 0.3}] [expr {$low_link + 1.0}]
-rect m4 25.5 $high_link -[expr {$trunk + 0.3}] [expr {$high_link + 1.0}]
-via via3 25.5 $high_link 23.5 [expr {$high_link + 1.0}]
-via via3 -[expr {$trunk - 0.3}] $high_link -[expr {$trunk + 0.3}] [expr {$high_link + 1.0}]
+links [expr {$nmos1_y + $nmos_half}] [expr {$pmos1_y - $pmos1_half}] [expr {($nmos1_y + $pmos1_y) / 2.0 - 2.25}] 2.5 25.5
 
 # V1 from the stage 1 PMOS to the stage 2 NMOS
 rect m2 -1.4 [expr {$pmos1_y - 4.5}] 1.4 [expr {$nmos2_y - 1.0}]
@@ -241,15 +246,7 @@ set outer [expr {0.13 - [lindex [contacts -$pmos2_x $pmos2_nf] 0]}]
 rect m2 -$outer [expr {$pmos2_y + 0.5}] $outer [expr {$pmos2_y + 4.5}]
 
 # stage 2 gate trunks and cross links, equal in length and 2.3 um apart in y
-set low_link [expr {($nmos2_y + $pmos2_y) / 2.0 - 2.15}]
-set high_link [expr {$low_link + 2.3}]
-both rect m3 -[expr {$trunk + 0.3}] [expr {$nmos2_y + $nmos_half}] -[expr {$trunk - 0.3}] [expr {$pmos2_y - $pmos2_half}]
-rect m4 -15.0 $low_link [expr {$trunk + 0.3}] [expr {$low_link + 1.0}]
-via via3 -15.0 $low_link -13.0 [expr {$low_link + 1.0}]
-via via3 [expr {$trunk - 0.3}] $low_link [expr {$trunk + 0.3}] [expr {$low_link + 1.0}]
-rect m4 15.0 $high_link -[expr {$trunk + 0.3}] [expr {$high_link + 1.0}]
-via via3 15.0 $high_link 13.0 [expr {$high_link + 1.0}]
-via via3 -[expr {$trunk - 0.3}] $high_link -[expr {$trunk + 0.3}] [expr {$high_link + 1.0}]
+links [expr {$nmos2_y + $nmos_half}] [expr {$pmos2_y - $pmos2_half}] [expr {($nmos2_y + $pmos2_y) / 2.0 - 2.15}] 2.3 15.0
 
 # VPUMP
 via via2 -1.5 [expr {$pmos2_y + 0.5}] 1.5 [expr {$pmos2_y + 4.5}]
