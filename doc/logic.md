@@ -87,4 +87,4 @@ An earlier run of the same pair, before ENG moved to the gate flip-flop, took 4.
 | setup_slack_ns | 27.56 ns | gate flip-flop to ENG, launched on the falling edge, slow corner | `signoff sim signoff/pixelboost.toml ctrl_flow` |
 | hold_slack_ns | 0.094 ns | enable_sync[0] to enable_sync[1], fast corner | `signoff sim signoff/pixelboost.toml ctrl_flow` |
 
-The routed block holds 52 cells in 518 um2, 16 of them hold buffers on the asynchronous inputs. The figures of `signoff sim signoff/pixelboost.toml ctrl_sim` are not recorded here, because the bench needs the model `model/pb_model.sv`, which is not on this branch yet. In a copy of the branch with a version of the model and trial parameters kept outside the repository, `python3 rtl/bench/run.py` counted 0 failures and 0 unknowns in both views, and with the planted fault applied 3008 failures on the RTL and 4218 on the gate netlist.
+The routed block holds 52 cells in 518 um2, 16 of them hold buffers on the asynchronous inputs. In the run of `signoff run signoff/pixelboost.toml` that CI made on commit 0ae30e4, bench ctrl_sim counted 0 failed checks (row ctrl_bench) and 0 unknown outputs after reset (row ctrl_reset), over the RTL and the gate netlist together.

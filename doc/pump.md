@@ -1,17 +1,17 @@
 # Pump side
 
-The pump side is four leaf schematics. `pb_clkgen` gates the 10 MHz clock with ENG and BIASOK and makes two non-overlapping phases. `pb_drivers` turns each phase pair into four bottom-plate drives. `pb_pump_core` holds the two cross-coupled doubler stages, and `pb_pump_bulk` makes VBULK for the stage 2 PMOS wells. The figures of the sections on the pump bench, the plate gap and the overdrive come from the schematic of the cut before the layout, with estimated wire loads, the larger drivers and the earlier switches (250 um and 120 um of PMOS), run through `signoff sim signoff/pixelboost.toml BENCH --corner X --schematic`. The sections on the switch sizes and the layout give the figures of the drawn cells.
+The pump side is four leaf schematics. `pb_clkgen` gates the 10 MHz clock with ENG and makes two non-overlapping phases. `pb_drivers` turns each phase pair into four bottom-plate drives. `pb_pump_core` holds the two cross-coupled doubler stages, and `pb_pump_bulk` makes VBULK for the stage 2 PMOS wells. The figures of the sections on the pump bench, the plate gap and the overdrive come from the schematic of the cut before the layout, with estimated wire loads, the larger drivers and the earlier switches (250 um and 120 um of PMOS), run through `signoff sim signoff/pixelboost.toml BENCH --corner X --schematic`. The sections on the switch sizes and the layout give the figures of the drawn cells.
 
 | Cell | Ports | Devices |
 |---|---|---|
-| pb_clkgen | CLKG ENG BIASOK PH1 PH2 VIN VSS | 32 MOS of 1.8 V |
+| pb_clkgen | CLKG ENG PH1 PH2 VIN VSS | 30 MOS of 1.8 V |
 | pb_drivers | PH1 PH2 CA1 CB1 CA2 CB2 VIN VSS | 48 MOS of 1.8 V |
 | pb_pump_core | VIN CA1 CB1 CA2 CB2 V1 VPUMP VBULK VSS | 8 MOS of 5 V, 4 MIM of 22 pF, 2 res_high_po |
 | pb_pump_bulk | V1 CA2 CB2 VBULK VIN VSS | 4 MOS of 5 V, 2 MIM of 3.6 pF |
 
 ## Design
 
-The clock generator is a three-input NAND and an inverter for the AND of CLKG, ENG and BIASOK, followed by a NOR pair whose feedback runs through four inverters each. Two of these are 2 um long and set the non-overlap. When the gate closes, PH1 rests low and PH2 rests high, so CA1 and CA2 rest low and CB1 and CB2 rest high, which is a complementary state.
+The clock generator is a two-input NAND and an inverter for the AND of CLKG and ENG, followed by a NOR pair whose feedback runs through four inverters each. Two of these are 2 um long and set the non-overlap. When the gate closes, PH1 rests low and PH2 rests high, so CA1 and CA2 rest low and CB1 and CB2 rest high, which is a complementary state.
 
 Each driver chain has a pull-up path of three inverters from its own phase and a pull-down path of two inverters from the other phase. The output PMOS is on only while its own phase is high and the output NMOS only while the other phase is high, so the non-overlap becomes a short time in which the plate holds its level with both output devices off. Both plates of a stage then move on the same phase edge, one through its pull-up path and the other through its pull-down path, and the sizes of the two paths were chosen so that the edges meet. Stage 2 runs in phase with stage 1 (CA2 with CA1). The core and the bulk stage are symmetric in their two plates, so antiphase is the same circuit with the plates renamed, and in phase lets a stage 1 plate pass its charge through V1 straight into the stage 2 plate that is being recharged.
 
@@ -80,7 +80,7 @@ Before the changes that this table guided, the same bench read 535.5 uW and 30.7
 
 ## Pump bench
 
-The bench `pump` runs the clock generator, drivers, core, bulk stage and filter from a 10 MHz bench clock through 50 ohm with 1 ns edges, with ENG and BIASOK tied to VIN and VIN fed from vdd through 1 ohm. The load at VPUMP steps in between 0.5 and 1 us, because before the pump runs it would pull VPUMP far below ground at the operating point. VPUMP and the VIN current are averaged from 8 to 10 us, and the change from the previous 2 us, printed as `settle_mv`, stays under 2 mV. A run takes about 16 s of CPU. The figures below come from `signoff sim signoff/pixelboost.toml pump --corner tt,ss_cold,ff_hot --at iload=0,5.8e-5,6e-5` on the schematic.
+The bench `pump` runs the clock generator, drivers, core, bulk stage and filter from a 10 MHz bench clock through 50 ohm with 1 ns edges, with ENG tied to VIN and VIN fed from vdd through 1 ohm. The load at VPUMP steps in between 0.5 and 1 us, because before the pump runs it would pull VPUMP far below ground at the operating point. VPUMP and the VIN current are averaged from 8 to 10 us, and the change from the previous 2 us, printed as `settle_mv`, stays under 2 mV. A run takes about 16 s of CPU. The figures below come from `signoff sim signoff/pixelboost.toml pump --corner tt,ss_cold,ff_hot --at iload=0,5.8e-5,6e-5` on the schematic.
 
 | Corner | iload | vpump_v | iin_ua | pin_uw | v1_v | vbulk_v | ripple_mv | nonoverlap_ns |
 |---|---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Regulator
 
-The regulator is a PMOS low-dropout stage fed from VPF. A two-stage OTA on 5 V devices drives the gate of the pass device through a diode-connected PMOS at PG, which the pass device mirrors 50 to 1. The compensation capacitor Cc returns from VOUT to the diode of the first-stage mirror. A series RC from the first-stage output to VSS keeps the loop through Cc stable. A bleeder draws current from VOUT at light load and fades out as the pass current rises. Three comparators of one form watch the loop: a slew boost while FB is below VREF, a release while FB is above it, and a windup detector at the second stage's current limit. While the pump is disabled the regulator holds a defined state. pb_bias mirrors the 1 uA bench current into the OTA, raises BIASOK and makes the pump enable ENG.
+The regulator is a PMOS low-dropout stage fed from VPF. A two-stage OTA on 5 V devices drives the gate of the pass device through a diode-connected PMOS at PG, which the pass device mirrors 50 to 1. The compensation capacitor Cc returns from VOUT to the diode of the first-stage mirror. A series RC from the first-stage output to VSS keeps the loop through Cc stable. A bleeder draws current from VOUT at light load and fades out as the pass current rises. Three comparators of one form watch the loop: a slew boost while FB is below VREF, a release while FB is above it, and a windup detector at the second stage's current limit. While the pump is disabled the regulator holds a defined state. pb_bias mirrors the 1 uA bench current into the OTA and raises BIASOK. The pump enable ENG comes from pb_ctrl.
 
 ## Cells
 
@@ -9,9 +9,9 @@ The regulator is a PMOS low-dropout stage fed from VPF. A two-stage OTA on 5 V d
 | pb_ota | VREF FB ENG PG VOUT VPF VIN IB VSS | PMOS pair (W 6, L 8) with a 2 uA tail, NMOS mirror (W 16, L 8), Cc of about 8.2 pF, damping of 90 kohm and 14 pF, second stage with cascode at VIN, a feed of 1 to 2 uA from VIN and a limit of about 4.5 uA, PG diode, bleeder, boost, release and windup comparators, hold switches |
 | pb_pass | PG VPF VOUT | pfet_g5v0d10v5, 50 fingers of W 2, L 1 |
 | pb_divider | VOUT FB RSEL VSS | 143 res_high_po units of about 20.7 kohm (W 1.41, L 86.6), switch at the bottom, feed-forward capacitor of about 0.8 pF |
-| pb_bias | IBIAS VREF EN IB BIASOK ENG VIN VPF VSS | NMOS mirror, bias and reference detectors, NOR and NAND at VIN |
+| pb_bias | IBIAS VREF IB BIASOK VIN VPF VSS | NMOS mirror, bias and reference detectors, NOR at VIN |
 
-pb_bias leaves VPF unconnected in this cut. IB is a current of about 0.5 uA, half of IBIAS, that pb_bias sinks from a PMOS diode in pb_ota. ENG is the AND of EN and BIASOK at VIN level. It enables the phase generator and the regulator together, and the control logic will deliver it once it lands.
+pb_bias leaves VPF unconnected in this cut. IB is a current of about 0.5 uA, half of IBIAS, that pb_bias sinks from a PMOS diode in pb_ota. ENG comes from pb_ctrl, which synchronises EN and BIASOK to CLK. It enables the phase generator and the regulator together.
 
 The bleeder current is set by a current subtraction. A one-finger copy of the pass device feeds a mirror that takes 0.8 times its current away from a 0.5 uA source, and the remainder is mirrored 62.5 times into the bleeder, so that the bleeder falls by about 1 uA for each microampere of pass current and is off above about 30 uA. The bleeder therefore falls linearly with the pass current until it reaches zero. Nothing in the path feeds back positively, so the turn-off has no hysteresis. The copy has a PMOS cascode whose gate sits about 2 V under VPF, so that its drain stays near VPF while PG is held there.
 
