@@ -43,15 +43,30 @@ echo "eff_pct = $&eff_pct"
 echo "settle_mv = $&settle_mv"
 echo "ripple_mv = $&ripple_mv"
 * stress on the core's MIM and switch gates over the whole run
-let mim1 = vecmax(abs(v(xcore.TOP1A) - v(CA1)))
-let mim2 = vecmax(abs(v(xcore.TOP2A) - v(CA2)))
-let vmim_max_v = (mim1 + mim2 + abs(mim1 - mim2)) / 2
-let gate = vecmax(v(xcore.TOP1B))
+* the two plates of a stage are kicked unequally at the phase edges, so both are read
+let mim = vecmax(abs(v(xcore.TOP1A) - v(CA1)))
+let next = vecmax(abs(v(xcore.TOP1B) - v(CB1)))
+let mim = (mim + next + abs(mim - next)) / 2
+let next = vecmax(abs(v(xcore.TOP2A) - v(CA2)))
+let mim = (mim + next + abs(mim - next)) / 2
+let next = vecmax(abs(v(xcore.TOP2B) - v(CB2)))
+let vmim_max_v = (mim + next + abs(mim - next)) / 2
+let gate = vecmax(v(xcore.TOP1A))
+let next = vecmax(v(xcore.TOP1B))
+let gate = (gate + next + abs(gate - next)) / 2
+let next = vecmax(v(xcore.WELL1) - v(xcore.TOP1A))
+let gate = (gate + next + abs(gate - next)) / 2
 let next = vecmax(v(xcore.WELL1) - v(xcore.TOP1B))
+let gate = (gate + next + abs(gate - next)) / 2
+let next = vecmax(v(xcore.TOP2A) - v(VIN))
 let gate = (gate + next + abs(gate - next)) / 2
 let next = vecmax(v(xcore.TOP2B) - v(VIN))
 let gate = (gate + next + abs(gate - next)) / 2
+let next = vecmax(v(xcore.WELL2) - v(xcore.TOP2A))
+let gate = (gate + next + abs(gate - next)) / 2
 let next = vecmax(v(xcore.WELL2) - v(xcore.TOP2B))
+let gate = (gate + next + abs(gate - next)) / 2
+let next = vecmax(v(VPUMP) - v(xcore.TOP2A))
 let gate = (gate + next + abs(gate - next)) / 2
 let next = vecmax(v(VPUMP) - v(xcore.TOP2B))
 let vg_max_v = (gate + next + abs(gate - next)) / 2

@@ -9,6 +9,7 @@ Each design failure met so far, with its cause and fix. Figures come from the sc
 | VPUMP at -11.8 V at the operating point of the first pump run | the load current source had no path while the pump was not running | the load steps in after 0.5 us |
 | `.meas ... param=` printed failed | ngspice with ngbehavior hsa cannot substitute the number into the line | figures computed with `let` in the control block |
 | Files named `mim2` and `stress` appeared and the stress figures were wrong | `>` inside `let` is taken as output redirection | maxima written as (a + b + abs(a - b)) / 2 |
+| Bench pump read the largest gate voltage 91 mV low at tt and 58 uA (3.513 against 3.605 V) | it read the MIMs and gates of one plate of each stage, and at the phase edge in which CB1 moves first CA1 floats and is kicked about 160 mV above VIN | both plates of each stage are read (`signoff sim signoff/pixelboost.toml pump --corner tt --at iload=5.8e-5 --schematic`) |
 | Reverse charge read twice the forward charge, then zero | the kit's `[id]` probe carries no sign for the direction of the channel current | direction taken from the node voltages |
 | VPUMP at -1.07 V after the symbols were written | `cells/symbols.py` wrote input pins first, and xschem takes a subcircuit's port order from its symbol, so `pb_pump_core` and `pb_pump_bulk` lost the architecture's port order | the pin boxes now follow the schematic's port order, and every netlist's `.subckt` line was checked |
 | VBULK a few tens of mV below VPUMP at ff_hot with no load in an exploratory run | the bulk stage had 0.8 pF capacitors and 4 um switches, so its top-plate parasitics took a larger share of its swing than in stage 2 | capacitors of 3.6 pF and switches of 2 um |

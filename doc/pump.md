@@ -29,7 +29,7 @@ With the core, the bulk stage and the drivers extracted, the switches' gate and 
 | 140 um | 60 um | 20 um | 4.4873 V | not run |
 | 120 um, chosen | 60 um | 14 um, chosen | 4.4785 V | 456.63 uW |
 
-The stage 1 PMOS sets VPUMP at ss_cold, since it ends each transfer in weak inversion with its body one VIN above its source. Narrower, it also slows VPUMP's approach, and at 100 um VPUMP still rose by 14.4 mV over the last 2 us of the 10 us run. The chosen set settles 8.8 mV below the earlier one and takes 40.9 uW (8.2%) less at ff_hot. In the 10 us run at ss_cold its VPUMP from 8 to 10 us is 4.4804 V against 4.4900 V. Runs of the core's schematic with the earlier layout's wire loads moved VPUMP at ss_cold by under 2 mV as the stage 2 PMOS went from 50 to 80 um, so it is 60 um. The NMOS went to 14 um afterwards, since that saved 4.4 uW for 2.8 mV, which with the present regulator lifts the efficiency at ff_hot above 35% (section Input power by block). The largest gate and MIM voltages of the copy at ff_hot rose from 3.84 and 3.79 V to 3.87 and 3.81 V. With no load at ff_hot, bench pump on the schematics reads 3.95 V from gate to terminal and 3.93 V across a MIM (`signoff sim signoff/pixelboost.toml pump --corner ff_hot --at iload=0 --schematic`), within the 5.5 V and 5.0 V limits.
+The stage 1 PMOS sets VPUMP at ss_cold, since it ends each transfer in weak inversion with its body one VIN above its source. Narrower, it also slows VPUMP's approach, and at 100 um VPUMP still rose by 14.4 mV over the last 2 us of the 10 us run. The chosen set settles 8.8 mV below the earlier one and takes 40.9 uW (8.2%) less at ff_hot. In the 10 us run at ss_cold its VPUMP from 8 to 10 us is 4.4804 V against 4.4900 V. Runs of the core's schematic with the earlier layout's wire loads moved VPUMP at ss_cold by under 2 mV as the stage 2 PMOS went from 50 to 80 um, so it is 60 um. The NMOS went to 14 um afterwards, since that saved 4.4 uW for 2.8 mV, which with the present regulator lifts the efficiency at ff_hot above 35% (section Input power by block). The largest gate and MIM voltages of the copy at ff_hot, read then on one plate of each stage, rose from 3.84 and 3.79 V to 3.87 and 3.81 V. With no load at ff_hot, bench pump on the schematics reads 3.96 V from gate to terminal and 3.93 V across a MIM, over both plates of each stage (`signoff sim signoff/pixelboost.toml pump --corner ff_hot --at iload=0 --schematic`), within the 5.5 V and 5.0 V limits.
 
 The whole circuit was run with each set in bench top, through `signoff sim CONFIG top --corner X --samples 0 --at vsel=N -j 1` with the three drawn cells extracted, where vsel 0 selects the 3.3 V range and 1 the 3.8 V range. Start-up at ss_cold in the 3.8 V range, where the 40 um stage 2 PMOS once made it slow, takes 0.9 us longer.
 
@@ -94,7 +94,7 @@ The bench `pump` runs the clock generator, drivers, core, bulk stage and filter 
 | ff_hot | 58 uA | 5.637 | 233.5 | 462.3 | 3.799 | 5.757 | 37 | 1.93 |
 | ff_hot | 60 uA | 5.626 | 240.5 | 476.2 | 3.794 | 5.750 | 39 | 1.92 |
 
-At ss_cold and 58 uA VPUMP is 0.30 V above the 4.20 V target, and its ripple is half of the 80 mV budget. At ff_hot and 58 uA the switching loss beyond 3 VIN times the load is 118 uW, just inside the 120 uW budget. The largest voltage across a core MIM and the largest gate-to-terminal voltage of a core switch are 3.91 V and 3.92 V, both at ff_hot with no load.
+At ss_cold and 58 uA VPUMP is 0.30 V above the 4.20 V target, and its ripple is half of the 80 mV budget. At ff_hot and 58 uA the switching loss beyond 3 VIN times the load is 118 uW, just inside the 120 uW budget. The largest voltage across a core MIM and the largest gate-to-terminal voltage of a core switch, read then on one plate of each stage, are 3.91 V and 3.92 V, both at ff_hot with no load.
 
 The two plates of a stage cross below mid-swing, because the falling plate leads the rising one by a fraction of a nanosecond. The crossing levels below are read with a 0.5 ns time step and are approximate.
 
