@@ -172,4 +172,4 @@ RANGE takes 3v3 or 3v8, and ILOAD a current from 0 to 50u. Anything else stops w
 
 ## Pending
 
-`signoff/pending` lists what is not met or not built yet, and CI prints it. Every part of the specification is built. One row starting with 'tool:' records that the sign-off's extraction counts the metal overlap under each MIM capacitor twice.
+`signoff/pending` lists what is not met or not built yet, and CI prints it. Every part of the specification is built. One row starting with 'tool:' records that the sign-off's extraction counts the metal overlap under each MIM capacitor twice. Row ci_transient_budget records that CI runs more whole-circuit transient time than its budget allows.
