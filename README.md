@@ -127,28 +127,29 @@ bash .ci/run
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run, the drawn cells' runs and the model's records, running only what is missing | non-zero when an input is missing or the datasheet can't be written; a sign-off that did not pass shows in its rows, not in the status |
 
 
-In a clean clone with an empty HOME and nothing else running, `.ci/run` on commit 0ae30e4 took 1193 s on 8 cores (19 min 53 s) and 133.3 CPU minutes (2.22 CPU hours, user plus sys from `time`), within the 20 minutes and 2.5 CPU hours of the CI budget. The rows of `signoff/pixelboost.toml` took 1069 s of it and its three planted faults 117 s after them, while pytest and the three drawn cells' configurations ran beside it.
+In a clean clone with an empty HOME and nothing else running, `.ci/run` on commit fe4fc81 took 1244 s on 8 cores (20 min 44 s) and 137.7 CPU minutes (2.30 CPU hours, user plus sys from `time`). That is within the 2.5 CPU hours of the CI budget and 44 s over its 20 minutes. Commit db23e6e, whose benches differ from those of fe4fc81 only in bench pump, which CI does not run, took 1188 s and 131.8 CPU minutes in the same way, so the wall time moves by about a minute from run to run. The rows of `signoff/pixelboost.toml` took 1114 s and its three planted faults 120 s after them, while pytest and the three drawn cells' configurations ran beside it. The whole-circuit transient time summed over the runs is 2505 us, over the 2000 us of the CI budget, and stands in `signoff/pending`.
 
-The table gives the CPU time of that run by bench, as the runs that the sign-off made times the mean time of one run, read from the file times of each run folder under `build/signoff/NAME/`. Each run is one ngspice or Python process, so its time is its CPU time. Setup, `make build`, extraction, DRC and LVS are left out, and they make up most of the difference from the total of `time`.
+The table gives the CPU time of the run on fe4fc81 by bench, as the runs that the sign-off made times the mean time of one run, read from the file times of each run folder under `build/signoff/NAME/`. Each run is one ngspice or Python process, so its time is its CPU time. Setup, `make build`, extraction, DRC and LVS are left out, and they make up most of the difference from the total of `time`.
 
 | Bench or step | Runs | Minutes a run | CPU minutes |
 |---|---|---|---|
-| top, 6 corner runs and 16 mismatch samples | 22 | 3.23 | 71.0 |
-| events, parts 0 and 1 at each corner | 6 | 3.70 | 22.2 |
-| light | 6 | 3.62 | 21.7 |
-| model, with and without the whole-circuit reference | 6 | 1.79 | 10.8 |
+| top, 6 corner runs and 16 mismatch samples | 22 | 3.15 | 69.4 |
+| events, parts 0 and 1 at each corner | 6 | 3.90 | 23.4 |
+| light | 6 | 4.29 | 25.8 |
+| model, with and without the whole-circuit reference | 6 | 1.88 | 11.3 |
 | loop | 30 | 0.03 | 1.0 |
 | noise | 12 | 0.02 | 0.3 |
 | biasok | 3 | under 0.01 | 0.0 |
-| ctrl_sim and ctrl_flow | 2 | 0.52 and 0.97 | 1.5 |
-| pump_core, pump_bulk and drivers of the drawn cells | 9 | 0.18, 0.02 and 0.16 | 1.1 |
-| fault_compensation, 12 loop runs and its build | 13 | 0.06 | 0.8 |
-| fault_clock_gate | 2 | 0.59 | 1.2 |
-| fault_pump_capacitor, the model bench without its reference | 4 | 1.18 | 4.7 |
-| pytest | 1 | 1.2 | 1.2 |
-| Total of the table | | | 137.5 |
+| ctrl_sim and ctrl_flow | 2 | 0.55 and 1.02 | 1.6 |
+| pump_core, pump_bulk and drivers of the drawn cells | 9 | 0.23, 0.03 and 0.21 | 1.4 |
+| fault_layout_via | 1 | 0.14 | 0.1 |
+| fault_compensation, 12 loop runs | 12 | 0.04 | 0.5 |
+| fault_clock_gate | 1 | 0.57 | 0.6 |
+| fault_pump_capacitor, the model bench without its reference | 3 | 0.93 | 2.8 |
+| pytest | 1 | 1.5 | 1.5 |
+| Total of the table | | | 139.7 |
 
-The table's total is above the 133.3 CPU minutes of `time`, since a run's file times also hold the time it waited for a core while the drawn cells' configurations ran beside the models configuration. Against the last run before these changes (2803 s and 4.75 CPU hours), the BIASOK sweep left the 42 loop runs for a bench of its own, the pump core's 82 extracted devices became 20, events and light run with a 2 ns largest step, and fault_pump_capacitor reruns only the model bench's run without its reference. The longest single run is part 1 of events, 4.45 minutes, and the last runs to end are those of light, so the number of runs sets the wall time, and the margin to 20 minutes is small.
+The table's total is above the 137.7 CPU minutes of `time`, since a run's file times also hold the time it waited for a core while the drawn cells' configurations ran beside the models configuration. The longest single run is part 1 of events at ff_hot, 4.87 minutes, and the last runs to end are those of light, so the number of runs sets the wall time.
 
 RANGE takes 3v3 or 3v8, and ILOAD a current from 0 to 50u. Anything else stops with an error before a simulation starts.
 
